@@ -1,0 +1,34 @@
+* Series-combining balun for the benches
+
+* Three 1:0.55 transformers (3.0 nH primaries, k = 0.8) with their secondaries in
+* series into the load. Each primary sees 32 + j4 ohm at 2.0 GHz with all ways
+* driving, bridges included, and 46 ohm at 6 GHz. The tuning capacitors cancel
+* 60% of each winding's reactance, which keeps the level transfer insensitive to
+* a difference between a way's active and parked resistance. Inductor loss is
+* Q = 10 at 2.0 GHz, capacitor loss Q = 50. benches/balun_design.py gives the values.
+
+.subckt balun p0 n0 p1 n1 p2 n2 lp ln
+xt0 p0 n0 lp s01 balun_way
+xt1 p1 n1 s01 s12 balun_way
+xt2 p2 n2 s12 ln balun_way
+.ends balun
+
+* one way: split primary series capacitor, transformer, secondary series capacitor
+.subckt balun_way p n sa sb
+cp1 p p1 7.036p
+rp1 p1 p2 0.226
+cp2 n n1 7.036p
+rn1 n1 n2 0.226
+lpri p2 pr 3.0n
+rpri pr n2 3.77
+lsec sa sr 0.9075n
+rsec sr s1 1.140
+cs s1 s2 11.63p
+rcs s2 sb 0.137
+kx lpri lsec 0.8
+
+* bleed resistors give the primary and secondary loops a DC path
+rbleed_p p p1 100k
+rbleed_n n n1 100k
+rbleed_s s1 s2 100k
+.ends balun_way

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, and a second time later by reading the plan and the
+specification. Each finding below was worked as a concrete case. The table gives
+the failing case, its severity, what was done, and the bench or run that covers
+it. Figures named here are in the README's results table with the run that made
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At 10 CPU-seconds per simulated nanosecond the benches needed about
+       2,500 ns, or 210 minutes of CI on two cores.
+     - Fatal
+     - Each bench has a simulated-time budget (about 1,450 ns in all), trim
+       runs one transient a pass, and planted faults use the function bench.
+       The decks set xtrtol = 7 because XSPICE otherwise drops trtol to 1.
+     - CPU cost per simulated ns of the full-scale deck and the CI wall time,
+       both in the README.
+   * - R2
+     - With 100 pF on vdd a full-scale park rang vdd by about 0.15 V, so a
+       parked NMOS saw 1.47 V at ff_cold.
+     - Serious
+     - 2.2 nF on vdd and 4.4 nF on vpa of MOS capacitors, the bulk of each
+       behind silicided poly, so the package resonance peaks at Q = 1.4. The
+       stress bench parks all ways at l = 18 and pulls rst_n low at l = 18.
+     - Rows vpeak_l18, vpeak_l14 and vpeak_unpark at every corner.
+   * - R3
+     - The retime output landed 80 to 200 ps after clk_p rose, inside the P
+       latch's closed half, with under 50 ps to spare at ss_cold.
+     - Serious
+     - The retime flop runs on a delayed slot clock so that its output moves
+       about 250 ps after clk_p rises, clear of both closing edges.
+     - Row function_every_corner, and the ``make retime-shift`` run with
+       slot_clk 60 ps early and late at each corner (doc/retime_shift.md).
+   * - R4
+     - An N latch clocked by clk_p let enN move before clk_n fell, which
+       could put a runt on out_n at an un-park.
+     - Serious
+     - The N latch is clocked by clk_n at its own NAND gate, and the squarer
+       outputs are cross-coupled to hold their skew under 5 ps.
+     - Row function_every_corner (runt pulses count as errors) and row
+       vpeak_unpark.
+   * - R5
+     - rst_n cleared only the encoder, so with no carrier a way could stay
+       with out_p at vpa and out_n at ground, about 0.17 A through the
+       winding.
+     - Serious
+     - rst_n clears the retime flop and both latches asynchronously, so the
+       gates park every way without any clock.
+     - Startup bench: a vdd ramp with no carrier and rst_n low, and the
+       carrier stopped at full duty followed by rst_n low, each printing the
+       highest output and the vpa current (rows park_ramp_ivpa and
+       park_stop_ivpa).
+   * - R6
+     - With the trim segments off in park, the parked loop resistance was
+       2.4 ohm above the active one, which bowed l = 6 and 12 by 0.24 LSB.
+     - Serious
+     - A park segment of the conductance of code 4 is on only while its way
+       is parked.
+     - Row level_sweep_typical now; rows level_error_after_trim and
+       model_agreement once the model exists.
+   * - R7
+     - A 0.5% largest step and a 3% range cannot both hold with three binary
+       segments.
+     - Minor
+     - A unit segment of about 6% of the main section, for a largest step of
+       about 0.3% and a range of about 1.4% at tt.
+     - Rows trim_spread_before, trim_spread_after and trim_steps.
+   * - R8
+     - The gate-drive budget counted the bridge gates but not the taper.
+     - Minor
+     - The budget uses 15 mW per millimetre of bridge width.
+     - Rows pae_full_scale and power_total_typical.
+   * - R9
+     - The encoder runs in co-simulation and draws no supply current, so
+       total power and PAE leave out about 2 mW.
+     - Minor
+     - The full-scale bench prints a note saying so until the routed encoder
+       is simulated as transistors.
+     - Full-scale bench output.
+   * - S1
+     - A capacitance-only extraction of the output stage leaves out the
+       wiring resistance of the output, vpa and vss paths, about 0.7 ohm a
+       branch, which can take 0.7 dB off the 16.5 dBm expected at ss_hot and
+       hide unequal wiring between the ways.
+     - Serious
+     - The schematic carries 0.3 ohm in each output branch and 0.1 ohm in
+       each way's vpa and vss feed. The layout is not drawn yet; its
+       extracted runs must add the drawn resistance of these paths for each
+       way.
+     - Row pout_full_scale on the schematic now. The extracted part is on
+       the pending list with the layout.
+   * - S2
+     - The trim procedure leaves code 4 in nearly every sample, so swapped,
+       reversed or dead trim segments pass every row.
+     - Serious
+     - A trim-table bench measures way 0 at every code and ways 1 and 2 at
+       codes 0 and 7 on transistors. It writes the table that the trim
+       procedure uses and fails on a step of the wrong sign or size, a way
+       whose range differs, or a committed table that no longer matches.
+     - Row trim_steps.

@@ -1,0 +1,275 @@
+# Figures of the whole-circuit benches
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from model import coding, measure
+from model.measure import MeasureError
+from model.raw import read_raw
+
+FREQUENCY = 2.0e9
+PERIOD = 1.0 / FREQUENCY
+FRAME_CYCLES = coding.SLOTS * coding.CYCLES_PER_SLOT
+LOAD_OHM = 25.0
+WAYS = range(coding.WAYS)
+OUTPUT_STAGE = "xdut.xcore.xout."
+
+
+def supply(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def vector(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the raw file has no vector {name}") from None
+
+
+def rising_edges(time, values, threshold):
+    above = values > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
+        values[index + 1] - values[index])
+
+
+def frames(time, waves, vdd):
+    """Rising edges of the frame output and the code sampled with each."""
+    rises = rising_edges(time, vector(waves, "v(frame)"), vdd / 2)
+    if len(rises) == 0:
+        raise MeasureError("the frame output never rises")
+    codes = []
+    for rise in rises:
+        sample = rise - 0.2e-9
+        bits = [np.interp(sample, time, vector(waves, f"v(code{bit})")) > vdd / 2 for bit in range(5)]
+        codes.append(sum(1 << bit for bit, high in enumerate(bits) if high))
+    return rises, codes
+
+
+def latency(time, waves, rises, vpa):
+    """Frame output rise to the first output half-cycle of that frame, from the first active frame."""
+    first = min((edges[0] for edges in (rising_edges(time, vector(waves, f"v(out{way}_p)"), vpa / 2)
+                                        for way in WAYS) if len(edges)), default=None)
+    if first is None:
+        raise MeasureError("no output ever rises")
+    before = rises[rises < first]
+    if len(before) == 0:
+        raise MeasureError("an output rises before the first frame")
+    delay = first - before[-1]
+    if not 0 < delay < coding.CYCLES_PER_SLOT * PERIOD:
+        raise MeasureError(f"frame to output delay of {delay * 1e9:.3f} ns is outside one slot")
+    return delay
+
+
+def frame_windows(time, waves, vdd, vpa):
+    """Whole-frame windows at the outputs, each (start, stop, code), with the last one cut at the run's end."""
+    rises, codes = frames(time, waves, vdd)
+    delay = latency(time, waves, rises, vpa)
+    windows = []
+    for rise, code in zip(rises, codes):
+        start = rise + delay - PERIOD / 4
+        windows.append((start, start + FRAME_CYCLES * PERIOD, code))
+    return windows
+
+
+def complete(windows, time):
+    return [window for window in windows if window[1] <= time[-1]]
+
+
+def fullscale(args):
+    time, waves = read_raw("fullscale.raw")
+    vdd, vpa = supply("vdd"), supply("vpa")
+    start, cycles = args.start * 1e-9, args.cycles
+    stop = start + cycles * PERIOD
+
+    print(f"measuring {cycles} carrier cycles from {start * 1e9:.1f} ns")
+    output = measure.fundamental(time, vector(waves, "v(lp)") - vector(waves, "v(ln)"), FREQUENCY, start, cycles)
+    pout_w = abs(output) ** 2 / (2 * LOAD_OHM)
+    pvdd_w = -vdd * measure.average(time, vector(waves, "i(vvdd)"), start, stop)
+    pvpa_w = -vpa * measure.average(time, vector(waves, "i(vvpa)"), start, stop)
+    pin_w = sum(measure.average(time, -vector(waves, f"v(rf_{side})") * vector(waves, f"i(vrf_{side})"), start, stop)
+                for side in "pn")
+    ptotal_w = pvdd_w + pvpa_w
+
+    print("note: the encoder runs in co-simulation and draws no supply current, so ptotal_mw and pae_pct leave it out")
+    print(f"pout_dbm = {measure.power_dbm(abs(output), LOAD_OHM):.3f}")
+    print(f"pae_pct = {measure.pae_percent(pout_w, pin_w, ptotal_w):.2f}")
+    print(f"ptotal_mw = {ptotal_w * 1e3:.2f}")
+    print(f"pvdd_mw = {pvdd_w * 1e3:.2f}")
+    print(f"pvpa_mw = {pvpa_w * 1e3:.2f}")
+    print(f"pin_mw = {pin_w * 1e3:.3f}")
+
+
+def output_devices(netlist, subckt="output_stage"):
+    """MOS devices of the output stage whose drain or source reaches an output port."""
+    ports, lines = subckt_lines(netlist, subckt)
+    outputs = {port for port in ports if port.startswith("out")}
+    # Nets joined to an output by a wire estimate count as the output
+    for parts in lines:
+        if parts[0][0].lower() == "r" and (parts[1] in outputs) != (parts[2] in outputs):
+            outputs.update(parts[1:3])
+    devices = []
+    for parts in lines:
+        if parts[0][0].lower() == "x" and len(parts) > 5 and parts[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source = parts[1:4]
+            if drain in outputs or source in outputs:
+                devices.append((parts[0], drain, gate, source))
+    if not devices:
+        raise MeasureError(f"no output devices found in {subckt}")
+    return devices
+
+
+def stress(args):
+    time, waves = read_raw("stress.raw")
+    vdd, vpa = supply("vdd"), supply("vpa")
+    devices = output_devices(args.netlist)
+    print(f"judging {len(devices)} output devices")
+    nets = {net: vector(waves, f"v({OUTPUT_STAGE}{net})")
+            for _, drain, gate, source in devices for net in (drain, gate, source)}
+
+    # Sort every stretch of the run by what the outputs do there
+    classes = {"l18": [], "l14": [], "unpark": []}
+    windows = frame_windows(time, waves, vdd, vpa)
+    previous = 0
+    for index, (start, stop, code) in enumerate(windows):
+        if index == len(windows) - 1:
+            stop = time[-1]
+        stop = min(stop, time[-1])
+        if code > 0 and previous == 0:
+            classes["unpark"].append((start, start + 1.25 * PERIOD))
+            start += 1.25 * PERIOD
+        level = code if code > 0 else previous
+        if level == 18:
+            classes["l18"].append((start, stop))
+        elif level == 14:
+            classes["l14"].append((start, stop))
+        previous = code
+
+    for name, spans in classes.items():
+        if not spans:
+            raise MeasureError(f"the run has no stretch for vpeak_{name}")
+        mask = np.zeros(len(time), dtype=bool)
+        for start, stop in spans:
+            mask |= (time >= start) & (time <= stop)
+        peak, device, term = measure.device_peak({net: values[mask] for net, values in nets.items()}, devices)
+        print(f"vpeak_{name}_v = {peak:.4f}")
+        print(f"worst {name}: {term} of {device}")
+
+
+def function(args):
+    time, waves = read_raw("function.raw")
+    vdd, vpa = supply("vdd"), supply("vpa")
+    windows = complete(frame_windows(time, waves, vdd, vpa), time)
+    if len(windows) < args.frames:
+        raise MeasureError(f"{len(windows)} whole frames, {args.frames} expected")
+    outputs = {way: (vector(waves, f"v(out{way}_p)"), vector(waves, f"v(out{way}_n)")) for way in WAYS}
+
+    def expected(code):
+        return [coding.CYCLES_PER_SLOT * count for count in coding.slot_counts(code)]
+
+    errors, report = measure.cycle_errors(time, outputs, vpa, FREQUENCY, windows, expected)
+    for start, code, way, whole_p, whole_n, runts, wanted in report:
+        print(f"frame at {start * 1e9:.2f} ns, code {code}, way {way}: "
+              f"{whole_p} P and {whole_n} N cycles of {wanted}, {runts} runts")
+    print(f"cycle_errors = {errors}")
+
+
+def sweep(args):
+    time, waves = read_raw("sweep.raw")
+    vdd, vpa = supply("vdd"), supply("vpa")
+    windows = complete(frame_windows(time, waves, vdd, vpa), time)
+    output = vector(waves, "v(lp)") - vector(waves, "v(ln)")
+    amplitudes = {}
+    for start, stop, code in windows:
+        if code in amplitudes:
+            raise MeasureError(f"code {code} is swept twice")
+        amplitudes[code] = abs(measure.fundamental(time, output, FREQUENCY, start, FRAME_CYCLES))
+        print(f"code {code}: fundamental {amplitudes[code] * 1e3:.2f} mV")
+    missing = set(args.codes) - set(amplitudes)
+    if missing:
+        raise MeasureError(f"codes {sorted(missing)} were not swept")
+    error, level = measure.level_error_lsb(amplitudes)
+    print(f"worst level {level}")
+    print(f"level_error_lsb = {error:.4f}")
+
+
+def subckt_lines(netlist, subckt):
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"{netlist} has no subcircuit {subckt}")
+    lines = [line.split() for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    return match.group(1).split(), lines
+
+
+def feed_resistors(netlist, port="vpa", subckt="output_stage"):
+    """Resistors of the output stage that join `port` to a way's feed, as (node, ohms)."""
+    _, lines = subckt_lines(netlist, subckt)
+    feeds = []
+    for parts in lines:
+        if parts[0][0].lower() == "r" and port in parts[1:3]:
+            node = parts[2] if parts[1] == port else parts[1]
+            try:
+                feeds.append((node, float(parts[3])))
+            except (IndexError, ValueError):
+                raise MeasureError(f"unparsed resistor line: {' '.join(parts)}") from None
+    if not feeds:
+        raise MeasureError(f"no resistor feeds {port} in {subckt}")
+    return feeds
+
+
+def park(args):
+    time, waves = read_raw("park.raw")
+    start = args.start * 1e-9
+    window = time >= start
+    if not np.any(window):
+        raise MeasureError(f"the run ends before {args.start:.1f} ns")
+    case = args.case
+    out_max = max(float(np.max(vector(waves, f"v({case}{way}_{side})")[window])) for way in WAYS for side in "pn")
+    supply_node = vector(waves, f"v(x{case}.vpa)")
+    current = sum((supply_node - vector(waves, f"v(x{case}.xdut.xcore.xout.{node})")) / ohms
+                  for node, ohms in feed_resistors(args.netlist))
+    print(f"out_v = {out_max:.4f}")
+    print(f"ibridge_ua = {abs(measure.average(time, current, start, time[-1])) * 1e6:.3f}")
+    print(f"ibridge_peak_ma = {np.max(np.abs(current)) * 1e3:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the whole-circuit benches")
+    commands = parser.add_subparsers(dest="bench", required=True)
+    command = commands.add_parser("fullscale")
+    command.add_argument("--start", type=float, default=12.0, help="window start in ns")
+    command.add_argument("--cycles", type=int, default=24)
+    command = commands.add_parser("stress")
+    command.add_argument("--netlist", default="cells.spice")
+    command = commands.add_parser("function")
+    command.add_argument("--frames", type=int, default=3)
+    command = commands.add_parser("sweep")
+    command.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 6, 9, 12, 14, 17, 18])
+    command = commands.add_parser("park")
+    command.add_argument("case", choices=["ramp", "stop"])
+    command.add_argument("--start", type=float, required=True, help="judged from here to the end, in ns")
+    command.add_argument("--netlist", default="cells.spice")
+    args = parser.parse_args(argv)
+    try:
+        os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+        {"fullscale": fullscale, "stress": stress, "function": function, "sweep": sweep, "park": park}[args.bench](args)
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+# Tests of the bench figures on synthetic runs
+
+import numpy as np
+import pytest
+
+from model import coding, post
+from model.raw import write_raw
+
+PERIOD = post.PERIOD
+STEP = 2e-12
+SUPPLY = 1.2
+CODES = [1, 14, 17]
+FIRST_FRAME = 5e-9
+LATENCY = 1.75e-9
+
+
+def synthetic_run(codes=CODES, drop=None):
+    """Frame output, code pins and ideal bridge outputs for one frame of each code."""
+    frames = len(codes)
+    stop = FIRST_FRAME + LATENCY + (frames * coding.SLOTS * coding.CYCLES_PER_SLOT + 2) * PERIOD
+    time = np.arange(0, stop, STEP)
+    vectors = {"v(frame)": np.zeros_like(time)}
+    for bit in range(5):
+        vectors[f"v(code{bit})"] = np.zeros_like(time)
+    outputs = {f"v(out{way}_{side})": np.zeros_like(time) for way in range(3) for side in "pn"}
+    frame_cycles = coding.SLOTS * coding.CYCLES_PER_SLOT
+    for index, code in enumerate(codes):
+        rise = FIRST_FRAME + index * frame_cycles * PERIOD
+        vectors["v(frame)"][(time >= rise) & (time < rise + 2e-9)] = SUPPLY
+        for bit in range(5):
+            vectors[f"v(code{bit})"][time >= rise - 3e-9] = SUPPLY * ((code >> bit) & 1)
+        start = rise + LATENCY
+        for cycle in range(frame_cycles):
+            slot = cycle // coding.CYCLES_PER_SLOT
+            for way in range(3):
+                if not coding.way_on(code, way, slot) or (index, way, cycle) == drop:
+                    continue
+                begin = start + cycle * PERIOD
+                outputs[f"v(out{way}_p)"][(time >= begin) & (time < begin + PERIOD / 2)] = SUPPLY
+                outputs[f"v(out{way}_n)"][(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = SUPPLY
+    vectors.update(outputs)
+    return time, vectors
+
+
+def run_function(tmp_path, monkeypatch, capsys, **kwargs):
+    time, vectors = synthetic_run(**kwargs)
+    write_raw(tmp_path / "function.raw", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
+    status = post.main(["function"])
+    return status, capsys.readouterr().out
+
+
+def test_function_counts_a_clean_run(tmp_path, monkeypatch, capsys):
+    status, output = run_function(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert "cycle_errors = 0" in output
+
+
+def test_function_counts_a_missing_cycle(tmp_path, monkeypatch, capsys):
+    status, output = run_function(tmp_path, monkeypatch, capsys, drop=(1, 2, 3))
+    assert status == 0
+    assert "cycle_errors = 2" in output
+
+
+def test_function_fails_without_its_vectors(tmp_path, monkeypatch, capsys):
+    time, vectors = synthetic_run()
+    del vectors["v(out1_n)"]
+    write_raw(tmp_path / "function.raw", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
+    assert post.main(["function"]) == 1
+
+
+def test_function_fails_without_the_supply(tmp_path, monkeypatch, capsys):
+    time, vectors = synthetic_run()
+    write_raw(tmp_path / "function.raw", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
+    assert post.main(["function"]) == 1
+
+
+def test_frame_windows_follow_the_outputs(tmp_path):
+    time, vectors = synthetic_run()
+    windows = post.frame_windows(time, {name.lower(): values for name, values in vectors.items()}, SUPPLY, SUPPLY)
+    assert [code for _, _, code in windows] == CODES
+    assert windows[0][0] == pytest.approx(FIRST_FRAME + LATENCY - PERIOD / 4, abs=5e-12)
+    assert windows[1][0] - windows[0][0] == pytest.approx(24 * PERIOD, abs=5e-12)
+
+
+def test_output_devices_from_a_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt output_stage d0p out0_p vdd vpa vss\n"
+        "XMa sw0p g0p vpa0 vpa0 sg13_lv_pmos w=740u l=0.13u\n"
+        "XMb sw0p g0p vss vss sg13_lv_nmos w=232u l=0.13u\n"
+        "XMc g0p d0p vdd vdd sg13_lv_pmos w=200u l=0.13u\n"
+        "Rw0p sw0p out0_p 0.3\n"
+        "Rwvpa0 vpa vpa0 0.1\n"
+        ".ends\n")
+    assert post.output_devices(netlist) == [("XMa", "sw0p", "g0p", "vpa0"), ("XMb", "sw0p", "g0p", "vss")]
+    assert post.feed_resistors(netlist) == [("vpa0", 0.1)]
+    with pytest.raises(post.MeasureError):
+        post.output_devices(tmp_path / "missing.spice")

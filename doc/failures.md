@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures come from schematic simulations unless stated.
+
+## Squarer
+
+**Clocks never settled at ss_cold.** A first inverter of 3/6.6 um drove a second stage 2.7 times its input width and had a gain of about 1 at 2 GHz, so the duty stayed at 57%. The first stage was widened to 6/13.2 um (fanout 1.3 into the second stage) and the coupling capacitor raised to 386 fF.
+
+**Duty skewed by trip-point mismatch.** The first two stages used different finger widths, so their trip points differed by 45 mV at ss_cold. Both stages now use the same finger width.
+
+**Skew of -5.4 ps at tt.** A P/N ratio of 2.5 in every stage made clk_p and clk_n cross unevenly. The ratio is 2.2 and the output PMOS is 44 um.
+
+**Optimistic phase margin.** A two-node ratio method read 91 deg where the loop has 82 deg. The stability bench now uses Middlebrook's double injection in its Norton form, which agreed with a series-source reference to 0.1 deg.
+
+**Start-up edges paired wrongly.** The 20-80% edge measure searched both crossings from the same time and paired unrelated edges. The 80% crossing is now searched from the 20% one.
+
+## Output stage
+
+**Crowbar between main and segment devices.** With the last driver stage sped up and the segment NAND and NOR drivers left as they were, the main and segment devices conducted against each other, and the unloaded vpa power rose from 11.6 to 19.5 mW. The segment drivers are now scaled with the last stage.
+
+**Bridge gate edges slow at ss_hot.** A fanout-4 last stage gave 104 and 120 ps edges at ss_hot and 16.11 dBm. A fanout-2 last stage gives 71 and 77 ps and 16.43 dBm, which is most of the gain for its power. The 50 ps target is still missed at ss_hot, and the predriver must drive about 850 um of gate on each d input.
+
+**Timestep too small on the supplies in the stage bench.** The stage bench stopped on the supply nodes at carrier edges. Placing the package resistance before its inductance and setting abstol = 1e-9 and vntol = 1e-5 cured it there without moving the tt figures.
+
+## Whole circuit
+
+**Singular matrix in the balun.** The series tuning capacitors left the primary loops and the secondary chain without a DC path, so the operating point failed. Each series capacitor has a 100 kohm bleed resistor across it, which changes its Q by less than 1%.
+
+**Standard cells defined twice.** The kit's standard-cell library was included in every deck while the sign-off tool already adds the cells that a deck uses. The library include was removed.
+
+**Encoder never reset.** The encoder's asynchronous reset acts on a falling edge of rst_n, and rst_n started low with no edge, so the registers stayed unknown and the ways never ran. The bench slot clock now starts high, so its first falling edge arrives while rst_n is still low and the co-simulated registers are cleared as in silicon.
+
+**Double clock edges in the encoder.** An adc_bridge with separate low and high thresholds passes an unknown state between them, and Icarus counts 1 to X and X to 0 as two falling edges. Both thresholds are set to half the supply.
+
+**Whole-circuit transient far over its CPU budget.** The first full-scale run took 36 CPU-seconds per simulated nanosecond, against a budget of 7. ngspice lowers trtol to 1 when XSPICE devices are present, and the deck forced a 1 ps step. The decks set xtrtol = 7 and a 10 ps print step, which let the time step follow the truncation error.
+
+**Level transfer bowed by the bench balun.** The first balun tuned each primary with a series capacitor to near resonance, so a parked way's primary formed a low-impedance loop that loaded the shared secondary. A way alone then saw about 12 ohm instead of more than the 30 ohm of full scale, its current doubled, and the output depended strongly on the difference between a way's active and parked resistance. The sweep at tt read 0.54 LSB at l = 6, and a trim unit moved a lone way by 3% instead of 0.3%. The balun now cancels only 60% of each winding's reactance, chosen by benches/balun_design.py so that a 2 ohm difference between active and parked resistance moves the transfer by less than 1%.
+
+**Parked nodes swing below ground.** A parked way carries the whole loop current through its NMOS devices, about 75 mA peak at full scale, so its outputs move about 0.26 V below ground at tt. An off PMOS there sees its vdd-level gate and the 1.2 V vpa against that, 1.46 V in all, above the 1.4 V row. The device-voltage budget allowed 30 mV for this term. Not fixed yet: stress rows are on the pending list.
