@@ -38,8 +38,11 @@ them.
      - The retime output landed 80 to 200 ps after clk_p rose, inside the P
        latch's closed half, with under 50 ps to spare at ss_cold.
      - Serious
-     - The retime flop runs on a delayed slot clock so that its output moves
-       about 250 ps after clk_p rises, clear of both closing edges.
+     - The retime flop runs on a delayed slot clock, so that its output moves
+       between the P latch's closing edges at every corner: about 155 ps
+       after clk_p rises at tt, 105 ps at ff_cold and 260 to 275 ps at
+       ss_cold. A fixed 250 +- 60 ps placement cannot hold, because every
+       delay in the path grows 1.7 times from tt to ss_cold.
      - Row function_every_corner, and the ``make retime-shift`` run with
        slot_clk 60 ps early and late at each corner (doc/retime_shift.md).
    * - R4

@@ -22,10 +22,10 @@ FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
 
 # Test-mode schedule: each way alone for one step, measured after it settles
-STEP_NS = 8.0
+STEP_NS = 6.0
 FIRST_STEP_NS = 3.0
 SETTLE_CYCLES = 4
-MEASURE_CYCLES = 10
+MEASURE_CYCLES = 8
 
 
 def read_table(path=TABLE):
@@ -182,7 +182,13 @@ def bench(args):
     before = way_readings(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS), "before"))
     print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
     codes = choose_codes(before, table)
-    after = way_readings(*simulate(pass_deck(codes), "after"))
+
+    # Skip the second pass when no code moved, because it would repeat the first exactly
+    if codes == [DEFAULT_CODE] * coding.WAYS:
+        print("every way stays at the default code, so the after-trim reading is the before-trim one")
+        after = before
+    else:
+        after = way_readings(*simulate(pass_deck(codes), "after"))
     print("after trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(after)))
     print(f"trim codes: {' '.join(str(code) for code in codes)}")
     print(f"spread_before_pct = {measure.spread_percent(before):.4f}")

@@ -1,20 +1,21 @@
 gate and predriver of one way
 
-* Bench inverter from kit devices
+* Build a bench inverter from kit devices
 .subckt bench_inv a y vdd vss wn=1u wp=2.2u ngn=1 ngp=1
 XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} m=1
 XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} m=1
 .ends
 
-* Supplies, the way on its own rail
+* Feed the way from its own rail
 Vdd vdd 0 {vdd}
 Vway vway 0 {vdd}
 
-* Slot clock, rising at 1 ns and every 2 ns after
+* Drive slot_clk, rising at 1 ns and every 2 ns after
 Vslot slot_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 Rslot slot_src slot_clk 200
 
-* Carrier clocks, 80 ps after slot_clk at the pins at tt
+* Drive the carrier clocks 80 ps after slot_clk at the pins at tt
+* carrier_delay sets that lag together with the two bench inverters, so retune it when they change.
 * The carrier stops with clk_p high at 22.1 ns while the way is active.
 .param carrier_delay=487p
 Vcp cp_pulse 0 pulse(0 {vdd} {carrier_delay} 30p 30p 220p 500p)
@@ -27,25 +28,26 @@ Xcp2 cp_mid clk_p vdd 0 bench_inv wn=8u wp=18u ngn=4 ngp=8
 Xcn1 cn_ideal cn_mid vdd 0 bench_inv wn=2u wp=4.4u ngn=1 ngp=2
 Xcn2 cn_mid clk_n vdd 0 bench_inv wn=8u wp=18u ngn=4 ngp=8
 
-* PWM bits 1 1 0 1 0 0 1 1 for the slots at 5 to 19 ns, then 1 while parking
+* Launch PWM bits 1 1 0 1 0 0 1 1 for the slots at 5 to 19 ns, then 1 while parking
 Vpwm pwm_src 0 pwl(0 0 3.975n 0 4.025n {vdd} 7.975n {vdd} 8.025n 0 9.975n 0 10.025n {vdd}
 + 11.975n {vdd} 12.025n 0 15.975n 0 16.025n {vdd})
 Xpwm1 pwm_src pwm_mid vdd 0 bench_inv wn=0.5u wp=1.1u
 Xpwm2 pwm_mid pwm vdd 0 bench_inv wn=1u wp=2.2u
 
-* Reset low to 4 ns and again from 23 ns
+* Hold reset low to 4 ns and again from 23 ns
 Vrst rst_n 0 pwl(0 0 3.975n 0 4.025n {vdd} 22.975n {vdd} 23.025n 0)
 
-* Trim bits 1 0 1
+* Set trim bits 1 0 1
 Vt0 t0 0 {vdd}
 Vt1 t1 0 0
 Vt2 t2 0 {vdd}
 
-* Way under test
+* Place the way under test
 Xgate slot_clk pwm clk_p clk_n rst_n t0 t1 t2 ap an sp0 sp1 sp2 sn0 sn1 sn2 kp kn vway 0 gate
 Xpre ap an sp0 sp1 sp2 sn0 sn1 sn2 kp kn dp dn ep0 ep1 ep2 en0 en1 en2 hp hn vway 0 predriver
 
-* Copies with the slot clock 60 ps early and late
+* Add copies with slot_clk 60 ps early and late
+* They cover a 60 ps retune of the carrier delay either way.
 Vslot_early slot_early_src 0 pulse(0 {vdd} 0.915n 50p 50p 0.95n 2n)
 Rslot_early slot_early_src slot_early 200
 Vslot_late slot_late_src 0 pulse(0 {vdd} 1.035n 50p 50p 0.95n 2n)
@@ -59,7 +61,7 @@ Xfirst_an_early an_early dn_early vdd 0 bench_inv wn=8u wp=19u ngn=3 ngp=8
 Xfirst_ap_late ap_late dp_late vdd 0 bench_inv wn=8u wp=19u ngn=3 ngp=8
 Xfirst_an_late an_late dn_late vdd 0 bench_inv wn=8u wp=19u ngn=3 ngp=8
 
-* Output stage loads
+* Load the outputs like the output stage
 Xload_dp dp load_dp vdd 0 bench_inv wn=90u wp=210u ngn=30 ngp=70
 Xload_dn dn load_dn vdd 0 bench_inv wn=90u wp=210u ngn=30 ngp=70
 Cwire_dp dp 0 30f
@@ -88,7 +90,7 @@ let low = 0.2*full
 let high = 0.8*full
 let picos = 1e12
 
-* Count carrier pulses per slot at three thresholds
+* Count carrier pulses per slot at 20 and 80 percent of vdd
 echo counting carrier pulses per slot
 compose pattern values 0 0 1 1 0 1 0 0 1 1
 let points = length(time)
@@ -123,7 +125,7 @@ foreach pulse dp dn dp_early dn_early dp_late dn_late
     let slot = slot + 1
   end
 
-* Check every pulse width at half swing, runts included
+  * Check every pulse width at half swing, runts included
   let pulses = floor(mean(rise_half*(later lt 21.46e-9))*last + 0.5)
   let index = 1
   while index le pulses
@@ -175,7 +177,7 @@ while index le 5
 end
 print setup_margin_ps hold_margin_ps
 
-* Place the retimed bit between P latch closing edges
+* Place the retimed bit against the P latch closing edges
 echo timing the P latch input
 let index = 1
 while index le 5

@@ -14,6 +14,14 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Start-up edges paired wrongly.** The 20-80% edge measure searched both crossings from the same time and paired unrelated edges. The 80% crossing is now searched from the 20% one.
 
+## Gate and predriver
+
+**P latch metastable at ss_cold.** A 0.8 um latch NAND drove the heavily loaded enP, which then took over 500 ps to settle, and ap produced runt pulses. The latch now uses a larger clocked-inverter input with a PMOS clear on its inverted node.
+
+**Retime output 250 ps after clk_p failed at ss_cold.** The delay chain, the flop and the P latch all slow down about 1.7 times at ss_cold while the carrier half-period stays 250 ps, so the bit reached the P latch about 445 ps after clk_p and missed the closing edge (37 cycle errors). The chain is tuned so that the retime output moves about 155 ps after clk_p at tt, 260 to 275 ps at ss_cold and about 105 ps at ff_cold, and the flop's rise and fall were evened to within 6 ps.
+
+**RC delay stage dropped.** An rppd and cmim delay was tried to reduce the corner spread of the retime delay, but the inverter that senses the slow ramp slowed 2.2 times at ss_cold, so the spread grew.
+
 ## Output stage
 
 **Crowbar between main and segment devices.** With the last driver stage sped up and the segment NAND and NOR drivers left as they were, the main and segment devices conducted against each other, and the unloaded vpa power rose from 11.6 to 19.5 mW. The segment drivers are now scaled with the last stage.
