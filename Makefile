@@ -35,9 +35,8 @@ signoff: all
 
 # Run the function bench with slot_clk moved 60 ps early and late, at every corner
 retime-shift: all
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim signoff/triad.toml function --corner $$corner --at slot_shift=-60p,60p || exit 1; \
-	done
+	signoff sim signoff/triad.toml function --corner tt,ss_hot,ss_cold,ff_cold --at slot_shift=-60p,60p \
+	  --out build/signoff/retime_shift
 
 # Netlist a leaf cell as a subcircuit
 # xschem writes the top-level .subckt line, its continuations and .ends commented out, so they are restored here.

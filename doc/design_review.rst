@@ -33,6 +33,9 @@ them.
      - 2.2 nF on vdd and 4.4 nF on vpa of MOS capacitors, the bulk of each
        behind silicided poly, so the package resonance peaks at Q = 1.4. The
        stress bench parks all ways at l = 18 and pulls rst_n low at l = 18.
+       Simulation then showed a larger term that the budget had missed, an
+       output dip of about 0.22 V when a way un-parks (doc/failures.md), so
+       the rows are still open.
      - Rows vpeak_l18, vpeak_l14 and vpeak_unpark at every corner.
    * - R3
      - The retime output landed 80 to 200 ps after clk_p rose, inside the P
@@ -60,10 +63,12 @@ them.
      - Serious
      - rst_n clears the retime flop and both latches asynchronously, so the
        gates park every way without any clock.
-     - Startup bench: a vdd ramp with no carrier and rst_n low, and the
-       carrier stopped at full duty followed by rst_n low, each printing the
-       highest output and the vpa current (rows park_ramp_ivpa and
-       park_stop_ivpa).
+     - Benches park_ramp (a vdd ramp with no carrier, no slot clock and
+       rst_n low) and park_stop (the carrier stopped with rf_p high at full
+       duty, then rst_n low), each printing the highest output and the bridge
+       current from vpa (rows park_ramp_out, park_ramp_ibridge, park_stop_out
+       and park_stop_ibridge). They are whole-circuit decks, kept apart from
+       the squarer's start-up bench so that it stays small.
    * - R6
      - With the trim segments off in park, the parked loop resistance was
        2.4 ohm above the active one, which bowed l = 6 and 12 by 0.24 LSB.

@@ -154,6 +154,14 @@ def spread_percent(values):
     return 100.0 * (max(values) / min(values) - 1.0)
 
 
+def rising_edges(time, values, threshold):
+    """Times at which a waveform rises through `threshold`, linear between samples."""
+    above = values > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
+        values[index + 1] - values[index])
+
+
 def excursions(time, values, low, high, mid, until=math.inf):
     """Pulses of a waveform that rise above `low` before `until`.
 

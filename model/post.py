@@ -33,16 +33,9 @@ def vector(waves, name):
         raise MeasureError(f"the raw file has no vector {name}") from None
 
 
-def rising_edges(time, values, threshold):
-    above = values > threshold
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    return time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
-        values[index + 1] - values[index])
-
-
 def frames(time, waves, vdd):
     """Rising edges of the frame output and the code sampled with each."""
-    rises = rising_edges(time, vector(waves, "v(frame)"), vdd / 2)
+    rises = measure.rising_edges(time, vector(waves, "v(frame)"), vdd / 2)
     if len(rises) == 0:
         raise MeasureError("the frame output never rises")
     codes = []
@@ -55,7 +48,7 @@ def frames(time, waves, vdd):
 
 def latency(time, waves, rises, vpa):
     """Frame output rise to the first output half-cycle of that frame, from the first active frame."""
-    first = min((edges[0] for edges in (rising_edges(time, vector(waves, f"v(out{way}_p)"), vpa / 2)
+    first = min((edges[0] for edges in (measure.rising_edges(time, vector(waves, f"v(out{way}_p)"), vpa / 2)
                                         for way in WAYS) if len(edges)), default=None)
     if first is None:
         raise MeasureError("no output ever rises")

@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from model import coding, measure
 from model.measure import MeasureError
@@ -148,19 +147,13 @@ def way_readings(time, waves):
     output = waves["v(lp)"] - waves["v(ln)"]
     readings = []
     for way, step in enumerate(step_windows()):
-        edges = [edge for edge in rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
+        edges = [edge for edge in measure.rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
                  if edge > step * 1e-9]
         if not edges:
             raise MeasureError(f"way {way} never drives in its test step")
         start = edges[0] + SETTLE_CYCLES * PERIOD - PERIOD / 4
         readings.append(abs(measure.fundamental(time, output, FREQUENCY, start, MEASURE_CYCLES)))
     return readings
-
-
-def rising_edges(time, values, threshold):
-    above = values > threshold
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    return time[index + 1]
 
 
 def simulate(text, name):

@@ -208,3 +208,11 @@ def test_pulse_after_the_window_is_not_judged():
     time = np.linspace(0, 1e-9, 1001)
     values = 1.2 * (time > 0.5e-9)
     assert measure.count_cycles(time, values, 1.2, PERIOD, 0.0, 0.4e-9) == (0, 0)
+
+
+def test_rising_edges_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    values = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    edges = measure.rising_edges(time, values, 0.6)
+    assert edges == pytest.approx([0.6e-9, 3.1e-9])
+    assert len(measure.rising_edges(time, -values, 0.6)) == 0

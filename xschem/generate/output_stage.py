@@ -115,10 +115,10 @@ def build():
             # Park segment
             sheet.mos("n", x0 + 1200, y + 120, f"Mk{tag}", PARK, switch, f"gk{tag}", vss, vss,
                       "as wide as the main NMOS, to hold a parked output within 0.2 V of ground")
-            sheet.mos("p", x0 + 1200, y + 300, f"Mkbp{tag}", (2, 1), f"kb{tag}", f"k{tag}", "vdd", "vdd",
-                      "minimum park buffer")
-            sheet.mos("n", x0 + 1200, y + 420, f"Mkbn{tag}", (1, 1), f"kb{tag}", f"k{tag}", "vss", "vss",
-                      "minimum park buffer")
+            sheet.mos("p", x0 + 1200, y + 300, f"Mkbp{tag}", (8, 2), f"kb{tag}", f"k{tag}", "vdd", "vdd",
+                      "fanout 4 into the park gate driver")
+            sheet.mos("n", x0 + 1200, y + 420, f"Mkbn{tag}", (3, 1), f"kb{tag}", f"k{tag}", "vss", "vss",
+                      "fanout 4 into the park gate driver")
             sheet.mos("p", x0 + 1200, y + 600, f"Mkdp{tag}", (32, 8), f"gk{tag}", f"kb{tag}", "vpa", "vpa",
                       "park gate within a few 10 ps, high level at vpa")
             sheet.mos("n", x0 + 1200, y + 720, f"Mkdn{tag}", (12, 3), f"gk{tag}", f"kb{tag}", "vss", "vss",

@@ -44,4 +44,9 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Level transfer bowed by the bench balun.** The first balun tuned each primary with a series capacitor to near resonance, so a parked way's primary formed a low-impedance loop that loaded the shared secondary. A way alone then saw about 12 ohm instead of more than the 30 ohm of full scale, its current doubled, and the output depended strongly on the difference between a way's active and parked resistance. The sweep at tt read 0.54 LSB at l = 6, and a trim unit moved a lone way by 3% instead of 0.3%. The balun now cancels only 60% of each winding's reactance, chosen by benches/balun_design.py so that a 2 ohm difference between active and parked resistance moves the transfer by less than 1%.
 
-**Parked nodes swing below ground.** A parked way carries the whole loop current through its NMOS devices, about 75 mA peak at full scale, so its outputs move about 0.26 V below ground at tt. An off PMOS there sees its vdd-level gate and the 1.2 V vpa against that, 1.46 V in all, above the 1.4 V row. The device-voltage budget allowed 30 mV for this term. Not fixed yet: stress rows are on the pending list.
+**Output nodes dip below ground when a way un-parks.** A parked way carries the loop current through its NMOS devices, so its outputs sit up to about 0.1 V away from ground. When it un-parks, the falling bridge gate couples through the gate-drain capacitance into the output before the PMOS takes over, and the output dips to about -0.23 V for some 20 ps. A disabled trim PMOS then sees its high gate against that dip, and the bridge PMOS sees vpa across it. The stress rows read 1.46 V at tt and 1.54 V at ff_cold (stress bench, schematic, first balun). The device-voltage budget had allowed 30 mV for this term. Attempts so far:
+
+1. The balun retune above. Stress at tt 1.45 to 1.46 V and at ff_cold 1.54 V (stress bench, schematic).
+2. Every last driver stage that sets an output device's gate (bridge, trim NAND and NOR, park) now runs on vpa instead of vdd, so no gate rises above the bridge supply, and the park NMOS is as wide as the main NMOS, so a parked output stays closer to ground. Stress at tt 1.39 to 1.40 V and at ff_cold 1.43 V (stress bench, schematic). The dip itself only moved from -0.23 to -0.22 V, so the remaining excess is the dip.
+
+Not fixed yet, and the rows stay on the pending list. What is left to try is a small capacitance on each output node against the coupled charge, at about 1.4 mW a node, or a slower falling edge on the bridge gate at the fast corner.
