@@ -55,9 +55,11 @@ def latency(time, waves, rises, vpa):
     before = rises[rises < first]
     if len(before) == 0:
         raise MeasureError("an output rises before the first frame")
+    # The first half-cycle comes half a slot, one pipeline cycle and the driver delay after the frame output,
+    # so anything past one and a half slots means the frames and outputs are misaligned.
     delay = first - before[-1]
-    if not 0 < delay < coding.CYCLES_PER_SLOT * PERIOD:
-        raise MeasureError(f"frame to output delay of {delay * 1e9:.3f} ns is outside one slot")
+    if not 0 < delay < 1.5 * coding.CYCLES_PER_SLOT * PERIOD:
+        raise MeasureError(f"frame to output delay of {delay * 1e9:.3f} ns is over one and a half slots")
     return delay
 
 

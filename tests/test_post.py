@@ -105,3 +105,20 @@ def test_output_devices_from_a_netlist(tmp_path):
     assert post.feed_resistors(netlist) == [("vpa0", 0.1)]
     with pytest.raises(post.MeasureError):
         post.output_devices(tmp_path / "missing.spice")
+
+
+def test_slow_latency_is_accepted_and_a_slot_late_is_not(tmp_path):
+    time, vectors = synthetic_run()
+    waves = {name.lower(): values for name, values in vectors.items()}
+    rises, _ = post.frames(time, waves, SUPPLY)
+    assert post.latency(time, waves, rises, SUPPLY) == pytest.approx(LATENCY, abs=5e-12)
+
+    def delayed(seconds):
+        shift = int(round(seconds / STEP))
+        return {name: (np.concatenate((np.zeros(shift), values[:-shift])) if name.startswith("v(out") else values)
+                for name, values in waves.items()}
+
+    # Slow corners put the first half-cycle just past 2 ns, a whole slot late is a misalignment
+    assert post.latency(time, delayed(0.5e-9), rises, SUPPLY) == pytest.approx(LATENCY + 0.5e-9, abs=5e-12)
+    with pytest.raises(post.MeasureError):
+        post.latency(time, delayed(2.0e-9), rises, SUPPLY)
