@@ -73,8 +73,11 @@ them.
      - With the trim segments off in park, the parked loop resistance was
        2.4 ohm above the active one, which bowed l = 6 and 12 by 0.24 LSB.
      - Serious
-     - A park segment of the conductance of code 4 is on only while its way
-       is parked.
+     - A park segment is on only while its way is parked. It was first the
+       conductance of code 4; it is now as wide as the main NMOS, to hold a
+       parked output closer to ground, and the bench balun is tuned so that
+       a 2 ohm difference between active and parked resistance moves the
+       transfer by less than 1% (0.17 LSB measured at tt).
      - Row level_sweep_typical now; rows level_error_after_trim and
        model_agreement once the model exists.
    * - R7
