@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from model import coding, measure
 from model.measure import MeasureError
 from model.raw import read_raw
