@@ -98,22 +98,6 @@ class Sheet:
         self.note(x0 + 120, y0 - 40, why)
         self.note(x0 + 120, y0 + 90, why)
 
-    def resistor(self, name, plus, minus, width, length, why):
-        x0, y0 = self.place()
-        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x0} {y0} 0 0 {{name={name} w={width:g}e-6 l={length:g}e-6 "
-                          f"model=rppd body=vss spiceprefix=X b=0 m=1}}")
-        self.label(x0, y0 - 30, plus)
-        self.label(x0, y0 + 30, minus)
-        self.note(x0 + 60, y0 - 10, why)
-
-    def capacitor(self, name, plus, minus, side, why):
-        x0, y0 = self.place()
-        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x0} {y0} 0 0 {{name={name} model=cap_cmim "
-                          f"w={side:g}e-6 l={side:g}e-6 m=1 spiceprefix=X}}")
-        self.label(x0, y0 - 30, plus)
-        self.label(x0, y0 + 30, minus)
-        self.note(x0 + 60, y0 - 10, why)
-
     def wire(self, name, net, value, why="wire estimate"):
         x0, y0 = self.place()
         self.lines.append(f"C {{capa.sym}} {x0} {y0} 0 0 {{name={name} m=1 value={value} footprint=1206 device=capacitor}}")
