@@ -20,32 +20,32 @@ The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, out
 
 Nothing is drawn yet, so every figure comes from a schematic simulation in ngspice and none from an extracted layout. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
-The figures below are from the CI run of commit e54e905 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/triad.toml`), all on schematic netlists. The worst corner is given, with the spread over the corners or samples that the row names.
+The figures below are from the CI run of commit 4406856 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/triad.toml`), all on schematic netlists. The worst corner is given, with the spread over the corners or samples that the row names.
 
 | row | limit | result | worst at | range | status |
 |---|---|---|---|---|---|
-| pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.20 dBm | ss_hot | 16.20 to 18.13 | met on the schematic, not extracted |
-| pae_full_scale (fullscale.pae_pct) | at least 20% | 26.9% | ss_hot | 26.9 to 29.1 | met on the schematic, not extracted |
-| pae_stretch (fullscale.pae_pct) | at least 30% | 26.9% | ss_hot | 26.9 to 29.1 | stretch, missed |
-| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 209.5 mW | tt | | met |
-| vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.50 V | ss_cold | 1.42 to 1.50 | missed, pending |
-| vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.505 V | ss_cold | 1.43 to 1.505 | missed, pending |
-| vpeak_unpark (stress.vpeak_unpark_v) | at most 1.4 V | 1.29 V | ff_cold | 1.20 to 1.29 | met |
-| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.61% | tt, 10 samples | 0.08 to 0.61 | met |
-| trim_spread_before (trim.spread_before_pct) | printed | 1.00% | tt, 10 samples | 0.08 to 1.00 | printed |
+| pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.34 dBm | ss_hot | 16.34 to 18.13 | met on the schematic, not extracted |
+| pae_full_scale (fullscale.pae_pct) | at least 20% | 27.4% | ss_hot | 27.4 to 29.2 | met on the schematic, not extracted |
+| pae_stretch (fullscale.pae_pct) | at least 30% | 27.4% | ss_hot | 27.4 to 29.2 | stretch, missed |
+| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 209.6 mW | tt | | met |
+| vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.48 V | ss_cold | 1.41 to 1.48 | missed, pending |
+| vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.49 V | ss_cold | 1.42 to 1.49 | missed, pending |
+| vpeak_unpark (stress.vpeak_unpark_v) | at most 1.4 V | 1.29 V | ff_cold | 1.19 to 1.29 | met |
+| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.60% | tt, 10 samples | 0.19 to 0.60 | met |
+| trim_spread_before (trim.spread_before_pct) | printed | 0.91% | tt, 10 samples | 0.19 to 0.91 | printed |
 | level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | | | | not built (model), pending |
 | model_agreement (model.error_db) | at most 0.5 dB | | | | not built, pending |
 | two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | | | | stretch, not built |
 | function_every_corner (function.cycle_errors) | 0 cycles | 0 | every corner | 0 | met |
-| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.17 LSB | tt (l = 17) | | met |
+| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.16 LSB | tt | | met |
 | squarer_startup (startup.time_ns) | at most 100 ns | 13.0 ns | ss_cold | 6.0 to 13.0 | met |
 | squarer_phase_margin (stability.phase_margin_deg) | at least 45 deg | 77.5 deg | ss_cold | 77.5 to 82.6 | met |
 | encoder rows (encoder, flow benches) | | | | | not built, pending |
-| park_ramp_out, park_stop_out (project rows) | at most 0.1 V | 0.034 V | ss_hot | 0.002 to 0.034 | met |
-| park_ramp_ibridge, park_stop_ibridge (project rows) | at most 100 uA | 3.8 uA | ff_cold | 0.4 to 3.8 | met |
+| park_ramp_out, park_stop_out (project rows) | at most 0.1 V | 0.029 V | ss_hot | 0.002 to 0.029 | met |
+| park_ramp_ibridge, park_stop_ibridge (project rows) | at most 100 uA | 3.8 uA | ff_cold | 0.2 to 3.8 | met |
 | trim_steps (project row, trimtable.step_errors) | 0 errors | 0 | tt | | met |
 
-At full scale and tt the macro takes 49.1 mW from vdd and 160.4 mW from vpa (209.5 mW in all), and delivers 17.86 dBm. The encoder runs in co-simulation and draws no supply current, so it is left out of these totals. A trim unit moves a lone way's fundamental by 0.6% to 1.8% (trim-table bench, tt), so the trim range is about 7%, and two of the ten mismatch samples moved off the default code. The planted fault (the N latch fed from the retime flop) turns function_every_corner from met to missed.
+At full scale and tt the macro takes 48.9 mW from vdd and 160.7 mW from vpa (209.6 mW in all), and delivers 17.88 dBm. The encoder runs in co-simulation and draws no supply current, so it is left out of these totals. A trim unit moves a lone way's fundamental by 0.6% to 1.8% (trim-table bench, tt), so the trim range is about 7%, and one of the ten mismatch samples moved off the default code. The planted fault (the N latch fed from the retime flop) turns function_every_corner from met to missed.
 
 ## Running
 
@@ -73,7 +73,7 @@ make test
 
 The first whole-circuit deck, the full-scale bench at tt, at first cost about 36 CPU-seconds per simulated nanosecond (361 s for its first 10 ns), because ngspice lowers trtol to 1 when XSPICE devices are present and the deck forced a 1 ps step. With xtrtol = 7 and a 10 ps print step it costs 5.4 CPU-seconds per simulated nanosecond (131 s of user time for 24.2 ns, ngspice alone on the full-scale deck of the CI run of commit e54e905), within the budget of 7.
 
-A CI run simulates about 1,360 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 72 ns, function 4 x 43.5 ns and once more at every corner for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 25 ns a sample for ten samples plus a second pass where a code moves, and the trim table 51 ns. The CI run of commit e54e905 on this 8-core machine took 1,669 s of wall time (28 minutes) and 8,566 CPU-seconds (143 minutes). signoff runs one simulation per core, so a 2-core machine needs about 75 minutes.
+A CI run simulates about 1,360 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 72 ns, function 4 x 43.5 ns and once more at every corner for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 25 ns a sample for ten samples plus a second pass where a code moves, and the trim table 51 ns. The CI run of commit e54e905 on this 8-core machine took 1,669 s of wall time (28 minutes) and 8,566 CPU-seconds (143 minutes). The CI run of commit 4406856 took 1,626 s (27 minutes) and 8,540 CPU-seconds. signoff runs one simulation per core, so a 2-core machine needs about 75 minutes.
 
 ## Files
 

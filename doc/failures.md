@@ -48,7 +48,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 1. The balun retune above. Stress at tt 1.45 to 1.46 V and at ff_cold 1.54 V (stress bench, schematic).
 2. Every last driver stage that sets an output device's gate (bridge, trim NAND and NOR, park) now runs on vpa instead of vdd, so no gate rises above the bridge supply, and the park NMOS is as wide as the main NMOS, so a parked output stays closer to ground. Stress at tt 1.39 to 1.40 V and at ff_cold 1.43 V (stress bench, schematic). The dip itself only moved from -0.23 to -0.22 V, so the remaining excess is the dip. These figures were later found to be flattered by attempt 3's fault.
-3. The park pre-buffer was sized up (fanout 4 into the park gate driver), because the wider park NMOS turned off late and fought the first half-cycle after an un-park, which the function bench counted as runts at ss_cold and ss_hot. With the park off in time, the un-park dip is no longer damped, and stress reads 1.42 to 1.45 V at tt, ss_hot and ff_cold and 1.50 V at ss_cold, where the dip reaches -0.40 V because the slow PMOS takes longer to take over (CI run of commit e54e905, schematic). A copy with the original 56 um park segment and its original drivers read the same within 10 mV at every corner (stress bench, schematic, run outside the repository), so the park width is not the lever.
+3. The park pre-buffer was sized up (fanout 4 into the park gate driver), because the wider park NMOS turned off late and fought the first half-cycle after an un-park, which the function bench counted as runts at ss_cold and ss_hot. With the park off in time, the un-park dip is no longer damped, and stress reads 1.42 to 1.45 V at tt, ss_hot and ff_cold and 1.50 V at ss_cold, where the dip reaches -0.40 V because the slow PMOS takes longer to take over (CI run of commit e54e905, schematic). A copy with the original 56 um park segment and its original drivers read the same within 10 mV at every corner (stress bench, schematic, run outside the repository), so the park width is not the lever. Removing a 10 fF wire estimate that had been counted twice on each gate's NAND outputs then moved stress to 1.41 to 1.46 V at tt, ss_hot and ff_cold and 1.48 V at ss_cold (CI run of commit 4406856, schematic).
 
 Not fixed yet, and the rows stay on the pending list. What is left to try is a small capacitance on each output node against the coupled charge, at about 1.4 mW a node, or a bridge PMOS that takes over sooner at the slow corners.
 
