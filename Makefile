@@ -4,19 +4,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := squarer gate predriver output_stage
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists schematics encoder test fullscale signoff retime-shift trim-table clean
+.PHONY: all netlists encoder test fullscale signoff retime-shift trim-table clean
 
 all: netlists encoder
 
 netlists: $(NETLISTS)
 
 encoder: build/encoder/encoder_cosim.vvp
-
-# Rewrite the committed schematics from their generators
-schematics:
-	python3 xschem/generate/gate_predriver.py
-	python3 xschem/generate/output_stage.py > xschem/output_stage.sch
-	python3 xschem/generate/squarer.py xschem/squarer.sch
 
 # Compile the encoder for co-simulation in ngspice (d_cosim with Icarus)
 build/encoder/encoder_cosim.vvp: rtl/encoder.sv rtl/encoder_cosim.sv

@@ -17,13 +17,13 @@ xstop vdd_stop vpa_stop rf_p_stop rf_n_stop slot_stop rst_stop code_stop code_st
 + stop0_p stop0_n stop1_p stop1_n stop2_p stop2_n park_case
 
 .save v(stop0_p) v(stop0_n) v(stop1_p) v(stop1_n) v(stop2_p) v(stop2_n) i(vvpa_stop)
-+ v(xstop.vpa) v(xstop.xdut.xcore.xout.vpa0) v(xstop.xdut.xcore.xout.vpa1) v(xstop.xdut.xcore.xout.vpa2)
++ v(xstop.vpa) v(xstop.xdut.xcore.vpa0) v(xstop.xdut.xcore.vpa1) v(xstop.xdut.xcore.vpa2)
 .tran 10p 20n
 
 .control
 run
 set filetype=binary
 write park.raw v(stop0_p) v(stop0_n) v(stop1_p) v(stop1_n) v(stop2_p) v(stop2_n) i(vvpa_stop)
-+ v(xstop.vpa) v(xstop.xdut.xcore.xout.vpa0) v(xstop.xdut.xcore.xout.vpa1) v(xstop.xdut.xcore.xout.vpa2)
++ v(xstop.vpa) v(xstop.xdut.xcore.vpa0) v(xstop.xdut.xcore.vpa1) v(xstop.xdut.xcore.vpa2)
 .endc
 .end

@@ -17,22 +17,22 @@ vcode4 code4 0 pwl(0 0 38n 0 38.05n {vdd} 50n {vdd} 50.05n 0 62n 0 62.05n {vdd})
 * every terminal net of the bridge, trim and park devices
 .save v(frame) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(out2_p) v(out2_n)
-+ v(xdut.xcore.xout.vpa0) v(xdut.xcore.xout.vss0) v(xdut.xcore.xout.sw0p) v(xdut.xcore.xout.g0p)
++ v(xdut.xcore.vpa0) v(xdut.xcore.vss0) v(xdut.xcore.sw0p) v(xdut.xcore.xout.g0p)
 + v(xdut.xcore.xout.gk0p) v(xdut.xcore.xout.gsp0p0) v(xdut.xcore.xout.gsp0p1)
 + v(xdut.xcore.xout.gsp0p2) v(xdut.xcore.xout.gsn0p0) v(xdut.xcore.xout.gsn0p1)
-+ v(xdut.xcore.xout.gsn0p2) v(xdut.xcore.xout.sw0n) v(xdut.xcore.xout.g0n) v(xdut.xcore.xout.gk0n)
++ v(xdut.xcore.xout.gsn0p2) v(xdut.xcore.sw0n) v(xdut.xcore.xout.g0n) v(xdut.xcore.xout.gk0n)
 + v(xdut.xcore.xout.gsp0n0) v(xdut.xcore.xout.gsp0n1) v(xdut.xcore.xout.gsp0n2)
 + v(xdut.xcore.xout.gsn0n0) v(xdut.xcore.xout.gsn0n1) v(xdut.xcore.xout.gsn0n2)
-+ v(xdut.xcore.xout.vpa1) v(xdut.xcore.xout.vss1) v(xdut.xcore.xout.sw1p) v(xdut.xcore.xout.g1p)
++ v(xdut.xcore.vpa1) v(xdut.xcore.vss1) v(xdut.xcore.sw1p) v(xdut.xcore.xout.g1p)
 + v(xdut.xcore.xout.gk1p) v(xdut.xcore.xout.gsp1p0) v(xdut.xcore.xout.gsp1p1)
 + v(xdut.xcore.xout.gsp1p2) v(xdut.xcore.xout.gsn1p0) v(xdut.xcore.xout.gsn1p1)
-+ v(xdut.xcore.xout.gsn1p2) v(xdut.xcore.xout.sw1n) v(xdut.xcore.xout.g1n) v(xdut.xcore.xout.gk1n)
++ v(xdut.xcore.xout.gsn1p2) v(xdut.xcore.sw1n) v(xdut.xcore.xout.g1n) v(xdut.xcore.xout.gk1n)
 + v(xdut.xcore.xout.gsp1n0) v(xdut.xcore.xout.gsp1n1) v(xdut.xcore.xout.gsp1n2)
 + v(xdut.xcore.xout.gsn1n0) v(xdut.xcore.xout.gsn1n1) v(xdut.xcore.xout.gsn1n2)
-+ v(xdut.xcore.xout.vpa2) v(xdut.xcore.xout.vss2) v(xdut.xcore.xout.sw2p) v(xdut.xcore.xout.g2p)
++ v(xdut.xcore.vpa2) v(xdut.xcore.vss2) v(xdut.xcore.sw2p) v(xdut.xcore.xout.g2p)
 + v(xdut.xcore.xout.gk2p) v(xdut.xcore.xout.gsp2p0) v(xdut.xcore.xout.gsp2p1)
 + v(xdut.xcore.xout.gsp2p2) v(xdut.xcore.xout.gsn2p0) v(xdut.xcore.xout.gsn2p1)
-+ v(xdut.xcore.xout.gsn2p2) v(xdut.xcore.xout.sw2n) v(xdut.xcore.xout.g2n) v(xdut.xcore.xout.gk2n)
++ v(xdut.xcore.xout.gsn2p2) v(xdut.xcore.sw2n) v(xdut.xcore.xout.g2n) v(xdut.xcore.xout.gk2n)
 + v(xdut.xcore.xout.gsp2n0) v(xdut.xcore.xout.gsp2n1) v(xdut.xcore.xout.gsp2n2)
 + v(xdut.xcore.xout.gsn2n0) v(xdut.xcore.xout.gsn2n1) v(xdut.xcore.xout.gsn2n2)
 .tran 10p 72n
@@ -42,22 +42,22 @@ run
 set filetype=binary
 write stress.raw v(frame) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(out2_p) v(out2_n)
-+ v(xdut.xcore.xout.vpa0) v(xdut.xcore.xout.vss0) v(xdut.xcore.xout.sw0p) v(xdut.xcore.xout.g0p)
++ v(xdut.xcore.vpa0) v(xdut.xcore.vss0) v(xdut.xcore.sw0p) v(xdut.xcore.xout.g0p)
 + v(xdut.xcore.xout.gk0p) v(xdut.xcore.xout.gsp0p0) v(xdut.xcore.xout.gsp0p1)
 + v(xdut.xcore.xout.gsp0p2) v(xdut.xcore.xout.gsn0p0) v(xdut.xcore.xout.gsn0p1)
-+ v(xdut.xcore.xout.gsn0p2) v(xdut.xcore.xout.sw0n) v(xdut.xcore.xout.g0n) v(xdut.xcore.xout.gk0n)
++ v(xdut.xcore.xout.gsn0p2) v(xdut.xcore.sw0n) v(xdut.xcore.xout.g0n) v(xdut.xcore.xout.gk0n)
 + v(xdut.xcore.xout.gsp0n0) v(xdut.xcore.xout.gsp0n1) v(xdut.xcore.xout.gsp0n2)
 + v(xdut.xcore.xout.gsn0n0) v(xdut.xcore.xout.gsn0n1) v(xdut.xcore.xout.gsn0n2)
-+ v(xdut.xcore.xout.vpa1) v(xdut.xcore.xout.vss1) v(xdut.xcore.xout.sw1p) v(xdut.xcore.xout.g1p)
++ v(xdut.xcore.vpa1) v(xdut.xcore.vss1) v(xdut.xcore.sw1p) v(xdut.xcore.xout.g1p)
 + v(xdut.xcore.xout.gk1p) v(xdut.xcore.xout.gsp1p0) v(xdut.xcore.xout.gsp1p1)
 + v(xdut.xcore.xout.gsp1p2) v(xdut.xcore.xout.gsn1p0) v(xdut.xcore.xout.gsn1p1)
-+ v(xdut.xcore.xout.gsn1p2) v(xdut.xcore.xout.sw1n) v(xdut.xcore.xout.g1n) v(xdut.xcore.xout.gk1n)
++ v(xdut.xcore.xout.gsn1p2) v(xdut.xcore.sw1n) v(xdut.xcore.xout.g1n) v(xdut.xcore.xout.gk1n)
 + v(xdut.xcore.xout.gsp1n0) v(xdut.xcore.xout.gsp1n1) v(xdut.xcore.xout.gsp1n2)
 + v(xdut.xcore.xout.gsn1n0) v(xdut.xcore.xout.gsn1n1) v(xdut.xcore.xout.gsn1n2)
-+ v(xdut.xcore.xout.vpa2) v(xdut.xcore.xout.vss2) v(xdut.xcore.xout.sw2p) v(xdut.xcore.xout.g2p)
++ v(xdut.xcore.vpa2) v(xdut.xcore.vss2) v(xdut.xcore.sw2p) v(xdut.xcore.xout.g2p)
 + v(xdut.xcore.xout.gk2p) v(xdut.xcore.xout.gsp2p0) v(xdut.xcore.xout.gsp2p1)
 + v(xdut.xcore.xout.gsp2p2) v(xdut.xcore.xout.gsn2p0) v(xdut.xcore.xout.gsn2p1)
-+ v(xdut.xcore.xout.gsn2p2) v(xdut.xcore.xout.sw2n) v(xdut.xcore.xout.g2n) v(xdut.xcore.xout.gk2n)
++ v(xdut.xcore.xout.gsn2p2) v(xdut.xcore.sw2n) v(xdut.xcore.xout.g2n) v(xdut.xcore.xout.gk2n)
 + v(xdut.xcore.xout.gsp2n0) v(xdut.xcore.xout.gsp2n1) v(xdut.xcore.xout.gsp2n2)
 + v(xdut.xcore.xout.gsn2n0) v(xdut.xcore.xout.gsn2n1) v(xdut.xcore.xout.gsn2n2)
 .endc

@@ -16,7 +16,7 @@ PERIOD = 1.0 / FREQUENCY
 FRAME_CYCLES = coding.SLOTS * coding.CYCLES_PER_SLOT
 LOAD_OHM = 25.0
 WAYS = range(coding.WAYS)
-OUTPUT_STAGE = "xdut.xcore.xout."
+CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "core.spice")
 
 
 def supply(name):
@@ -103,13 +103,9 @@ def fullscale(args):
 
 
 def output_devices(netlist, subckt="output_stage"):
-    """MOS devices of the output stage whose drain or source reaches an output port."""
+    """MOS devices of the output stage whose drain or source is an output port."""
     ports, lines = subckt_lines(netlist, subckt)
     outputs = {port for port in ports if port.startswith("out")}
-    # Nets joined to an output by a wire estimate count as the output
-    for parts in lines:
-        if parts[0][0].lower() == "r" and (parts[1] in outputs) != (parts[2] in outputs):
-            outputs.update(parts[1:3])
     devices = []
     for parts in lines:
         if parts[0][0].lower() == "x" and len(parts) > 5 and parts[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -118,15 +114,50 @@ def output_devices(netlist, subckt="output_stage"):
                 devices.append((parts[0], drain, gate, source))
     if not devices:
         raise MeasureError(f"no output devices found in {subckt}")
-    return devices
+    return ports, devices
+
+
+def core_text(path=CORE):
+    try:
+        return re.sub(r"\n\+", " ", open(path).read())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def stage_probes(ports, text, prefix="xdut.xcore."):
+    """Probe name of each output-stage port, from the core's instance of the stage."""
+    core = re.search(r"^\.subckt\s+core\s+(.*?)$", text, re.M | re.I)
+    instance = re.search(r"^xout\s+(.*?)\s+output_stage\s*$", text, re.M | re.I)
+    if not core or not instance:
+        raise MeasureError("the core has no output_stage instance")
+    nets = instance.group(1).split()
+    if len(nets) != len(ports):
+        raise MeasureError(f"the core connects {len(nets)} nets to the {len(ports)} ports of output_stage")
+    core_ports = set(core.group(1).split())
+    # Core ports reach the bench under the same names
+    return {port: net if net in core_ports else prefix + net for port, net in zip(ports, nets)}
+
+
+def wiring_ohms(text, name):
+    """Value of the core's resistor `name`, a number or a parameter."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.M | re.I)
+    if not match:
+        raise MeasureError(f"the core has no resistor {name}")
+    value = match.group(1).strip("{}")
+    params = dict(re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", " ".join(re.findall(r"^\.param\s+(.*)$", text, re.M))))
+    try:
+        return float(params.get(value, value))
+    except ValueError:
+        raise MeasureError(f"unparsed value of {name}: {value}") from None
 
 
 def stress(args):
     time, waves = read_raw("stress.raw")
     vdd, vpa = supply("vdd"), supply("vpa")
-    devices = output_devices(args.netlist)
+    ports, devices = output_devices(args.netlist)
+    probes = stage_probes(ports, core_text())
     print(f"judging {len(devices)} output devices")
-    nets = {net: vector(waves, f"v({OUTPUT_STAGE}{net})")
+    nets = {net: vector(waves, f"v({probes.get(net, 'xdut.xcore.xout.' + net)})")
             for _, drain, gate, source in devices for net in (drain, gate, source)}
 
     # Sort every stretch of the run by what the outputs do there
@@ -208,22 +239,6 @@ def subckt_lines(netlist, subckt):
     return match.group(1).split(), lines
 
 
-def feed_resistors(netlist, port="vpa", subckt="output_stage"):
-    """Resistors of the output stage that join `port` to a way's feed, as (node, ohms)."""
-    _, lines = subckt_lines(netlist, subckt)
-    feeds = []
-    for parts in lines:
-        if parts[0][0].lower() == "r" and port in parts[1:3]:
-            node = parts[2] if parts[1] == port else parts[1]
-            try:
-                feeds.append((node, float(parts[3])))
-            except (IndexError, ValueError):
-                raise MeasureError(f"unparsed resistor line: {' '.join(parts)}") from None
-    if not feeds:
-        raise MeasureError(f"no resistor feeds {port} in {subckt}")
-    return feeds
-
-
 def park(args):
     time, waves = read_raw("park.raw")
     start = args.start * 1e-9
@@ -233,8 +248,9 @@ def park(args):
     case = args.case
     out_max = max(float(np.max(vector(waves, f"v({case}{way}_{side})")[window])) for way in WAYS for side in "pn")
     supply_node = vector(waves, f"v(x{case}.vpa)")
-    current = sum((supply_node - vector(waves, f"v(x{case}.xdut.xcore.xout.{node})")) / ohms
-                  for node, ohms in feed_resistors(args.netlist))
+    text = core_text()
+    current = sum((supply_node - vector(waves, f"v(x{case}.xdut.xcore.vpa{way})")) / wiring_ohms(text, f"rwire_vpa{way}")
+                  for way in WAYS)
     print(f"out_v = {out_max:.4f}")
     print(f"ibridge_ua = {abs(measure.average(time, current, start, time[-1])) * 1e6:.3f}")
     print(f"ibridge_peak_ma = {np.max(np.abs(current)) * 1e3:.2f}")
@@ -255,7 +271,6 @@ def main(argv=None):
     command = commands.add_parser("park")
     command.add_argument("case", choices=["ramp", "stop"])
     command.add_argument("--start", type=float, required=True, help="judged from here to the end, in ns")
-    command.add_argument("--netlist", default="cells.spice")
     args = parser.parse_args(argv)
     try:
         os.chdir(os.environ.get("SIGNOFF_DIR", "."))

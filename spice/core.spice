@@ -13,10 +13,33 @@ xway1 slot_clk pwm1 clk_p clk_n rst_n trim1_0 trim1_1 trim1_2
 xway2 slot_clk pwm2 clk_p clk_n rst_n trim2_0 trim2_1 trim2_2
 + d2p d2n e2p0 e2p1 e2p2 e2n0 e2n1 e2n2 k2p k2n vdd vss way
 
-xout d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n out0_p out0_n
-+ d1p d1n e1p0 e1p1 e1p2 e1n0 e1n1 e1n2 k1p k1n out1_p out1_n
-+ d2p d2n e2p0 e2p1 e2p2 e2n0 e2n1 e2n2 k2p k2n out2_p out2_n
-+ vdd vpa vss output_stage
+xout d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n sw0p sw0n
++ d1p d1n e1p0 e1p1 e1p2 e1n0 e1n1 e1n2 k1p k1n sw1p sw1n
++ d2p d2n e2p0 e2p1 e2p2 e2n0 e2n1 e2n2 k2p k2n sw2p sw2n
++ vdd vpa vss vpa0 vss0 vpa1 vss1 vpa2 vss2 output_stage
+
+* wiring of each way's current loop: output branches, vpa and vss feeds (estimates until the stage is drawn)
+.param rwire_out0=0.3 rwire_out1=0.3 rwire_out2=0.3
+.param rwire_vpa0=0.1 rwire_vpa1=0.1 rwire_vpa2=0.1
+.param rwire_vss0=0.1 rwire_vss1=0.1 rwire_vss2=0.1
+rwire_out0_p sw0p out0_p {rwire_out0}
+rwire_out0_n sw0n out0_n {rwire_out0}
+rwire_out1_p sw1p out1_p {rwire_out1}
+rwire_out1_n sw1n out1_n {rwire_out1}
+rwire_out2_p sw2p out2_p {rwire_out2}
+rwire_out2_n sw2n out2_n {rwire_out2}
+rwire_vpa0 vpa vpa0 {rwire_vpa0}
+rwire_vpa1 vpa vpa1 {rwire_vpa1}
+rwire_vpa2 vpa vpa2 {rwire_vpa2}
+rwire_vss0 vss0 vss {rwire_vss0}
+rwire_vss1 vss1 vss {rwire_vss1}
+rwire_vss2 vss2 vss {rwire_vss2}
+cwire_out0_p out0_p vss 50f
+cwire_out0_n out0_n vss 50f
+cwire_out1_p out1_p vss 50f
+cwire_out1_n out1_n vss 50f
+cwire_out2_p out2_p vss 50f
+cwire_out2_n out2_n vss 50f
 
 * wire estimates: clocks across the three ways, slot clock, predriver to output stage
 cwire_clk_p clk_p vss 60f

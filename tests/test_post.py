@@ -94,17 +94,46 @@ def test_frame_windows_follow_the_outputs(tmp_path):
 def test_output_devices_from_a_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(
-        ".subckt output_stage d0p out0_p vdd vpa vss\n"
-        "XMa sw0p g0p vpa0 vpa0 sg13_lv_pmos w=740u l=0.13u\n"
-        "XMb sw0p g0p vss vss sg13_lv_nmos w=232u l=0.13u\n"
+        ".subckt output_stage d0p out0_p vdd vpa vss vpa0\n"
+        "XMa out0_p g0p vpa0 vpa sg13_lv_pmos w=740u l=0.13u\n"
+        "XMb out0_p g0p vss vss sg13_lv_nmos w=232u l=0.13u\n"
         "XMc g0p d0p vdd vdd sg13_lv_pmos w=200u l=0.13u\n"
-        "Rw0p sw0p out0_p 0.3\n"
-        "Rwvpa0 vpa vpa0 0.1\n"
         ".ends\n")
-    assert post.output_devices(netlist) == [("XMa", "sw0p", "g0p", "vpa0"), ("XMb", "sw0p", "g0p", "vss")]
-    assert post.feed_resistors(netlist) == [("vpa0", 0.1)]
+    ports, devices = post.output_devices(netlist)
+    assert ports == ["d0p", "out0_p", "vdd", "vpa", "vss", "vpa0"]
+    assert devices == [("XMa", "out0_p", "g0p", "vpa0"), ("XMb", "out0_p", "g0p", "vss")]
     with pytest.raises(post.MeasureError):
         post.output_devices(tmp_path / "missing.spice")
+
+
+CORE = """.subckt core d0p out0_p vdd vpa vss
+xout d0p sw0p
++ vdd vpa vss vpa0 output_stage
+.param rwire_vpa=0.125 rwire_out=0.3
+rwire_vpa0 vpa vpa0 {rwire_vpa}
+rwire_vss0 vss0 vss 0.25
+.ends core
+"""
+
+
+def test_stage_ports_map_to_core_nets():
+    ports = ["d0p", "out0_p", "vdd", "vpa", "vss", "vpa0"]
+    probes = post.stage_probes(ports, post.re.sub(r"\n\+", " ", CORE))
+    assert probes == {"d0p": "d0p", "out0_p": "xdut.xcore.sw0p", "vdd": "vdd", "vpa": "vpa", "vss": "vss",
+                      "vpa0": "xdut.xcore.vpa0"}
+    with pytest.raises(post.MeasureError):
+        post.stage_probes(ports[:-1], post.re.sub(r"\n\+", " ", CORE))
+    with pytest.raises(post.MeasureError):
+        post.stage_probes(ports, ".subckt core a b\n.ends\n")
+
+
+def test_wiring_resistors_by_value_and_by_parameter():
+    assert post.wiring_ohms(CORE, "rwire_vpa0") == 0.125
+    assert post.wiring_ohms(CORE, "rwire_vss0") == 0.25
+    with pytest.raises(post.MeasureError):
+        post.wiring_ohms(CORE, "rwire_vpa1")
+    with pytest.raises(post.MeasureError):
+        post.wiring_ohms(CORE.replace("{rwire_vpa}", "{rwire_unknown}"), "rwire_vpa0")
 
 
 def test_slow_latency_is_accepted_and_a_slot_late_is_not(tmp_path):

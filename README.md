@@ -79,7 +79,7 @@ A CI run simulates about 1,360 ns of the whole circuit: full scale 4 x 24.2 ns, 
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf-cell schematics, written by the generators in `xschem/generate/` (`make schematics`) |
+| `xschem/` | leaf-cell schematics (squarer, gate, predriver, output stage), the sources of the leaf cells |
 | `spice/` | way, core and macro netlists |
 | `rtl/` | encoder and its co-simulation wrapper |
 | `benches/` | ngspice decks, the balun and the bench harness; `benches/dev/` holds the block benches of the gate and the output stage, which are run by hand |
