@@ -47,3 +47,46 @@ trim-table: all
 
 clean:
 	rm -rf build
+
+# Draw the output stage in Magic (GDS for sign-off)
+.PHONY: layout
+layout: build/layout/output_stage.gds
+
+# Magic exits 0 after a script error, so the GDS is removed first and must exist afterwards.
+build/layout/output_stage.gds: layout/output_stage.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/output_stage_wiring.csv
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_stage.tcl < /dev/null
+	test -s $@ -a -s build/layout/output_stage_wiring.csv
+
+# Extract the drawn stage and merge its parallel fingers for the whole-circuit benches
+.PHONY: extracted
+extracted: build/layout/output_stage_extracted.spice
+
+build/layout/output_stage_extracted.spice: build/layout/output_stage.gds build/output_stage.spice layout/merge_fingers.py
+	signoff extract signoff/output_stage.toml output_stage
+	python3 layout/merge_fingers.py build/extracted/output_stage.spice > $@.tmp
+	mv $@.tmp $@
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_typ,ff_hot_low,tt_bcs,tt_wcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs
+CROSSING_BLOCKS ?= squarer function fullscale output_stage
+CROSSING_CORES ?= 3
+crossing_squarer := benches/crossings.toml startup stability
+crossing_function := benches/crossings.toml function
+crossing_fullscale := benches/crossings.toml fullscale
+crossing_output_stage := benches/crossings_output_stage.toml ron
+
+.PHONY: crossings function-mismatch
+
+# Run each block's shortest bench once at every crossing, carrying on past a failing block
+# --samples 0 keeps the mismatch row of the function bench out of these runs.
+crossings: all $(if $(filter output_stage,$(CROSSING_BLOCKS)),layout)
+	status=0; \
+	$(foreach block,$(CROSSING_BLOCKS),signoff sim $(crossing_$(block)) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_CORES) --out build/crossings/$(block) || status=1; ) \
+	exit $$status
+
+# Run the function bench over five mismatch samples (seeds 1 to 5) at ss_cold and ff_cold
+function-mismatch: all
+	signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j $(CROSSING_CORES) \
+	  --out build/crossings/function_mismatch

@@ -18,10 +18,10 @@ xout d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n sw0p sw0n
 + d2p d2n e2p0 e2p1 e2p2 e2n0 e2n1 e2n2 k2p k2n sw2p sw2n
 + vdd vpa vss vpa0 vss0 vpa1 vss1 vpa2 vss2 output_stage
 
-* wiring of each way's current loop: output branches, vpa and vss feeds (estimates until the stage is drawn)
-.param rwire_out0=0.3 rwire_out1=0.3 rwire_out2=0.3
-.param rwire_vpa0=0.1 rwire_vpa1=0.1 rwire_vpa2=0.1
-.param rwire_vss0=0.1 rwire_vss1=0.1 rwire_vss2=0.1
+* wiring of each way's current loop, calculated from the drawn stage by layout/wiring.py: one output branch, vpa and vss feeds
+.param rwire_out0=0.197 rwire_out1=0.197 rwire_out2=0.197
+.param rwire_vpa0=0.220 rwire_vpa1=0.220 rwire_vpa2=0.220
+.param rwire_vss0=0.300 rwire_vss1=0.300 rwire_vss2=0.300
 rwire_out0_p sw0p out0_p {rwire_out0}
 rwire_out0_n sw0n out0_n {rwire_out0}
 rwire_out1_p sw1p out1_p {rwire_out1}

@@ -1,0 +1,56 @@
+"""Output stage picture: renders build/layout/output_stage.gds to doc/output_stage_layout.png.
+
+Run with the Python that has the klayout module:  $PYTHON_EXE layout/picture.py
+"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+GDS = "build/layout/output_stage.gds"
+PNG = "doc/output_stage_layout.png"
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# Layers drawn, by GDS layer number: colour and dither pattern (0 solid, 1 hollow, 5 sparse)
+STYLE = {
+    1: (0x00A000, 0),      # Activ
+    30: (0x3060FF, 5),     # Metal3: straps and gate tracks
+    50: (0x20C0C0, 5),     # Metal4: risers
+    126: (0xFF8000, 5),    # TopMetal1: row bands and middle buses
+    134: (0x8000A0, 1),    # TopMetal2: verticals, U and supply edges
+}
+
+
+def main():
+    if not os.path.exists(GDS):
+        sys.exit(f"picture: {GDS} is missing, run make layout first")
+    print(f"picture: reading {GDS}")
+    view = lay.LayoutView()
+    view.load_layout(GDS, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+
+    # Keep the layers that show the floorplan
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        style = STYLE.get(props.source_layer) if props.source_datatype == 0 else None
+        props.visible = style is not None
+        if style:
+            props.fill_color = props.frame_color = style[0]
+            props.dither_pattern = style[1]
+            props.width = 2 if props.source_layer == 134 else 1
+        view.set_layer_properties(it, props)
+        it.next()
+
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image_with_options(PNG, 900, 1120, 0, 0, 0.0, view.box(), False)
+    print(f"picture: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()

@@ -38,6 +38,8 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Encoder never reset.** The encoder's asynchronous reset acts on a falling edge of rst_n, and rst_n started low with no edge, so the registers stayed unknown and the ways never ran. The bench slot clock now starts high, so its first falling edge arrives while rst_n is still low and the co-simulated registers are cleared as in silicon.
 
+**Encoder outputs one slot_clk period late in co-simulation.** The co-simulated encoder's registered outputs reached the gates at the slot_clk falling edge after the one that launched them. The cause is two delays of 1 ns that ngspice gives by default and that `spice/triad.spice` does not set: the adc_bridge's rise_delay and fall_delay, which hold slot_clk and every other input back by 1 ns before Icarus sees them, and the d_cosim model's delay parameter, which schedules every output 1 ns after the event that made it. Together they make 2 ns, one slot_clk period. The deck `tests/cases/cosim_delay.cir`, a falling-edge flop (`tests/cases/cosim_flop.sv`) through the same bridges and written after ngspice's own Icarus examples, reads 2.025 ns from the falling clock to the output with the defaults and 0.027 ns with both delays at 1 ps (ngspice 45, `tests/test_cosim_delay.py`, run in `make test`). This is ngspice's documented behaviour, not an ngspice fault. In the benches each PWM bit therefore changes at a slot_clk falling edge, half a period from the retime flop's capturing edge, and the latency from code to output is one slot_clk period longer than the real encoder's, whose clock-to-output is 0.13 to 0.45 ns. The co-simulation thus gives the retime flop more setup time than the real encoder will, so the encoder-to-retime margin must be shown with the encoder's routed netlist. The delays are left as they are for now, because the stress, function and trim benches place their code and reset steps against this latency.
+
 **Double clock edges in the encoder.** An adc_bridge with separate low and high thresholds passes an unknown state between them, and Icarus counts 1 to X and X to 0 as two falling edges. Both thresholds are set to half the supply.
 
 **Whole-circuit transient far over its CPU budget.** The first full-scale run took 36 CPU-seconds per simulated nanosecond, against a budget of 7. ngspice lowers trtol to 1 when XSPICE devices are present, and the deck forced a 1 ps step. The decks set xtrtol = 7 and a 10 ps print step, which let the time step follow the truncation error.

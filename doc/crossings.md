@@ -1,0 +1,99 @@
+# Crossings of the corner ranges
+
+The four sign-off corners (tt, ss_hot, ss_cold and ff_cold in `signoff/triad.limits.toml`) pair each end of the transistor process with one end of supply, temperature and passives. The specification's ranges (vdd 1.08 to 1.32 V, vpa 1.1 to 1.2 V, -40 to 85 C) also allow the crossings below, which none of those corners contains. Before the corners are taken as closed, the shortest bench of each block is run once at every crossing, outside CI.
+
+| crossing | transistors | vdd | vpa | temperature | res, cap, hbt | crosses |
+|---|---|---|---|---|---|---|
+| ss_cold_typ | ss | 1.08 V | 1.1 V | -40 C | typical | slow transistors at low supply and cold, without the slow passives |
+| ff_hot_low | ff | 1.08 V | 1.1 V | 85 C | typical | fast transistors at low supply and hot |
+| tt_bcs | tt | 1.2 V | 1.2 V | 27 C | bcs | typical transistors, best-case passives |
+| tt_wcs | tt | 1.2 V | 1.2 V | 27 C | wcs | typical transistors, worst-case passives |
+| ss_cold_bcs | ss | 1.08 V | 1.1 V | -40 C | bcs | slow transistors, best-case passives, cold end |
+| ss_hot_bcs | ss | 1.08 V | 1.1 V | 85 C | bcs | slow transistors, best-case passives, hot end |
+| ff_cold_wcs | ff | 1.32 V | 1.2 V | -40 C | wcs | fast transistors, worst-case passives |
+
+Slow transistors with best-case passives are run at both ends of temperature, because the ends that are hardest differ between blocks. In the sign-off runs ss_cold is the worst corner of the squarer's start-up and phase margin and of the retime timing in the gates, while ss_hot gives the lowest full-scale output power. Fast transistors with worst-case passives are run at the fast end of supply and temperature (vdd 1.32 V, vpa 1.2 V, -40 C), where the edges are fastest and the output devices see the highest supply. Every block is run at all seven crossings.
+
+## Running the crossings
+
+The crossings are defined in `benches/crossing_corners.toml`. That file is a fragment and cannot be validated alone. It is included by two configurations, which `signoff validate` accepts:
+
+| configuration | includes | benches run at the crossings |
+|---|---|---|
+| `benches/crossings.toml` | `signoff/triad.toml` | startup, stability, function, fullscale |
+| `benches/crossings_output_stage.toml` | `signoff/output_stage.toml` | ron |
+
+Both configurations sit outside `signoff/`, so CI does not run them. `benches/crossings.toml` also holds the row `function_mismatch`, which the target `function-mismatch` uses.
+
+To run every block at every crossing, use:
+
+```
+make crossings
+```
+
+Each block gets its own run folder under `build/crossings/` (squarer, function, fullscale, output_stage), with the figures in `spec/values.csv` and a deck and log for each run. A block that fails does not stop the others, but the target then exits non-zero. You can pick blocks with `CROSSING_BLOCKS` and the number of simultaneous simulations with `CROSSING_CORES` (3 by default, one thread each):
+
+```
+make crossings CROSSING_BLOCKS=squarer
+```
+
+The output stage block (`ron`, the drawn stage) makes the layout first and is simulated on the extracted stage. The whole-circuit benches use the netlists that `signoff/triad.toml` names, which on this working tree are the schematics.
+
+To run the function bench over mismatch, use `make function-mismatch`. It runs five samples (seeds 1 to 5) at ss_cold and at ff_cold, together with one run at each corner without mismatch, into `build/crossings/function_mismatch`. It has not been run yet.
+
+## Squarer
+
+The squarer was simulated alone with the startup and stability benches. The figures come from `make crossings CROSSING_BLOCKS=squarer` on the working tree on 2026-12-21 (ngspice 45, schematic netlist), run folder `build/crossings/squarer`. The working tree's squarer schematic and its two benches were unchanged from commit 474fdf5.
+
+| crossing | start-up (ns) | duty (%) | clk_p against clk_n (ps) | slowest edge (ps) | power (mW) | phase margin (deg) | unity gain (MHz) | peak loop gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_typ | 8.96 | 50.0 | -0.6 | 30.4 | 1.38 | 76.3 | 92.0 | 26.2 |
+| ff_hot_low | 6.46 | 50.4 | -2.4 | 22.6 | 1.64 | 82.8 | 154.5 | 23.7 |
+| tt_bcs | 4.97 | 50.2 | -1.5 | 21.7 | 1.90 | 81.1 | 196.5 | 24.8 |
+| tt_wcs | 9.97 | 50.4 | -1.6 | 21.4 | 1.89 | 82.5 | 113.8 | 24.8 |
+| ss_cold_bcs | 5.47 | 50.0 | -0.6 | 30.9 | 1.37 | 75.3 | 115.8 | 26.2 |
+| ss_hot_bcs | 3.97 | 49.8 | 0.7 | 31.0 | 1.42 | 78.9 | 171.3 | 24.4 |
+| ff_cold_wcs | 12.96 | 50.6 | -3.2 | 16.4 | 2.56 | 83.6 | 113.8 | 25.2 |
+
+Both rows hold at every crossing. The longest start-up is 12.96 ns at ff_cold_wcs against the 100 ns bound of squarer_startup, and the smallest phase margin is 75.3 deg at ss_cold_bcs against the 45 deg bound of squarer_phase_margin. Duty stays within the 49.8 to 50.6% of the sign-off corners, and skew and edges go at most 0.5 ps beyond their spread there (skew -3.3 to 0.6 ps, slowest edge 16.5 to 30.5 ps).
+
+For comparison, the same benches were run at the four sign-off corners on the same working tree (`signoff sim signoff/triad.toml startup stability --corner tt,ss_hot,ss_cold,ff_cold`, run folder `build/work/crossings/reference`, schematic). They agree with the ranges of the CI run of commit 4406856 (start-up 6.0 to 13.0 ns, phase margin 77.5 to 82.6 deg).
+
+| corner | start-up (ns) | phase margin (deg) | unity gain (MHz) |
+|---|---|---|---|
+| tt | 6.97 | 82.1 | 145.5 |
+| ss_hot | 8.97 | 81.2 | 104.5 |
+| ss_cold | 12.96 | 77.5 | 75.1 |
+| ff_cold | 5.96 | 82.6 | 199.1 |
+
+The start-up time follows the passives far more than the transistors. Fast and slow transistors with wcs passives at -40 C (ff_cold_wcs and ss_cold) both take 12.96 ns. With the transistors, supplies and temperature held, wcs passives lengthen the start-up and bcs passives shorten it: 4.97, 6.97 and 9.97 ns at tt_bcs, tt and tt_wcs, and 5.47, 8.96 and 12.96 ns at ss_cold_bcs, ss_cold_typ and ss_cold. This points at the time constant of the self-bias resistor and the coupling capacitor. Note that the bench grades whole carrier cycles, so start-up times move in steps of 0.5 ns.
+
+The phase margin falls where best-case passives raise the loop's unity-gain frequency on slow transistors. It is 75.3 deg at ss_cold_bcs against 77.5 deg at ss_cold, and the peak loop gain is the same at both, since the passives do not set it.
+
+## Gate and predriver
+
+The function bench (codes 1, 14 and 17, whole circuit, 43.5 ns) has not been run at the crossings yet, because the output network of the whole-circuit benches is being reworked. Its run folder will be `build/crossings/function`.
+
+| crossing | cycle errors (function.cycle_errors) |
+|---|---|
+| ss_cold_typ | not run yet |
+| ff_hot_low | not run yet |
+| tt_bcs | not run yet |
+| tt_wcs | not run yet |
+| ss_cold_bcs | not run yet |
+| ss_hot_bcs | not run yet |
+| ff_cold_wcs | not run yet |
+
+## Output stage
+
+The full-scale bench (whole circuit, 24.2 ns) and the drawn stage's on-resistance bench (`ron` in `signoff/output_stage.toml`, extracted stage) have not been run at the crossings yet. Their run folders will be `build/crossings/fullscale` and `build/crossings/output_stage`.
+
+| crossing | output power (dBm) | PAE (%) | total power (mW) | worst on-resistance (ohm) | way-to-way spread (%) |
+|---|---|---|---|---|---|
+| ss_cold_typ | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_hot_low | not run yet | not run yet | not run yet | not run yet | not run yet |
+| tt_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
+| tt_wcs | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_cold_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_hot_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_cold_wcs | not run yet | not run yet | not run yet | not run yet | not run yet |
