@@ -151,14 +151,70 @@ def wiring_ohms(text, name):
         raise MeasureError(f"unparsed value of {name}: {value}") from None
 
 
+def driver_devices(netlist, devices, subckt="output_stage"):
+    """Last driver stage: devices that drive a gate of `devices`, with the devices stacked under them."""
+    ports, lines = subckt_lines(netlist, subckt)
+    names = {device[0] for device in devices}
+    gates = {device[2] for device in devices}
+    mos = [(parts[0], *parts[1:4]) for parts in lines
+           if parts[0][0].lower() == "x" and len(parts) > 5 and parts[5] in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    first = [device for device in mos if device[0] not in names and {device[1], device[3]} & gates]
+    inner = {net for device in first for net in (device[1], device[3])} - gates - set(ports)
+    chosen = {device[0] for device in first} | {device[0] for device in mos if {device[1], device[3]} & inner}
+    drivers = [device for device in mos if device[0] in chosen]
+    if not drivers:
+        raise MeasureError(f"no devices drive the output devices' gates in {subckt}")
+    return drivers
+
+
+def unpark_edges(time, gate, threshold, period=PERIOD):
+    """Falls of a way's P-side bridge gate that end a park of more than a carrier cycle."""
+    falls = measure.rising_edges(time, -gate, -threshold)
+    # A gate that starts low was in an active cycle at the start, which counts as a fall
+    if gate[0] < threshold:
+        falls = np.concatenate(([time[0]], falls))
+    if len(falls) == 0:
+        raise MeasureError("the bridge gate never falls")
+    previous = np.concatenate(([-np.inf], falls[:-1]))
+    edges = falls[falls - previous > 1.5 * period]
+    return edges[edges > time[0]]
+
+
+def rail_excursion(time, outputs):
+    """Largest excursion of any output below its low rail and above its high rail.
+
+    outputs maps a name to (values, low rail, high rail), each rail a waveform.
+    Returns (below, name, time) and (above, name, time), in volts and seconds.
+    """
+    if not outputs:
+        raise MeasureError("no outputs to check")
+    below = above = (-np.inf, None, None)
+    for name, (values, low, high) in outputs.items():
+        for sign, trace in ((-1, values - low), (1, values - high)):
+            excess = sign * trace
+            index = int(np.argmax(excess))
+            if not np.isfinite(excess[index]):
+                raise MeasureError(f"non-finite output {name}")
+            entry = (float(excess[index]), name, float(time[index]))
+            if sign < 0 and entry[0] > below[0]:
+                below = entry
+            if sign > 0 and entry[0] > above[0]:
+                above = entry
+    return below, above
+
+
 def stress(args):
     time, waves = read_raw("stress.raw")
     vdd, vpa = supply("vdd"), supply("vpa")
     ports, devices = output_devices(args.netlist)
+    drivers = driver_devices(args.netlist, devices)
     probes = stage_probes(ports, core_text())
     print(f"judging {len(devices)} output devices")
-    nets = {net: vector(waves, f"v({probes.get(net, 'xdut.xcore.xout.' + net)})")
-            for _, drain, gate, source in devices for net in (drain, gate, source)}
+
+    def probe(net):
+        return vector(waves, f"v({probes.get(net, 'xdut.xcore.xout.' + net)})")
+
+    nets = {net: probe(net) for _, drain, gate, source in devices + drivers for net in (drain, gate, source)}
 
     # Sort every stretch of the run by what the outputs do there
     classes = {"l18": [], "l14": [], "unpark": []}
@@ -187,6 +243,39 @@ def stress(args):
         peak, device, term = measure.device_peak({net: values[mask] for net, values in nets.items()}, devices)
         print(f"vpeak_{name}_v = {peak:.4f}")
         print(f"worst {name}: {term} of {device}")
+
+    # Primary current at each un-park, positive against the rising output
+    for way in WAYS:
+        current = vector(waves, f"i(l.xbalun.xt{way}.lpri)")
+        peak = float(np.max(np.abs(current)))
+        edges = unpark_edges(time, probe(f"g{way}p"), vpa / 2)
+        if len(edges) == 0:
+            raise MeasureError(f"way {way} never un-parks")
+        n_falls = measure.rising_edges(time, -probe(f"g{way}n"), -vpa / 2)
+        shares = []
+        for edge in edges:
+            later = n_falls[n_falls > edge]
+            if len(later) == 0:
+                raise MeasureError(f"way {way} has no N edge after its un-park at {edge * 1e9:.3f} ns")
+            shares.append((edge, np.interp(edge, time, current) / peak, -np.interp(later[0], time, current) / peak))
+        listed = ", ".join(f"{edge * 1e9:.2f} ns {p_share:+.2f} {n_share:+.2f}" for edge, p_share, n_share in shares)
+        print(f"way {way} un-park current as a share of its {peak * 1e3:.1f} mA peak, at the P edge and the first N edge: "
+              f"{listed}")
+        print(f"unpark_share_way{way} = {max(max(p_share, n_share) for _, p_share, n_share in shares):.3f}")
+
+    # Outputs past their own way's rails anywhere in the run
+    outputs = {f"out{way}_{side}": (probe(f"out{way}_{side}"), probe(f"vss{way}"), probe(f"vpa{way}"))
+               for way in WAYS for side in "pn"}
+    (below, low_name, low_time), (above, high_name, high_time) = rail_excursion(time, outputs)
+    print(f"excursion_below_vss_v = {below:.4f}")
+    print(f"worst below vss: {low_name} at {low_time * 1e9:.3f} ns")
+    print(f"excursion_above_vpa_v = {above:.4f}")
+    print(f"worst above vpa: {high_name} at {high_time * 1e9:.3f} ns")
+
+    # Last driver stage, on the record only
+    peak, device, term = measure.device_peak(nets, drivers)
+    print(f"vpeak_driver_v = {peak:.4f}")
+    print(f"worst driver: {term} of {device}")
 
 
 def function(args):

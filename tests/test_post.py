@@ -106,6 +106,76 @@ def test_output_devices_from_a_netlist(tmp_path):
         post.output_devices(tmp_path / "missing.spice")
 
 
+
+STAGE = (".subckt output_stage d0p e0p0 k0p out0_p vdd vpa vss vpa0 vss0\n"
+         "XMbp out0_p g0p vpa0 vpa sg13_lv_pmos w=740u l=0.13u\n"
+         "XMbn out0_p g0p vss0 vss sg13_lv_nmos w=232u l=0.13u\n"
+         "XMk out0_p gk0p vss0 vss sg13_lv_nmos w=232u l=0.13u\n"
+         "XMlp g0p d0p vpa vpa sg13_lv_pmos w=400u l=0.13u\n"
+         "XMln g0p d0p vss vss sg13_lv_nmos w=128u l=0.13u\n"
+         "XMkb kb0p k0p vdd vdd sg13_lv_pmos w=8u l=0.13u\n"
+         "XMkd gk0p kb0p vpa vpa sg13_lv_pmos w=32u l=0.13u\n"
+         "XMna gsp0p0 d0p sn0p0 vss sg13_lv_nmos w=12u l=0.13u\n"
+         "XMnb sn0p0 e0p0 vss vss sg13_lv_nmos w=12u l=0.13u\n"
+         "XMt out0_p gsp0p0 vpa0 vpa sg13_lv_pmos w=45u l=0.13u\n"
+         ".ends\n")
+
+
+def test_driver_devices_include_stacks_and_skip_the_vdd_buffer(tmp_path):
+    print("finding the last driver stage of a small output stage")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAGE)
+    _, devices = post.output_devices(netlist)
+    names = [device[0] for device in post.driver_devices(netlist, devices)]
+    assert names == ["XMlp", "XMln", "XMkd", "XMna", "XMnb"]
+    with pytest.raises(post.MeasureError):
+        post.driver_devices(netlist, [("XMx", "out0_p", "gnone", "vss0")])
+    with pytest.raises(post.MeasureError):
+        post.driver_devices(tmp_path / "missing.spice", devices)
+
+
+def gate_wave(time, starts):
+    """A P-side bridge gate: high while parked, low in the P half of each active cycle."""
+    gate = np.full_like(time, SUPPLY)
+    for start in starts:
+        gate[(time >= start) & (time < start + PERIOD / 2)] = 0.0
+    return gate
+
+
+def test_unpark_edges_are_the_first_cycle_after_each_park():
+    print("picking un-park edges out of a gate that parks twice")
+    time = np.arange(0, 20e-9, STEP)
+    first = [2e-9 + cycle * PERIOD for cycle in range(6)]
+    second = [9e-9 + cycle * PERIOD for cycle in range(4)]
+    third = [14e-9 + cycle * PERIOD for cycle in range(3)]
+    edges = post.unpark_edges(time, gate_wave(time, first + second + third), SUPPLY / 2)
+    assert edges == pytest.approx([2e-9, 9e-9, 14e-9], abs=STEP)
+    # A gate that starts in an active cycle has not un-parked there
+    running = gate_wave(time, [0.0] + first)
+    assert post.unpark_edges(time, running, SUPPLY / 2) == pytest.approx([2e-9], abs=STEP)
+    with pytest.raises(post.MeasureError):
+        post.unpark_edges(time, np.full_like(time, SUPPLY), SUPPLY / 2)
+
+
+def test_rail_excursion_finds_each_worst_side_in_either_order():
+    print("finding the outputs furthest past their rails")
+    time = np.linspace(0, 1e-9, 101)
+    low, high = np.zeros_like(time), np.full_like(time, SUPPLY)
+    dip = np.where(time > 0.5e-9, SUPPLY, -0.25 * np.sin(np.pi * time / 0.5e-9))
+    bump = np.where(time < 0.5e-9, 0.0, SUPPLY + 0.08 * np.sin(np.pi * (time - 0.5e-9) / 0.5e-9))
+    shallow = dip * 0.4
+    for order in ([("a", dip), ("b", bump), ("c", shallow)], [("c", shallow), ("b", bump), ("a", dip)]):
+        outputs = {name: (values, low, high) for name, values in order}
+        (below, below_name, below_time), (above, above_name, above_time) = post.rail_excursion(time, outputs)
+        assert below == pytest.approx(0.25, abs=1e-3)
+        assert below_name == "a" and below_time == pytest.approx(0.25e-9, abs=1e-11)
+        assert above == pytest.approx(0.08, abs=1e-3)
+        assert above_name == "b" and above_time == pytest.approx(0.75e-9, abs=1e-11)
+    with pytest.raises(post.MeasureError):
+        post.rail_excursion(time, {})
+    with pytest.raises(post.MeasureError):
+        post.rail_excursion(time, {"a": (np.full_like(time, np.nan), low, high)})
+
 CORE = """.subckt core d0p out0_p vdd vpa vss
 xout d0p sw0p
 + vdd vpa vss vpa0 output_stage

@@ -30,6 +30,10 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Timestep too small on the supplies in the stage bench.** The stage bench stopped on the supply nodes at carrier edges. Placing the package resistance before its inductance and setting abstol = 1e-9 and vntol = 1e-5 cured it there without moving the tt figures.
 
+**Full scale short at ss_hot after the balun change.** With a balun of the kind chosen against the un-park dip (see Whole circuit), full scale read 16.53 dBm at ss_hot on the first-cut bridge, against the 16.5 dBm that the schematic must hold before the stage is drawn (fullscale bench, schematic, build/work/network/r7_full_F1_pk_ss_hot). The bridge, the trim and park segments, the last driver stage and the segment NAND and NOR drivers are now 20% wider (bridge PMOS 890 um, bridge NMOS and park segment 280 um, trim units 55 and 17.5 um). This gives 16.87 dBm at ss_hot and 241.4 mW at tt (build/work/network/final_full_ss_hot and final_full_tt), and the predriver now drives about 1030 um of gate on each d input.
+
+**Park gate pulled below ground at a park.** When a way parks, its output falls while the park gate driver is still switching, and the falling output pulls the park gate 0.26 to 0.29 V below ground through the park NMOS's gate-drain capacitance. The last driver stage's peak, which the stress bench prints for the record, reads 1.45 V at tt and 1.46 V at ff_cold across the park gate driver's PMOS (build/work/network/final_stress_tt and final_stress_ff_cold). This is not fixed.
+
 ## Whole circuit
 
 **Singular matrix in the balun.** The series tuning capacitors left the primary loops and the secondary chain without a DC path, so the operating point failed. Each series capacitor has a 100 kohm bleed resistor across it, which changes its Q by less than 1%.
@@ -53,5 +57,31 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 3. The park pre-buffer was sized up (fanout 4 into the park gate driver), because the wider park NMOS turned off late and fought the first half-cycle after an un-park, which the function bench counted as runts at ss_cold and ss_hot. With the park off in time, the un-park dip is no longer damped, and stress reads 1.42 to 1.45 V at tt, ss_hot and ff_cold and 1.50 V at ss_cold, where the dip reaches -0.40 V because the slow PMOS takes longer to take over (CI run of commit e54e905, schematic). A copy with the original 56 um park segment and its original drivers read the same within 10 mV at every corner (stress bench, schematic, run outside the repository), so the park width is not the lever. Removing a 10 fF wire estimate that had been counted twice on each gate's NAND outputs then moved stress to 1.41 to 1.46 V at tt, ss_hot and ff_cold and 1.48 V at ss_cold (CI run of commit 4406856, schematic).
 
 Not fixed yet, and the rows stay on the pending list. What is left to try is a small capacitance on each output node against the coupled charge, at about 1.4 mW a node, or a bridge PMOS that takes over sooner at the slow corners.
+
+**A parked primary's current sets the un-park edge.** The dip above comes from the current that a parked primary carries, not from gate-drain coupling. With the first balun a parked primary carried about 45 mA leading the carrier by about 90 deg, so a way un-parked while 35 mA flowed out of its rising output, its bridge NMOS conducted in reverse until the PMOS took over, and the output fell to -0.25 V at tt. The stress bench now saves the primary currents and prints each way's current at its un-park edge, the largest excursion of any output past its rails, and the last driver stage's peak. It also steps rst_n low at four carrier phases at l = 18, which made the run 87.3 ns instead of 72 ns. Unless stated otherwise, every figure below comes from the schematic with the working tree of 2026-12-20 and 2026-12-21, run as `signoff sim` at tt into a folder under build/work/network/ named in brackets. Runs up to r3 carry the 0.8 ohm wiring estimate of each way's loop, later runs the 0.91 ohm that layout/wiring.py calculates for the drawn stage. Stress figures are vpeak_l18_v and vpeak_l14_v, and excursions are below vss and above vpa.
+
+benches/balun_design.py shows why no network meets the whole rule. By superposition a parked way's current is the full-scale current less the current of the same way alone. Tuning the primaries at or just past resonance turns the parked current against the carrier, so a way un-parks near one of its zeros, but a lone way then sees 10 to 12 ohm and carries about twice its full-scale current. Tuning below resonance keeps the lone way's load near the full-scale one and the transfer straight, but the parked current then leads the carrier and the un-park edge runs against it. The model's loop resistance had to be fitted to the fullscale bench (5.5 ohm at tt and 8.2 ohm at ss_hot for the final bridge), because the static on-resistance alone read 0.3 to 0.6 dB too much power at ss_hot. A parked output's NMOS lets go about 25 ps before the output moves, so the model reads the parked current that much before the edge, and it then matched the printed un-park currents within about 5 mA.
+
+1. Primaries at or just past resonance, as the architecture proposed. The architecture's own example (2.0 nH, 3.0 pF, n = 0.70, 32 ohm) read 1.404 and 1.412 V with 222 and 123 mV of excursion [r1_stress_C_tt]. Five networks of 2.6 to 3.5 nH read 1.30 to 1.35 V once the park release was delayed (attempt 3), with un-park currents from -15% to +22% of the way's peak and 79 to 107 mV below vss [r2_stress_B_pk_tt, r2_stress_N1_pk_tt, r2_stress_N4_pk_tt, r3_stress_N8_pk_tt, r3_stress_N10_pk_tt]. The level sweep failed on every one: 0.897 LSB with the 232 um park segment [r3_sweep_N8_pk_tt], 0.679 with 56 um [r4_sweep_N8_pk4_tt] and 0.570 to 0.783 with 14 um [r4_sweep_N8_pk1_tt, r5_sweep_X1_pk1_tt, r5_sweep_X2_pk1_tt, r6_sweep_R1_pk1_tt, r6_sweep_R2_pk1_tt]. A fit of each slot's bridge voltage against its primary current in the l = 6, 12 and 18 frames gave an active source resistance of 7.1 to 7.6 ohm against 5.3 ohm parked [r5_sweepx_N8_pk1_tt], and a lone way draws 80 to 97 mA with its current leading its voltage by 15 to 21 deg. No park width can raise the parked resistance above that of the main NMOS alone.
+2. Below resonance with a lower load impedance, about 19 + j9 ohm at the primary (2.25 nH, n = 0.675, 30% and 40% of the reactances cancelled). The parked current fell to about 35 mA in the model and the un-park current to +13 to +20 mA. Stress read 1.309 and 1.326 V [r6_stress_F1_pk_tt], the sweep 0.324 LSB [r6_sweep_F1_pk_tt], and full scale 16.534 dBm at ss_hot [r7_full_F1_pk_ss_hot] with 231.2 mW at tt [r7_full_F1_pk_tt], which left no margin at ss_hot.
+3. Park release delayed by a 2 um pre-buffer PMOS, so the park segment let go with the main gate instead of 100 ps before it. This held the un-park dip of attempt 4 to 77 mV at tt [r9_stress_W1_w12_tt], but the late park fought the first half-cycle after each un-park at the slow corners, and the function bench counted 8 cycle errors at tt and 28 at ss_hot [r10_function_W1_w12_tt, r11_function_W1_w12_ss_hot]. A 3.5 um pre-buffer PMOS, tried together with smaller enable-gated devices in the segment NAND gates, gave 16 at ss_hot [r14_function_W1_w12e_ss_hot], and those smaller devices alone left the 8 errors of the 8 um pre-buffer [r14_function_W1_w12f_ss_hot]. The pre-buffer stays at 8 um.
+4. The bridge, trim and park segments and their last driver stages 20% wider, with the network of the balun (2.5 nH, n = 0.6, 35% and 40% of the reactances cancelled). This is the design now. Its figures are in the table below.
+5. The first balun on the wider bridge read 1.417 and 1.424 V at tt and 1.413 V at ff_cold, with 244 mV below vss [r15_stress_first_w12s_tt, r15_stress_first_w12s_ff_cold], so the bridge alone is not enough. A network between the two (2.75 nH, n = 0.5, 50% and 50%) read 1.365 V [r16_stress_H_w12s_tt].
+
+| bench, figure | tt | ss_cold | ff_cold | ss_hot |
+|---|---|---|---|---|
+| stress, vpeak_l18_v | 1.3376 | 1.3629 | 1.3448 | 1.2976 |
+| stress, vpeak_l14_v | 1.3397 | 1.3669 | 1.3459 | 1.2983 |
+| stress, vpeak_unpark_v | 1.2669 | 1.2537 | 1.2937 | 1.2041 |
+| stress, un-park current against the edge, share of peak | 0.20 to 0.22 | 0.26 to 0.27 | 0.18 to 0.21 | 0.28 to 0.29 |
+| stress, excursion below vss and above vpa (mV) | 140, 99 | 278, 204 | 139, 76 | 210, 157 |
+| stress, last driver stage peak (V) | 1.450 | 1.375 | 1.464 | 1.337 |
+| fullscale, pout_dbm | 18.436 | 17.136 | 18.704 | 16.869 |
+| fullscale, pae_pct | 28.88 | 28.13 | 28.01 | 26.86 |
+| fullscale, ptotal_mw | 241.43 | 183.78 | 264.83 | 180.97 |
+| function, cycle_errors | 0 | 8 | 0 | 8 |
+| sweep, level_error_lsb | 0.2414 | | | |
+
+The runs are build/work/network/final_BENCH_CORNER (full for fullscale). The stress rows now hold at every corner, but the rule does not: the outputs pass their rails by up to 278 mV at ss_cold, where the slow PMOS takes longest to take over an un-park edge that runs against 26% of the peak current. At ss_cold and ss_hot the function bench counts one runt in the first N half-cycle after four un-parks: that half-cycle peaks at 87 to 88% of vpa against the bench's 90%, because it carries about 40% more than the steady current while the trim enables from the gate, which rise over about 450 ps at ss_hot, keep the trim segments off until the second cycle. The first balun's worst pulse there reads 90.2% [r12_function_base_ss_hot]. `make trim-table` rewrote model/trim_table.csv (way 0 range 4.38%, 6.9% before) and counted 9 step errors, 7 of them the change against the old table. A second run counted the other 2: ways 1 and 2 read a 2.78% range against 4.38% on way 0, because their code-0 reading at 35.75 ns comes while a lone way's output is still rising by about 3% over several nanoseconds (build/signoff/triad.sim.trimtable).
 
 **Function bench rejected a valid slow run.** The function measurement required the first output half-cycle within one slot of the frame output, but at ss_cold with slot_clk 60 ps early it came 2.011 ns after, which is the normal half slot, one pipeline cycle and a 0.5 ns driver delay. The bound is now one and a half slots, which still rejects outputs a whole slot late, and the run counted 0 cycle errors.
