@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists encoder test fullscale signoff retime-shift trim-table clean
 
-all: netlists encoder
+all: netlists encoder extracted
 
 netlists: $(NETLISTS)
 

@@ -16,6 +16,14 @@ SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Me
          "TopMetal1": 0.018, "TopMetal2": 0.011}
 CUT = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 
+# Temperature coefficients of the sheet resistances in 1/K (same section 2.13), applied from room temperature.
+# The specification gives none for the cuts, so they take the Metal2 to Metal5 value.
+TC = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+      "TopMetal1": 3700e-6, "TopMetal2": 3800e-6}
+CUT_TC = 3500e-6
+ROOM_C = 27.0
+HOT_C = 85.0
+
 # Current limits at 105 C, 11 years, in mA per um of width or mA per cut
 # (SG13G2 process specification, section 2.15 "Maximum Current Densities"); 85 C is below their temperature
 SHEET_LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
@@ -58,8 +66,8 @@ def spread_peak(x_lo, x_hi, x_exit):
     return max(x_exit - x_lo, x_hi - x_exit) / length
 
 
-def element(row):
-    """Resistance in ohm and worst use of the current limit (1.0 = at the limit) of one element."""
+def element(row, temp=ROOM_C):
+    """Resistance in ohm at temp (C) and worst use of the current limit (1.0 = at the limit) of one element."""
     layer, kind = row["layer"], row["kind"]
     fraction = float(row["fraction"])
     current = PEAK_MA * fraction
@@ -67,16 +75,18 @@ def element(row):
         count = int(row["a"])
         if count <= 0:
             raise ValueError(f"{row['element']}: no cuts")
-        return CUT[layer] / count, current / count / CUT_LIMIT[layer]
+        warm = 1 + CUT_TC * (temp - ROOM_C)
+        return warm * CUT[layer] / count, current / count / CUT_LIMIT[layer]
+    warm = 1 + TC[layer] * (temp - ROOM_C)
     if kind == "sheet":
         length, width = float(row["a"]), float(row["b"])
         if length < 0 or width <= 0:
             raise ValueError(f"{row['element']}: bad strap {length} x {width}")
-        return SHEET[layer] * length / width, current / width / SHEET_LIMIT[layer]
+        return warm * SHEET[layer] * length / width, current / width / SHEET_LIMIT[layer]
     if kind == "spread":
         x_lo, x_hi, x_exit, width = (float(row[k]) for k in "abcd")
         peak = current * spread_peak(x_lo, x_hi, x_exit)
-        return SHEET[layer] * spread_squares(x_lo, x_hi, x_exit, width), peak / width / SHEET_LIMIT[layer]
+        return warm * SHEET[layer] * spread_squares(x_lo, x_hi, x_exit, width), peak / width / SHEET_LIMIT[layer]
     raise ValueError(f"unknown element kind {kind!r}")
 
 
@@ -88,12 +98,12 @@ def read(path):
     return rows
 
 
-def paths(rows):
+def paths(rows, temp=ROOM_C):
     """Power-equivalent resistance of each (path, way, side), and the worst element use by layer."""
     resistance = defaultdict(float)
     use = defaultdict(float)
     for row in rows:
-        ohm, load = element(row)
+        ohm, load = element(row, temp)
         key = (row["path"], int(row["way"]), row["side"])
         resistance[key] += float(row["fraction"]) ** 2 * ohm
         use[row["layer"]] = max(use[row["layer"]], load)
@@ -124,13 +134,15 @@ def loops(resistance):
 def main(argv):
     source = argv[1] if len(argv) > 1 else "build/layout/output_stage_wiring.csv"
     print(f"wiring: reading {source}")
-    resistance, use = paths(read(source))
+    rows = read(source)
+    resistance, use = paths(rows)
     table = loops(resistance)
+    hot = loops(paths(rows, HOT_C)[0])
 
-    print("way   vpa_ohm  out_ohm  vss_ohm  loop_ohm  P high  P low")
+    print(f"way   vpa_ohm  out_ohm  vss_ohm  loop_ohm  P high  P low   (at {ROOM_C:.0f} C; loop at {HOT_C:.0f} C)")
     for way, r in table.items():
         print(f"{way:3d}   {r['vpa']:.4f}   {r['out']:.4f}   {r['vss']:.4f}   {r['loop']:.4f}"
-              f"    {r['high']:.4f}  {r['low']:.4f}")
+              f"    {r['high']:.4f}  {r['low']:.4f}   {hot[way]['loop']:.4f}")
 
     print(f"use of the current limits at {PEAK_MA:.0f} mA peak per path (finger level also at the half-wave mean):")
     for layer in sorted(use, key=use.get, reverse=True):
@@ -143,8 +155,9 @@ def main(argv):
         values = [r[case] for r in table.values()]
         spread = max(spread, (max(values) - min(values)) / min(values))
     print(f"largest loop spread between ways {100 * spread:.2f} % (mean, P high and P low)")
-    for way, r in table.items():
-        print(f".param rwire_out{way}={r['out']:.3f} rwire_vpa{way}={r['vpa']:.3f} rwire_vss{way}={r['vss']:.3f}")
+    print(f"core parameters at {ROOM_C:.0f} C:")
+    for part in ("out", "vpa", "vss"):
+        print(".param " + " ".join(f"rwire_{part}{way}={r[part]:.3f}" for way, r in table.items()))
 
     failed = []
     if max(loop) > LOOP_MAX:

@@ -138,17 +138,21 @@ def stage_probes(ports, text, prefix="xdut.xcore."):
     return {port: net if net in core_ports else prefix + net for port, net in zip(ports, nets)}
 
 
-def wiring_ohms(text, name):
-    """Value of the core's resistor `name`, a number or a parameter."""
-    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.M | re.I)
+def wiring_ohms(text, name, temp=27.0):
+    """Value of the core's resistor `name` at `temp` C, a number or a parameter, with its tc1 if it has one."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)(.*)$", text, re.M | re.I)
     if not match:
         raise MeasureError(f"the core has no resistor {name}")
     value = match.group(1).strip("{}")
     params = dict(re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", " ".join(re.findall(r"^\.param\s+(.*)$", text, re.M))))
+    coefficient = re.search(r"\btc1\s*=\s*(\S+)", match.group(2), re.I)
     try:
-        return float(params.get(value, value))
+        ohms = float(params.get(value, value))
+        slope = float(coefficient.group(1)) if coefficient else 0.0
     except ValueError:
-        raise MeasureError(f"unparsed value of {name}: {value}") from None
+        raise MeasureError(f"unparsed value of {name}: {match.group(0)}") from None
+    # ngspice's nominal temperature is 27 C
+    return ohms * (1 + slope * (temp - 27.0))
 
 
 def driver_devices(netlist, devices, subckt="output_stage"):
@@ -338,7 +342,7 @@ def park(args):
     out_max = max(float(np.max(vector(waves, f"v({case}{way}_{side})")[window])) for way in WAYS for side in "pn")
     supply_node = vector(waves, f"v(x{case}.vpa)")
     text = core_text()
-    current = sum((supply_node - vector(waves, f"v(x{case}.xdut.xcore.vpa{way})")) / wiring_ohms(text, f"rwire_vpa{way}")
+    current = sum((supply_node - vector(waves, f"v(x{case}.xdut.xcore.vpa{way})")) / wiring_ohms(text, f"rwire_vpa{way}", supply("temp"))
                   for way in WAYS)
     print(f"out_v = {out_max:.4f}")
     print(f"ibridge_ua = {abs(measure.average(time, current, start, time[-1])) * 1e6:.3f}")

@@ -20,9 +20,9 @@ FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
 
 # Test-mode schedule: each way alone for one step, measured after it settles
-STEP_NS = 6.0
+STEP_NS = 7.0
 FIRST_STEP_NS = 3.0
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
 MEASURE_CYCLES = 8
 
 
@@ -188,11 +188,11 @@ def bench(args):
 
 
 # Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends
-TABLE_START_NS = 8.0
+TABLE_START_NS = 12.0
 TABLE_STEP_NS = 3.0
 TABLE_SETTLE_NS = 0.9
-OTHER_WAYS = {1: (30.0, 38.0, (35.75, 39.0)), 2: (40.0, 48.0, (45.75, 49.0))}
-TABLE_STOP_NS = 51.2
+OTHER_WAYS = {1: (34.0, 47.0, (44.75, 48.0)), 2: (50.0, 63.0, (60.75, 64.0))}
+TABLE_STOP_NS = 66.2
 TABLE_CYCLES = 4
 
 # Design range of the segments, and the spread allowed about an even step

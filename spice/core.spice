@@ -19,27 +19,22 @@ xout d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n sw0p sw0n
 + vdd vpa vss vpa0 vss0 vpa1 vss1 vpa2 vss2 output_stage
 
 * wiring of each way's current loop, calculated from the drawn stage by layout/wiring.py: one output branch, vpa and vss feeds
-.param rwire_out0=0.197 rwire_out1=0.197 rwire_out2=0.197
-.param rwire_vpa0=0.220 rwire_vpa1=0.220 rwire_vpa2=0.220
-.param rwire_vss0=0.300 rwire_vss1=0.300 rwire_vss2=0.300
-rwire_out0_p sw0p out0_p {rwire_out0}
-rwire_out0_n sw0n out0_n {rwire_out0}
-rwire_out1_p sw1p out1_p {rwire_out1}
-rwire_out1_n sw1n out1_n {rwire_out1}
-rwire_out2_p sw2p out2_p {rwire_out2}
-rwire_out2_n sw2n out2_n {rwire_out2}
-rwire_vpa0 vpa vpa0 {rwire_vpa0}
-rwire_vpa1 vpa vpa1 {rwire_vpa1}
-rwire_vpa2 vpa vpa2 {rwire_vpa2}
-rwire_vss0 vss0 vss {rwire_vss0}
-rwire_vss1 vss1 vss {rwire_vss1}
-rwire_vss2 vss2 vss {rwire_vss2}
-cwire_out0_p out0_p vss 50f
-cwire_out0_n out0_n vss 50f
-cwire_out1_p out1_p vss 50f
-cwire_out1_n out1_n vss 50f
-cwire_out2_p out2_p vss 50f
-cwire_out2_n out2_n vss 50f
+* The drawn stage is extracted for capacitance only, so its path resistance is placed here, with the metals' temperature coefficient.
+.param rwire_out0=0.172 rwire_out1=0.172 rwire_out2=0.172
+.param rwire_vpa0=0.191 rwire_vpa1=0.191 rwire_vpa2=0.191
+.param rwire_vss0=0.260 rwire_vss1=0.260 rwire_vss2=0.260
+rwire_out0_p sw0p out0_p {rwire_out0} tc1=3.7e-3
+rwire_out0_n sw0n out0_n {rwire_out0} tc1=3.7e-3
+rwire_out1_p sw1p out1_p {rwire_out1} tc1=3.7e-3
+rwire_out1_n sw1n out1_n {rwire_out1} tc1=3.7e-3
+rwire_out2_p sw2p out2_p {rwire_out2} tc1=3.7e-3
+rwire_out2_n sw2n out2_n {rwire_out2} tc1=3.7e-3
+rwire_vpa0 vpa vpa0 {rwire_vpa0} tc1=3.7e-3
+rwire_vpa1 vpa vpa1 {rwire_vpa1} tc1=3.7e-3
+rwire_vpa2 vpa vpa2 {rwire_vpa2} tc1=3.7e-3
+rwire_vss0 vss0 vss {rwire_vss0} tc1=3.7e-3
+rwire_vss1 vss1 vss {rwire_vss1} tc1=3.7e-3
+rwire_vss2 vss2 vss {rwire_vss2} tc1=3.7e-3
 
 * wire estimates: clocks across the three ways, slot clock, predriver to output stage
 cwire_clk_p clk_p vss 60f

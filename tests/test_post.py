@@ -181,7 +181,7 @@ xout d0p sw0p
 + vdd vpa vss vpa0 output_stage
 .param rwire_vpa=0.125 rwire_out=0.3
 rwire_vpa0 vpa vpa0 {rwire_vpa}
-rwire_vss0 vss0 vss 0.25
+rwire_vss0 vss0 vss 0.25 tc1=4e-3
 .ends core
 """
 
@@ -200,6 +200,8 @@ def test_stage_ports_map_to_core_nets():
 def test_wiring_resistors_by_value_and_by_parameter():
     assert post.wiring_ohms(CORE, "rwire_vpa0") == 0.125
     assert post.wiring_ohms(CORE, "rwire_vss0") == 0.25
+    assert post.wiring_ohms(CORE, "rwire_vss0", temp=77) == pytest.approx(0.25 * 1.2)
+    assert post.wiring_ohms(CORE, "rwire_vpa0", temp=-40) == 0.125
     with pytest.raises(post.MeasureError):
         post.wiring_ohms(CORE, "rwire_vpa1")
     with pytest.raises(post.MeasureError):

@@ -46,6 +46,16 @@ def test_via_array_in_parallel():
     assert use == pytest.approx(50 / 4 / 10.0)
 
 
+def test_warm_strap_and_cuts():
+    print("checking a strap and a via array at 85 C")
+    ohm, _ = wiring.element(row(layer="TopMetal2", a=100, b=10), temp=85)
+    assert ohm == pytest.approx(10 * 0.011 * (1 + 3800e-6 * 58))
+    ohm, _ = wiring.element(row(layer="TopVia2", kind="cuts", a=4), temp=85)
+    assert ohm == pytest.approx(1.1 / 4 * (1 + 3500e-6 * 58))
+    cold, _ = wiring.element(row(layer="Metal1", a=10, b=1), temp=-40)
+    assert cold == pytest.approx(10 * 0.110 * (1 - 3400e-6 * 67))
+
+
 def test_fraction_weights_power():
     print("checking that half the current counts a quarter")
     resistance, _ = wiring.paths([row(a=100, b=10, fraction=0.5)])
@@ -95,6 +105,24 @@ def test_equal_ways_pass(tmp_path, capsys):
     source = write(tmp_path, full_way(0, 0.2) + full_way(1, 0.2))
     assert wiring.main(["wiring", source]) == 0
     assert "loops within limits" in capsys.readouterr().out
+
+
+def test_hot_loop_printed(tmp_path, capsys):
+    print("checking the 85 C loop beside the room-temperature one")
+    source = write(tmp_path, full_way(0, 0.2))
+    assert wiring.main(["wiring", source]) == 0
+    line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("  0 ")][0]
+    assert line.split()[4] == "0.8000"
+    assert line.split()[-1] == f"{0.8 * (1 + 3800e-6 * 58):.4f}"
+
+
+def test_core_parameters_printed(tmp_path, capsys):
+    print("checking the core parameter lines, way by way")
+    source = write(tmp_path, full_way(0, 0.2) + full_way(1, 0.201))
+    wiring.main(["wiring", source])
+    out = capsys.readouterr().out
+    assert ".param rwire_out0=0.200 rwire_out1=0.201" in out
+    assert ".param rwire_vss0=0.200 rwire_vss1=0.201" in out
 
 
 def test_loop_over_limit_fails(tmp_path):

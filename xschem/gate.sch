@@ -403,7 +403,7 @@ C {lab_pin.sym} 20 2430 0 0 {name=l251 lab=sp0_b}
 C {lab_pin.sym} 20 2400 0 0 {name=l252 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Mseg_p0_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2370 0 0 {name=l253 lab=vdd}
-C {lab_pin.sym} 280 2400 0 0 {name=l254 lab=enp}
+C {lab_pin.sym} 280 2400 0 0 {name=l254 lab=seg_on}
 C {lab_pin.sym} 320 2430 0 0 {name=l255 lab=sp0_b}
 C {lab_pin.sym} 320 2400 0 0 {name=l256 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=Mseg_p0_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 20 2550 0 0 {name=l259 lab=seg_p0_stack}
 C {lab_pin.sym} 20 2520 0 0 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=Mseg_p0_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2610 0 0 {name=l261 lab=seg_p0_stack}
-C {lab_pin.sym} -20 2640 0 0 {name=l262 lab=enp}
+C {lab_pin.sym} -20 2640 0 0 {name=l262 lab=seg_on}
 C {lab_pin.sym} 20 2670 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 20 2640 0 0 {name=l264 lab=vss}
 T {static within a slot} 120 2360 0 0 0.25 0.25 {}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 1820 2430 0 0 {name=l275 lab=sp1_b}
 C {lab_pin.sym} 1820 2400 0 0 {name=l276 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2400 0 0 {name=Mseg_p1_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2370 0 0 {name=l277 lab=vdd}
-C {lab_pin.sym} 2080 2400 0 0 {name=l278 lab=enp}
+C {lab_pin.sym} 2080 2400 0 0 {name=l278 lab=seg_on}
 C {lab_pin.sym} 2120 2430 0 0 {name=l279 lab=sp1_b}
 C {lab_pin.sym} 2120 2400 0 0 {name=l280 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2520 0 0 {name=Mseg_p1_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -449,7 +449,7 @@ C {lab_pin.sym} 1820 2550 0 0 {name=l283 lab=seg_p1_stack}
 C {lab_pin.sym} 1820 2520 0 0 {name=l284 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2640 0 0 {name=Mseg_p1_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2610 0 0 {name=l285 lab=seg_p1_stack}
-C {lab_pin.sym} 1780 2640 0 0 {name=l286 lab=enp}
+C {lab_pin.sym} 1780 2640 0 0 {name=l286 lab=seg_on}
 C {lab_pin.sym} 1820 2670 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 1820 2640 0 0 {name=l288 lab=vss}
 T {static within a slot} 1920 2360 0 0 0.25 0.25 {}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 3620 2430 0 0 {name=l299 lab=sp2_b}
 C {lab_pin.sym} 3620 2400 0 0 {name=l300 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 2400 0 0 {name=Mseg_p2_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 2370 0 0 {name=l301 lab=vdd}
-C {lab_pin.sym} 3880 2400 0 0 {name=l302 lab=enp}
+C {lab_pin.sym} 3880 2400 0 0 {name=l302 lab=seg_on}
 C {lab_pin.sym} 3920 2430 0 0 {name=l303 lab=sp2_b}
 C {lab_pin.sym} 3920 2400 0 0 {name=l304 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2520 0 0 {name=Mseg_p2_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 3620 2550 0 0 {name=l307 lab=seg_p2_stack}
 C {lab_pin.sym} 3620 2520 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2640 0 0 {name=Mseg_p2_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 2610 0 0 {name=l309 lab=seg_p2_stack}
-C {lab_pin.sym} 3580 2640 0 0 {name=l310 lab=enp}
+C {lab_pin.sym} 3580 2640 0 0 {name=l310 lab=seg_on}
 C {lab_pin.sym} 3620 2670 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 3620 2640 0 0 {name=l312 lab=vss}
 T {static within a slot} 3720 2360 0 0 0.25 0.25 {}
@@ -523,7 +523,7 @@ C {lab_pin.sym} 920 3030 0 0 {name=l331 lab=sn0_b}
 C {lab_pin.sym} 920 3000 0 0 {name=l332 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mseg_n0_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2970 0 0 {name=l333 lab=vdd}
-C {lab_pin.sym} 1180 3000 0 0 {name=l334 lab=enn}
+C {lab_pin.sym} 1180 3000 0 0 {name=l334 lab=seg_on}
 C {lab_pin.sym} 1220 3030 0 0 {name=l335 lab=sn0_b}
 C {lab_pin.sym} 1220 3000 0 0 {name=l336 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3120 0 0 {name=Mseg_n0_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -533,7 +533,7 @@ C {lab_pin.sym} 920 3150 0 0 {name=l339 lab=seg_n0_stack}
 C {lab_pin.sym} 920 3120 0 0 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3240 0 0 {name=Mseg_n0_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3210 0 0 {name=l341 lab=seg_n0_stack}
-C {lab_pin.sym} 880 3240 0 0 {name=l342 lab=enn}
+C {lab_pin.sym} 880 3240 0 0 {name=l342 lab=seg_on}
 C {lab_pin.sym} 920 3270 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 920 3240 0 0 {name=l344 lab=vss}
 T {static within a slot} 1020 2960 0 0 0.25 0.25 {}
@@ -559,7 +559,7 @@ C {lab_pin.sym} 2720 3030 0 0 {name=l355 lab=sn1_b}
 C {lab_pin.sym} 2720 3000 0 0 {name=l356 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3000 0 0 {name=Mseg_n1_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 2970 0 0 {name=l357 lab=vdd}
-C {lab_pin.sym} 2980 3000 0 0 {name=l358 lab=enn}
+C {lab_pin.sym} 2980 3000 0 0 {name=l358 lab=seg_on}
 C {lab_pin.sym} 3020 3030 0 0 {name=l359 lab=sn1_b}
 C {lab_pin.sym} 3020 3000 0 0 {name=l360 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3120 0 0 {name=Mseg_n1_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -569,7 +569,7 @@ C {lab_pin.sym} 2720 3150 0 0 {name=l363 lab=seg_n1_stack}
 C {lab_pin.sym} 2720 3120 0 0 {name=l364 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3240 0 0 {name=Mseg_n1_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 3210 0 0 {name=l365 lab=seg_n1_stack}
-C {lab_pin.sym} 2680 3240 0 0 {name=l366 lab=enn}
+C {lab_pin.sym} 2680 3240 0 0 {name=l366 lab=seg_on}
 C {lab_pin.sym} 2720 3270 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2720 3240 0 0 {name=l368 lab=vss}
 T {static within a slot} 2820 2960 0 0 0.25 0.25 {}
@@ -595,7 +595,7 @@ C {lab_pin.sym} 4520 3030 0 0 {name=l379 lab=sn2_b}
 C {lab_pin.sym} 4520 3000 0 0 {name=l380 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 3000 0 0 {name=Mseg_n2_pb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 2970 0 0 {name=l381 lab=vdd}
-C {lab_pin.sym} 4780 3000 0 0 {name=l382 lab=enn}
+C {lab_pin.sym} 4780 3000 0 0 {name=l382 lab=seg_on}
 C {lab_pin.sym} 4820 3030 0 0 {name=l383 lab=sn2_b}
 C {lab_pin.sym} 4820 3000 0 0 {name=l384 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 3120 0 0 {name=Mseg_n2_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -605,7 +605,7 @@ C {lab_pin.sym} 4520 3150 0 0 {name=l387 lab=seg_n2_stack}
 C {lab_pin.sym} 4520 3120 0 0 {name=l388 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 3240 0 0 {name=Mseg_n2_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 3210 0 0 {name=l389 lab=seg_n2_stack}
-C {lab_pin.sym} 4480 3240 0 0 {name=l390 lab=enn}
+C {lab_pin.sym} 4480 3240 0 0 {name=l390 lab=seg_on}
 C {lab_pin.sym} 4520 3270 0 0 {name=l391 lab=vss}
 C {lab_pin.sym} 4520 3240 0 0 {name=l392 lab=vss}
 T {static within a slot} 4620 2960 0 0 0.25 0.25 {}
@@ -624,18 +624,6 @@ C {lab_pin.sym} 20 3750 0 0 {name=l399 lab=vss}
 C {lab_pin.sym} 20 3720 0 0 {name=l400 lab=vss}
 T {drives a small buffer} 120 3560 0 0 0.25 0.25 {}
 T {drives a small buffer} 120 3690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=Mpark_n_p l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3570 0 0 {name=l401 lab=vdd}
-C {lab_pin.sym} 880 3600 0 0 {name=l402 lab=enn}
-C {lab_pin.sym} 920 3630 0 0 {name=l403 lab=kn}
-C {lab_pin.sym} 920 3600 0 0 {name=l404 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3720 0 0 {name=Mpark_n_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3690 0 0 {name=l405 lab=kn}
-C {lab_pin.sym} 880 3720 0 0 {name=l406 lab=enn}
-C {lab_pin.sym} 920 3750 0 0 {name=l407 lab=vss}
-C {lab_pin.sym} 920 3720 0 0 {name=l408 lab=vss}
-T {drives a small buffer} 1020 3560 0 0 0.25 0.25 {}
-T {drives a small buffer} 1020 3690 0 0 0.25 0.25 {}
 C {capa.sym} 1800 3600 0 0 {name=Cwire_enp m=1 value=5f footprint=1206 device=capacitor}
 C {lab_pin.sym} 1800 3570 0 0 {name=l409 lab=enp}
 C {lab_pin.sym} 1800 3630 0 0 {name=l410 lab=vss}
@@ -652,3 +640,77 @@ C {capa.sym} 4500 3600 0 0 {name=Cwire_an m=1 value=10f footprint=1206 device=ca
 C {lab_pin.sym} 4500 3570 0 0 {name=l415 lab=an}
 C {lab_pin.sym} 4500 3630 0 0 {name=l416 lab=vss}
 T {wire estimate} 4540 3590 0 0 0.25 0.25 {}
+T {N park: released with enP, because the park gate needs about 250 ps to fall at ss} 900 3480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=Mpark_n_pa l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3570 0 0 {name=l1000 lab=vdd}
+C {lab_pin.sym} 880 3600 0 0 {name=l1001 lab=enp}
+C {lab_pin.sym} 920 3630 0 0 {name=l1002 lab=park_n_stack}
+C {lab_pin.sym} 920 3600 0 0 {name=l1003 lab=vdd}
+T {stacked pair, twice the inverter it replaces} 1020 3560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=Mpark_n_pb l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=l1004 lab=park_n_stack}
+C {lab_pin.sym} 1180 3600 0 0 {name=l1005 lab=enn}
+C {lab_pin.sym} 1220 3630 0 0 {name=l1006 lab=kn}
+C {lab_pin.sym} 1220 3600 0 0 {name=l1007 lab=vdd}
+T {stacked pair, twice the inverter it replaces} 1320 3560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3720 0 0 {name=Mpark_n_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3690 0 0 {name=l1008 lab=kn}
+C {lab_pin.sym} 880 3720 0 0 {name=l1009 lab=enp}
+C {lab_pin.sym} 920 3750 0 0 {name=l1010 lab=vss}
+C {lab_pin.sym} 920 3720 0 0 {name=l1011 lab=vss}
+T {releases the N park with enP, half a cycle early} 1020 3680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3720 0 0 {name=Mpark_n_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3690 0 0 {name=l1012 lab=kn}
+C {lab_pin.sym} 1180 3720 0 0 {name=l1013 lab=enn}
+C {lab_pin.sym} 1220 3750 0 0 {name=l1014 lab=vss}
+C {lab_pin.sym} 1220 3720 0 0 {name=l1015 lab=vss}
+T {holds it until enN falls} 1320 3680 0 0 0.25 0.25 {}
+T {Trim enable: on from the PWM bit until enN falls, so the segments drive the first cycle} 0 3900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4020 0 0 {name=Msegon_pa l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3990 0 0 {name=l1016 lab=vdd}
+C {lab_pin.sym} -20 4020 0 0 {name=l1017 lab=pwm}
+C {lab_pin.sym} 20 4050 0 0 {name=l1018 lab=segon_s1}
+C {lab_pin.sym} 20 4020 0 0 {name=l1019 lab=vdd}
+T {three in series, speed is not needed, the enable leads by a slot} 120 3980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4020 0 0 {name=Msegon_pb l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3990 0 0 {name=l1020 lab=segon_s1}
+C {lab_pin.sym} 280 4020 0 0 {name=l1021 lab=enp}
+C {lab_pin.sym} 320 4050 0 0 {name=l1022 lab=segon_s2}
+C {lab_pin.sym} 320 4020 0 0 {name=l1023 lab=vdd}
+T {three in series} 420 3980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4020 0 0 {name=Msegon_pc l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3990 0 0 {name=l1024 lab=segon_s2}
+C {lab_pin.sym} 580 4020 0 0 {name=l1025 lab=enn}
+C {lab_pin.sym} 620 4050 0 0 {name=l1026 lab=seg_on_b}
+C {lab_pin.sym} 620 4020 0 0 {name=l1027 lab=vdd}
+T {three in series} 720 3980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4140 0 0 {name=Msegon_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4110 0 0 {name=l1028 lab=seg_on_b}
+C {lab_pin.sym} -20 4140 0 0 {name=l1029 lab=pwm}
+C {lab_pin.sym} 20 4170 0 0 {name=l1030 lab=vss}
+C {lab_pin.sym} 20 4140 0 0 {name=l1031 lab=vss}
+T {minimum} 120 4100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4140 0 0 {name=Msegon_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4110 0 0 {name=l1032 lab=seg_on_b}
+C {lab_pin.sym} 280 4140 0 0 {name=l1033 lab=enp}
+C {lab_pin.sym} 320 4170 0 0 {name=l1034 lab=vss}
+C {lab_pin.sym} 320 4140 0 0 {name=l1035 lab=vss}
+T {minimum} 420 4100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4140 0 0 {name=Msegon_nc l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4110 0 0 {name=l1036 lab=seg_on_b}
+C {lab_pin.sym} 580 4140 0 0 {name=l1037 lab=enn}
+C {lab_pin.sym} 620 4170 0 0 {name=l1038 lab=vss}
+C {lab_pin.sym} 620 4140 0 0 {name=l1039 lab=vss}
+T {minimum} 720 4100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4020 0 0 {name=Msegon_ip l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3990 0 0 {name=l1040 lab=vdd}
+C {lab_pin.sym} 880 4020 0 0 {name=l1041 lab=seg_on_b}
+C {lab_pin.sym} 920 4050 0 0 {name=l1042 lab=seg_on}
+C {lab_pin.sym} 920 4020 0 0 {name=l1043 lab=vdd}
+T {drives the six segment NAND gates} 1020 3980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4140 0 0 {name=Msegon_in l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4110 0 0 {name=l1044 lab=seg_on}
+C {lab_pin.sym} 880 4140 0 0 {name=l1045 lab=seg_on_b}
+C {lab_pin.sym} 920 4170 0 0 {name=l1046 lab=vss}
+C {lab_pin.sym} 920 4140 0 0 {name=l1047 lab=vss}
+T {drives the six segment NAND gates} 1020 4100 0 0 0.25 0.25 {}
