@@ -53,7 +53,7 @@ BOW_LIMIT = 0.015
 SLOW_POWER_DBM = 16.7
 
 # bench balun: primary, ratio, primary and secondary series capacitance of each way
-BENCH = (2.5e-9, 0.6, 7.237e-12, 17.59e-12)
+BENCH = (3.0e-9, 0.55, 3.518e-12, 11.63e-12)
 
 
 def capacitor(capacitance, frequency):

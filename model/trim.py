@@ -188,11 +188,13 @@ def bench(args):
 
 
 # Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends
-TABLE_START_NS = 12.0
+# Way 0 drives from about 6.5 ns, and the vpa decoupling and the output network need about 9 ns to settle,
+# so its first code is read from 18 ns. A way change settles in about 6 ns, because the load on vpa stays the same.
+TABLE_START_NS = 18.0
 TABLE_STEP_NS = 3.0
 TABLE_SETTLE_NS = 0.9
-OTHER_WAYS = {1: (34.0, 47.0, (44.75, 48.0)), 2: (50.0, 63.0, (60.75, 64.0))}
-TABLE_STOP_NS = 66.2
+OTHER_WAYS = {1: (40.0, 53.0, (50.75, 54.0)), 2: (56.0, 69.0, (66.75, 70.0))}
+TABLE_STOP_NS = 72.2
 TABLE_CYCLES = 4
 
 # Design range of the segments, and the spread allowed about an even step
