@@ -34,8 +34,8 @@ them.
        behind silicided poly, so the package resonance peaks at Q = 1.4. The
        stress bench parks all ways at l = 18 and pulls rst_n low at l = 18.
        Simulation then showed a larger term that the budget had missed, an
-       output dip of about 0.22 V when a way un-parks (doc/failures.md), so
-       the rows are still open.
+       output dip when a way un-parks, which R10 traces to the parked
+       primary's current.
      - Rows vpeak_l18, vpeak_l14 and vpeak_unpark at every corner.
    * - R3
      - The retime output landed 80 to 200 ps after clk_p rose, inside the P
@@ -105,12 +105,13 @@ them.
        branch, which can take 0.7 dB off the 16.5 dBm expected at ss_hot and
        hide unequal wiring between the ways.
      - Serious
-     - The schematic carries 0.3 ohm in each output branch and 0.1 ohm in
-       each way's vpa and vss feed. The layout is not drawn yet; its
-       extracted runs must add the drawn resistance of these paths for each
-       way.
-     - Row pout_full_scale on the schematic now. The extracted part is on
-       the pending list with the layout.
+     - The stage gives each way its own bridge supplies (vpa0 to vpa2, vss0
+       to vss2), and the core joins them, and each output, through resistors
+       that layout/wiring.py calculates from the drawn geometry (0.795 ohm a
+       loop at 27 C, the ways within 0.21%), with the metals' temperature
+       coefficient.
+     - Rows pout_full_scale and pae_full_scale on the extracted stage, and
+       tests/test_wiring.py.
    * - S2
      - The trim procedure leaves code 4 in nearly every sample, so swapped,
        reversed or dead trim segments pass every row.
@@ -120,3 +121,75 @@ them.
        procedure uses and fails on a step of the wrong sign or size, a way
        whose range differs, or a committed table that no longer matches.
      - Row trim_steps.
+   * - R10
+     - A parked primary, tuned by its series capacitors, carried 60 mA
+       leading the carrier, so at an un-park the bridge NMOS conducted in
+       reverse and the output fell to -0.25 V at tt and -0.40 V at ss_cold.
+       vpeak_l18 and vpeak_l14 read 1.41 to 1.49 V.
+     - Serious
+     - Networks by the output network rule were tried and recorded in
+       doc/failures.md. The rule was met only by networks that cost a
+       binding row (the level sweep, or the first half-cycle after an
+       un-park at the slow corners). The fix kept the first balun: the gate
+       enables the trim segments a slot ahead of an un-park, so their NMOS
+       holds the output at the edge, and the bridge is 20% wider. The rule
+       is still missed (excursions up to 166 mV), and the rows hold with at
+       least 49 mV to spare.
+     - Rows vpeak_l18, vpeak_l14 and vpeak_unpark at every corner; the
+       stress bench prints each way's un-park current and the excursions.
+   * - R11
+     - With no primary capacitor the magnetizing current flows through the
+       bridge, and full scale stays near 16.2 dBm at ss_hot.
+     - Serious
+     - Not used; every network tried keeps a primary capacitor.
+     - Row pout_full_scale.
+   * - R12
+     - An un-park that starts with the N half meets the same parked current,
+       because that current is locked to the carrier.
+     - Serious
+     - Not used; the first active cycle starts with the P half.
+     - Nothing to run; the reasoning is in the architecture.
+   * - R13
+     - A current that helps an edge flows back through the device that turns
+       on, and a park from rst_n meets the primary current at any phase of
+       the carrier.
+     - Serious
+     - The stress bench pulls rst_n low at four carrier phases at l = 18
+       and prints the largest excursion past each rail.
+     - Row vpeak_l18 with its rst_n phases.
+   * - R14
+     - The last driver stage's gates see vdd, 1.32 V at ff_cold, and the
+       rows do not judge those devices.
+     - Minor
+     - The stress bench prints the last driver stage's peak. It reads
+       1.57 V at ff_cold across the park gate driver's PMOS, because a
+       parking output pulls the park gate below ground; not fixed yet
+       (doc/failures.md).
+     - Stress bench output, printed only.
+   * - R15
+     - The CI budget undercounted the simulated time, and the extracted stage
+       adds to the cost per nanosecond.
+     - Serious
+     - Magic extracts every finger as a device, about twelve times slower
+       than the schematic, so layout/merge_fingers.py merges the parallel
+       fingers of the capacitance-only extraction, which is exact for it.
+       The README records the cost per nanosecond and the CI time.
+     - CI wall and CPU time in the README.
+   * - R16
+     - Full scale had 0.34 dB of margin at ss_hot before the stage was drawn.
+     - Serious
+     - The bridge, trim and park segments and their last driver stages are
+       20% wider, and the drawn loop resistance is in every extracted run.
+     - Row pout_full_scale at every corner on the extracted stage.
+   * - R17
+     - Parking every way at l = 18 rings vpa against vss.
+     - Minor
+     - 4.4 nF on vpa, damped to Q = 1.4.
+     - Row vpeak_l18 (park steps) at ff_cold.
+   * - R18
+     - The retime output moves about 105 ps after clk_p at ff_cold, so
+       mismatch in the delay chain and flop eats the hold margin.
+     - Minor
+     - Shown by runs outside CI.
+     - ``make retime-shift`` (doc/retime_shift.md) and ``make
+       function-mismatch`` (doc/function_mismatch.md).

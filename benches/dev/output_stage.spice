@@ -96,7 +96,7 @@ rk2n sk2 k2n 1k
 xdut d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n out0_p out0_n
 + d1p d1n e1p0 e1p1 e1p2 e1n0 e1n1 e1n2 k1p k1n out1_p out1_n
 + d2p d2n e2p0 e2p1 e2p2 e2n0 e2n1 e2n2 k2p k2n out2_p out2_n
-+ vdd vpa vss output_stage
++ vdd vpa vss vpa vss vpa vss vpa vss output_stage
 
 * Load with the balun and 25 ohm differential
 xb out0_p out0_n out1_p out1_n out2_p out2_n lp ln balun
@@ -105,7 +105,7 @@ rln ln 0 12.5
 
 .control
 save v(lp) v(ln) v(vdd) v(vdd_src) v(vpa_src) vvpa#branch vvdd#branch vpre#branch
-save v(d0p) v(xdut.g0p) v(xdut.g0n) v(xdut.sw0p) v(xdut.sw0n) v(xdut.vpa0) v(xdut.vss0)
+save v(d0p) v(xdut.g0p) v(xdut.g0n) v(out0_p) v(out0_n) v(vpa) v(vss)
 define larger(x, y) (x + y + abs(x - y)) / 2
 define windowed(x, w) mean(x * w) / mean(w)
 let carrier = 2e9
@@ -133,11 +133,11 @@ echo "ppredriver_mw = $&ppredriver_mw"
 let stress = 0 * time
 foreach side p n
   let gate = v(xdut.g0$side)
-  let drain = v(xdut.sw0$side)
-  let stress = larger(stress, abs(drain - v(xdut.vss0)))
-  let stress = larger(stress, abs(v(xdut.vpa0) - drain))
-  let stress = larger(stress, abs(gate - v(xdut.vss0)))
-  let stress = larger(stress, abs(gate - v(xdut.vpa0)))
+  let drain = v(out0_$side)
+  let stress = larger(stress, abs(drain - v(vss)))
+  let stress = larger(stress, abs(v(vpa) - drain))
+  let stress = larger(stress, abs(gate - v(vss)))
+  let stress = larger(stress, abs(gate - v(vpa)))
   let stress = larger(stress, abs(gate - drain))
 end
 let vpeak_v = vecmax(stress)

@@ -32,7 +32,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Full scale short at ss_hot after the balun change.** With a balun of the kind chosen against the un-park dip (see Whole circuit), full scale read 16.53 dBm at ss_hot on the first-cut bridge, against the 16.5 dBm that the schematic must hold before the stage is drawn (fullscale bench, schematic, build/work/network/r7_full_F1_pk_ss_hot). The bridge, the trim and park segments, the last driver stage and the segment NAND and NOR drivers are now 20% wider (bridge PMOS 890 um, bridge NMOS and park segment 280 um, trim units 55 and 17.5 um). This gives 16.87 dBm at ss_hot and 241.4 mW at tt (build/work/network/final_full_ss_hot and final_full_tt), and the predriver now drives about 1030 um of gate on each d input.
 
-**Park gate pulled below ground at a park.** When a way parks, its output falls while the park gate driver is still switching, and the falling output pulls the park gate 0.26 to 0.29 V below ground through the park NMOS's gate-drain capacitance. The last driver stage's peak, which the stress bench prints for the record, reads 1.45 V at tt and 1.46 V at ff_cold across the park gate driver's PMOS (build/work/network/final_stress_tt and final_stress_ff_cold). This is not fixed.
+**Park gate pulled below ground at a park.** When a way parks, its output falls while the park gate driver is still switching, and the falling output pulls the park gate 0.26 to 0.29 V below ground through the park NMOS's gate-drain capacitance. The last driver stage's peak, which the stress bench prints for the record, reads 1.45 V at tt and 1.46 V at ff_cold across the park gate driver's PMOS (build/work/network/final_stress_tt and final_stress_ff_cold), and 1.45 V at tt and 1.57 V at ff_cold on the final design with the extracted stage (build/work/integ/first_stress_tt and first_stress_ff_cold). The rows judge only devices with a terminal on an output, so no row fails, but the device is stressed past the 1.4 V that the outputs are held to. This is not fixed yet. A clamp of the park gate to vss while its driver switches, or a park gate that rises before the output's last fall, could remove it.
 
 ## Whole circuit
 
@@ -56,16 +56,16 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 2. Every last driver stage that sets an output device's gate (bridge, trim NAND and NOR, park) now runs on vpa instead of vdd, so no gate rises above the bridge supply, and the park NMOS is as wide as the main NMOS, so a parked output stays closer to ground. Stress at tt 1.39 to 1.40 V and at ff_cold 1.43 V (stress bench, schematic). The dip itself only moved from -0.23 to -0.22 V, so the remaining excess is the dip. These figures were later found to be flattered by attempt 3's fault.
 3. The park pre-buffer was sized up (fanout 4 into the park gate driver), because the wider park NMOS turned off late and fought the first half-cycle after an un-park, which the function bench counted as runts at ss_cold and ss_hot. With the park off in time, the un-park dip is no longer damped, and stress reads 1.42 to 1.45 V at tt, ss_hot and ff_cold and 1.50 V at ss_cold, where the dip reaches -0.40 V because the slow PMOS takes longer to take over (CI run of commit e54e905, schematic). A copy with the original 56 um park segment and its original drivers read the same within 10 mV at every corner (stress bench, schematic, run outside the repository), so the park width is not the lever. Removing a 10 fF wire estimate that had been counted twice on each gate's NAND outputs then moved stress to 1.41 to 1.46 V at tt, ss_hot and ff_cold and 1.48 V at ss_cold (CI run of commit 4406856, schematic).
 
-Not fixed yet, and the rows stay on the pending list. What is left to try is a small capacitance on each output node against the coupled charge, at about 1.4 mW a node, or a bridge PMOS that takes over sooner at the slow corners.
+These attempts worked on the coupling, which turned out not to be the cause. The next entry finds the cause and records the attempts that fixed the rows.
 
-**A parked primary's current sets the un-park edge.** The dip above comes from the current that a parked primary carries, not from gate-drain coupling. With the first balun a parked primary carried about 45 mA leading the carrier by about 90 deg, so a way un-parked while 35 mA flowed out of its rising output, its bridge NMOS conducted in reverse until the PMOS took over, and the output fell to -0.25 V at tt. The stress bench now saves the primary currents and prints each way's current at its un-park edge, the largest excursion of any output past its rails, and the last driver stage's peak. It also steps rst_n low at four carrier phases at l = 18, which made the run 87.3 ns instead of 72 ns. Unless stated otherwise, every figure below comes from the schematic with the working tree of 2026-12-20 and 2026-12-21, run as `signoff sim` at tt into a folder under build/work/network/ named in brackets. Runs up to r3 carry the 0.8 ohm wiring estimate of each way's loop, later runs the 0.91 ohm that layout/wiring.py calculates for the drawn stage. Stress figures are vpeak_l18_v and vpeak_l14_v, and excursions are below vss and above vpa.
+**A parked primary's current sets the un-park edge.** The dip above comes from the current that a parked primary carries, not from gate-drain coupling. With the first balun a parked primary carried about 45 mA leading the carrier by about 90 deg, so a way un-parked while 35 mA flowed out of its rising output, its bridge NMOS conducted in reverse until the PMOS took over, and the output fell to -0.25 V at tt. The stress bench now saves the primary currents and prints each way's current at its un-park edge, the largest excursion of any output past its rails, and the last driver stage's peak. It also steps rst_n low at four carrier phases at l = 18, which made the run 87.3 ns instead of 72 ns. Unless stated otherwise, every figure below comes from the schematic with the working tree of 2026-12-20 and 2026-12-21, run as `signoff sim` at tt into a folder under build/work/network/ named in brackets. Runs up to r3 carry the 0.8 ohm wiring estimate of each way's loop, later runs under build/work/network/ the 0.91 ohm that layout/wiring.py calculated for the first drawing of the stage, and the runs under build/work/integ/ the 0.795 ohm of the final drawing with the metals' temperature coefficient (0.96 ohm at 85 C). Stress figures are vpeak_l18_v and vpeak_l14_v, and excursions are below vss and above vpa.
 
 benches/balun_design.py shows why no network meets the whole rule. By superposition a parked way's current is the full-scale current less the current of the same way alone. Tuning the primaries at or just past resonance turns the parked current against the carrier, so a way un-parks near one of its zeros, but a lone way then sees 10 to 12 ohm and carries about twice its full-scale current. Tuning below resonance keeps the lone way's load near the full-scale one and the transfer straight, but the parked current then leads the carrier and the un-park edge runs against it. The model's loop resistance had to be fitted to the fullscale bench (5.5 ohm at tt and 8.2 ohm at ss_hot for the final bridge), because the static on-resistance alone read 0.3 to 0.6 dB too much power at ss_hot. A parked output's NMOS lets go about 25 ps before the output moves, so the model reads the parked current that much before the edge, and it then matched the printed un-park currents within about 5 mA.
 
 1. Primaries at or just past resonance, as the architecture proposed. The architecture's own example (2.0 nH, 3.0 pF, n = 0.70, 32 ohm) read 1.404 and 1.412 V with 222 and 123 mV of excursion [r1_stress_C_tt]. Five networks of 2.6 to 3.5 nH read 1.30 to 1.35 V once the park release was delayed (attempt 3), with un-park currents from -15% to +22% of the way's peak and 79 to 107 mV below vss [r2_stress_B_pk_tt, r2_stress_N1_pk_tt, r2_stress_N4_pk_tt, r3_stress_N8_pk_tt, r3_stress_N10_pk_tt]. The level sweep failed on every one: 0.897 LSB with the 232 um park segment [r3_sweep_N8_pk_tt], 0.679 with 56 um [r4_sweep_N8_pk4_tt] and 0.570 to 0.783 with 14 um [r4_sweep_N8_pk1_tt, r5_sweep_X1_pk1_tt, r5_sweep_X2_pk1_tt, r6_sweep_R1_pk1_tt, r6_sweep_R2_pk1_tt]. A fit of each slot's bridge voltage against its primary current in the l = 6, 12 and 18 frames gave an active source resistance of 7.1 to 7.6 ohm against 5.3 ohm parked [r5_sweepx_N8_pk1_tt], and a lone way draws 80 to 97 mA with its current leading its voltage by 15 to 21 deg. No park width can raise the parked resistance above that of the main NMOS alone.
 2. Below resonance with a lower load impedance, about 19 + j9 ohm at the primary (2.25 nH, n = 0.675, 30% and 40% of the reactances cancelled). The parked current fell to about 35 mA in the model and the un-park current to +13 to +20 mA. Stress read 1.309 and 1.326 V [r6_stress_F1_pk_tt], the sweep 0.324 LSB [r6_sweep_F1_pk_tt], and full scale 16.534 dBm at ss_hot [r7_full_F1_pk_ss_hot] with 231.2 mW at tt [r7_full_F1_pk_tt], which left no margin at ss_hot.
 3. Park release delayed by a 2 um pre-buffer PMOS, so the park segment let go with the main gate instead of 100 ps before it. This held the un-park dip of attempt 4 to 77 mV at tt [r9_stress_W1_w12_tt], but the late park fought the first half-cycle after each un-park at the slow corners, and the function bench counted 8 cycle errors at tt and 28 at ss_hot [r10_function_W1_w12_tt, r11_function_W1_w12_ss_hot]. A 3.5 um pre-buffer PMOS, tried together with smaller enable-gated devices in the segment NAND gates, gave 16 at ss_hot [r14_function_W1_w12e_ss_hot], and those smaller devices alone left the 8 errors of the 8 um pre-buffer [r14_function_W1_w12f_ss_hot]. The pre-buffer stays at 8 um.
-4. The bridge, trim and park segments and their last driver stages 20% wider, with the network of the balun (2.5 nH, n = 0.6, 35% and 40% of the reactances cancelled). This is the design now. Its figures are in the table below.
+4. The bridge, trim and park segments and their last driver stages 20% wider, with the network of the balun (2.5 nH, n = 0.6, 35% and 40% of the reactances cancelled). Its figures are in the table below.
 5. The first balun on the wider bridge read 1.417 and 1.424 V at tt and 1.413 V at ff_cold, with 244 mV below vss [r15_stress_first_w12s_tt, r15_stress_first_w12s_ff_cold], so the bridge alone is not enough. A network between the two (2.75 nH, n = 0.5, 50% and 50%) read 1.365 V [r16_stress_H_w12s_tt].
 
 | bench, figure | tt | ss_cold | ff_cold | ss_hot |
@@ -83,5 +83,13 @@ benches/balun_design.py shows why no network meets the whole rule. By superposit
 | sweep, level_error_lsb | 0.2414 | | | |
 
 The runs are build/work/network/final_BENCH_CORNER (full for fullscale). The stress rows now hold at every corner, but the rule does not: the outputs pass their rails by up to 278 mV at ss_cold, where the slow PMOS takes longest to take over an un-park edge that runs against 26% of the peak current. At ss_cold and ss_hot the function bench counts one runt in the first N half-cycle after four un-parks: that half-cycle peaks at 87 to 88% of vpa against the bench's 90%, because it carries about 40% more than the steady current while the trim enables from the gate, which rise over about 450 ps at ss_hot, keep the trim segments off until the second cycle. The first balun's worst pulse there reads 90.2% [r12_function_base_ss_hot]. `make trim-table` rewrote model/trim_table.csv (way 0 range 4.38%, 6.9% before) and counted 9 step errors, 7 of them the change against the old table. A second run counted the other 2: ways 1 and 2 read a 2.78% range against 4.38% on way 0, because their code-0 reading at 35.75 ns comes while a lone way's output is still rising by about 3% over several nanoseconds (build/signoff/triad.sim.trimtable).
+
+Three more attempts followed on the function misses, and the last of them is the design now. The runs are in build/work/integ/, named in brackets, with the working tree of 2026-12-21.
+
+6. The gate now enables the trim segments from the PWM bit, a slot before an un-park, instead of from enP and enN, so the segments drive the first cycle, and it releases the N-side park with enP instead of enN, because the park gate took about 250 ps to fall at ss_hot and still stood at 0.35 V at the first N edge. On attempt 4's network and the schematic, function counted 8 at ss_hot and 6 at ss_cold [fn_both_ss_hot, fn_both_ss_cold]: the first N half-cycle after an un-park peaked at 0.975 to 0.988 V against the 0.99 V counted as whole. The enabled trim NMOS also holds a parked output at the un-park edge.
+7. The same design with the extracted stage: stress 1.204 and 1.190 V at ss_cold and 1.304 and 1.308 V at ff_cold, with every excursion within 100 mV (63 and 72 mV, 83 and 77 mV) [ext_stress_ss_cold, ext_stress_ff_cold], full scale 16.81 dBm at ss_hot and 243.3 mW at tt [ext_fullscale_ss_hot, ext_fullscale_tt], but 12 cycle errors at ss_hot [ext_function_ss_hot], where the first P and N half-cycles after an un-park peaked at 0.973 to 0.99 V.
+8. The first balun with the wider bridge, the gate of attempt 6 and the extracted stage. Stress reads 1.295 and 1.320 V at tt, 1.213 and 1.244 V at ss_cold, 1.319 and 1.351 V at ff_cold and 1.193 and 1.213 V at ss_hot, function 0 cycle errors at every corner, the sweep 0.159 LSB, and full scale 18.05 dBm and 232.8 mW at tt and 16.51 dBm at ss_hot [first_BENCH_CORNER]. The rule is still missed: a way un-parks against 44 to 67% of its peak current, and the outputs pass their rails by 79 to 140 mV below vss and 124 to 166 mV above vpa, but every device-voltage row holds with at least 49 mV to spare. This is the design now. benches/balun_design.py prints this balun against each term of the rule.
+
+The trim-table bench then found that a way needs about 9 ns from its start to settle, because the vpa decoupling and the output network ring and drift, and about 6 ns after a change of way. Its code-0 readings came too early, which counted a step of +0.10% against a mean of +0.46% on way 0, so the bench now reads way 0 from 18 ns and the other ways 10 ns after their change, and the production trim reads each way 3 ns after its first edge.
 
 **Function bench rejected a valid slow run.** The function measurement required the first output half-cycle within one slot of the frame output, but at ss_cold with slot_clk 60 ps early it came 2.011 ns after, which is the normal half slot, one pipeline cycle and a 0.5 ns driver delay. The bound is now one and a half slots, which still rejects outputs a whole slot late, and the run counted 0 cycle errors.
