@@ -173,6 +173,8 @@ them.
      - Magic extracts every finger as a device, about twelve times slower
        than the schematic, so layout/merge_fingers.py merges the parallel
        fingers of the capacitance-only extraction, which is exact for it.
+       The whole-circuit benches solve with KLU, which gave the same
+       full-scale figures as the default solver in about 20% less time.
        The README records the cost per nanosecond and the CI time.
      - CI wall and CPU time in the README.
    * - R16
@@ -190,6 +192,9 @@ them.
      - The retime output moves about 105 ps after clk_p at ff_cold, so
        mismatch in the delay chain and flop eats the hold margin.
      - Minor
-     - Shown by runs outside CI.
+     - Shown by runs outside CI. No sample loses or adds a half-cycle by
+       timing, but over mismatch at ss_cold one pulse after an un-park lasts
+       70.16% of the period against the 70% of a whole half-cycle (2 cycle
+       errors in one of five samples); not fixed, listed in signoff/pending.
      - ``make retime-shift`` (doc/retime_shift.md) and ``make
        function-mismatch`` (doc/function_mismatch.md).

@@ -212,6 +212,27 @@ def count_cycles(time, values, supply, period, start, stop):
     return whole, runts
 
 
+def pulse_margins(time, outputs, supply, frequency, windows):
+    """How close the pulses of every output come to the bounds of a whole half-cycle.
+
+    Returns the widest and the narrowest pulse in percent of the carrier period
+    (whole: 30 to 70) and the lowest peak in percent of the supply (whole: 90 or
+    more), over the pulses that begin inside the frame windows.
+    """
+    period = 1.0 / frequency
+    widths, peaks = [], []
+    for start, stop, _ in windows:
+        for out_p, out_n in outputs.values():
+            for values in (out_p, out_n):
+                for begin, width, peak in excursions(time, values, 0.5 * supply, 0.9 * supply, 0.5 * supply, stop):
+                    if begin >= start:
+                        widths.append(width)
+                        peaks.append(peak)
+    if not widths:
+        raise MeasureError("no pulse inside the frame windows")
+    return 100.0 * max(widths) / period, 100.0 * min(widths) / period, 100.0 * min(peaks) / supply
+
+
 def cycle_errors(time, outputs, supply, frequency, windows, expected):
     """Carrier cycles away from the expected count, plus runt pulses.
 

@@ -299,6 +299,12 @@ def function(args):
               f"{whole_p} P and {whole_n} N cycles of {wanted}, {runts} runts")
     print(f"cycle_errors = {errors}")
 
+    # Margins to the bounds of a whole half-cycle, which show how near the count is to changing
+    widest, narrowest, lowest = measure.pulse_margins(time, outputs, vpa, FREQUENCY, windows)
+    print(f"widest_pulse_pct = {widest:.2f}")
+    print(f"narrowest_pulse_pct = {narrowest:.2f}")
+    print(f"lowest_peak_pct = {lowest:.2f}")
+
 
 def sweep(args):
     time, waves = read_raw("sweep.raw")

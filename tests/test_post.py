@@ -58,6 +58,16 @@ def test_function_counts_a_clean_run(tmp_path, monkeypatch, capsys):
     assert "cycle_errors = 0" in output
 
 
+def test_function_prints_the_pulse_margins(tmp_path, monkeypatch, capsys):
+    # Ideal half-cycles of 250 ps, sampled every 2 ps, last half a period at the full supply
+    status, output = run_function(tmp_path, monkeypatch, capsys)
+    figures = dict(line.split(" = ") for line in output.splitlines() if line.endswith(tuple("0123456789")) and " = " in line)
+    assert status == 0
+    assert abs(float(figures["widest_pulse_pct"]) - 50.0) < 1.0
+    assert abs(float(figures["narrowest_pulse_pct"]) - 50.0) < 1.0
+    assert float(figures["lowest_peak_pct"]) == 100.0
+
+
 def test_function_counts_a_missing_cycle(tmp_path, monkeypatch, capsys):
     status, output = run_function(tmp_path, monkeypatch, capsys, drop=(1, 2, 3))
     assert status == 0

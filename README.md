@@ -14,76 +14,81 @@ Triad is a three-way series-combined voltage-mode class-D digital power amplifie
                                        └──── balun (off chip) ────┘──► 25 ohm
 ```
 
-The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, output_stage), the levels above them are SPICE in `spice/` (way, core, and the macro `triad` with the co-simulated encoder and its kit standard-cell buffers), and the encoder is `rtl/encoder.sv`.
+The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, output_stage), the levels above them are SPICE in `spice/` (way, core, and the macro `triad` with the co-simulated encoder and its kit standard-cell buffers), and the encoder is `rtl/encoder.sv`. The output stage is also drawn, by the Magic script `layout/output_stage.tcl`, and every whole-circuit bench runs on its extracted netlist. The squarer, gates, predrivers, decoupling and encoder are not drawn yet and run as schematics with estimated wire loads.
 
 ## Results
 
-Nothing is drawn yet, so every figure comes from a schematic simulation in ngspice and none from an extracted layout. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+RESULTS_TABLE
 
-The figures below are from the CI run of commit 4406856 (`bash .ci/run` on a clean clone, which ends in `signoff run signoff/triad.toml`), all on schematic netlists. The worst corner is given, with the spread over the corners or samples that the row names.
+## Output stage layout
 
-| row | limit | result | worst at | range | status |
-|---|---|---|---|---|---|
-| pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.34 dBm | ss_hot | 16.34 to 18.13 | met on the schematic, not extracted |
-| pae_full_scale (fullscale.pae_pct) | at least 20% | 27.4% | ss_hot | 27.4 to 29.2 | met on the schematic, not extracted |
-| pae_stretch (fullscale.pae_pct) | at least 30% | 27.4% | ss_hot | 27.4 to 29.2 | stretch, missed |
-| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 209.6 mW | tt | | met |
-| vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.48 V | ss_cold | 1.41 to 1.48 | missed, pending |
-| vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.49 V | ss_cold | 1.42 to 1.49 | missed, pending |
-| vpeak_unpark (stress.vpeak_unpark_v) | at most 1.4 V | 1.29 V | ff_cold | 1.19 to 1.29 | met |
-| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.60% | tt, 10 samples | 0.19 to 0.60 | met |
-| trim_spread_before (trim.spread_before_pct) | printed | 0.91% | tt, 10 samples | 0.19 to 0.91 | printed |
-| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | | | | not built (model), pending |
-| model_agreement (model.error_db) | at most 0.5 dB | | | | not built, pending |
-| two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | | | | stretch, not built |
-| function_every_corner (function.cycle_errors) | 0 cycles | 0 | every corner | 0 | met |
-| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.16 LSB | tt | | met |
-| squarer_startup (startup.time_ns) | at most 100 ns | 13.0 ns | ss_cold | 6.0 to 13.0 | met |
-| squarer_phase_margin (stability.phase_margin_deg) | at least 45 deg | 77.5 deg | ss_cold | 77.5 to 82.6 | met |
-| encoder rows (encoder, flow benches) | | | | | not built, pending |
-| park_ramp_out, park_stop_out (project rows) | at most 0.1 V | 0.029 V | ss_hot | 0.002 to 0.029 | met |
-| park_ramp_ibridge, park_stop_ibridge (project rows) | at most 100 uA | 3.8 uA | ff_cold | 0.2 to 3.8 | met |
-| trim_steps (project row, trimtable.step_errors) | 0 errors | 0 | tt | | met |
+![Output stage layout](doc/output_stage_layout.png)
 
-At full scale and tt the macro takes 48.9 mW from vdd and 160.7 mW from vpa (209.6 mW in all), and delivers 17.88 dBm. The encoder runs in co-simulation and draws no supply current, so it is left out of these totals. A trim unit moves a lone way's fundamental by 0.6% to 1.8% (trim-table bench, tt), so the trim range is about 7%, and one of the ten mismatch samples moved off the default code. The planted fault (the N latch fed from the retime flop) turns function_every_corner from met to missed.
+`layout/output_stage.tcl` draws the stage with the kit's device generators and no router: the last driver stages, the bridge, the trim segments and the park segments of the three ways, each split into fingers and interdigitated in columns ordered 0 1 2 2 1 0, with the P side above the centre line and the N side its mirror image below. Finger counts and widths are parameters at the top of the script. Outputs and supplies run on TopMetal1 and TopMetal2, and every port is labelled on metal in the top cell. The stage is 323.4 um by 373.56 um, 120,809 um² (the figure output_stage.area_um2 of the LVS check in `signoff run signoff/output_stage.toml`).
+
+The whole-circuit benches use a capacitance-only extraction with resistors calculated from the drawn geometry, not parasitics = "rc":
+
+- `signoff extract` extracts the stage for capacitance. Magic writes every finger as a device (3,792 devices), which made the whole-circuit decks about twelve times slower than the schematic, so `layout/merge_fingers.py` merges fingers whose four terminals share nets into one device with their summed width and finger count (270 devices). That is exact for an extraction that has no resistance inside the stage. The merged netlist is `build/layout/output_stage_extracted.spice`, and `signoff/triad.toml` names it as the stage's extracted view.
+- `layout/wiring.py` calculates each way's loop resistance from the geometry that the layout script writes beside the GDS (`build/layout/output_stage_wiring.csv`: the length, width and cut count of every piece of each path) and the kit's sheet and cut resistances. The results are the resistors of `spice/core.spice`, with the metals' temperature coefficient: 0.172 ohm on each output, 0.191 ohm on vpa and 0.260 ohm on vss, a loop of 0.795 ohm a way at 27 C and 0.961 ohm at 85 C, with the three ways within 0.21% of each other. The stage gives each way its own bridge supplies (vpa0 to vpa2, vss0 to vss2), so that these resistors sit in each way's own path. `tests/test_wiring.py` checks the calculation, and `make layout` followed by `python3 layout/wiring.py build/layout/output_stage_wiring.csv` prints it.
+- The same script compares each layer with the kit's current limits at 100 mA peak per path. The straps and top metals are within them (TopMetal2 78%, Via3 and Via4 59%). The contacts, Via1 and Via2 on the 0.2 um source and drain strips are set by the finger count, and are judged at the mean of a half-wave: Via2 is at 44% of its limit there, but at 139% of it at the peak.
+
+`signoff/output_stage.toml` judges the drawn stage on its own (kind analog): DRC, LVS against `xschem/output_stage.sch`, and the on-resistance bench `benches/output_stage_ron.spice` (each way active in turn at trim code 4 into 10 ohm) at tt, ss_hot and ff_cold. Its row ron_spread (the ways' summed on-resistance over 10 mismatch samples, at most 1%) holds; ron_max (3 ohm per device, a stretch row against the first-cut budget) is missed at ss_hot. Its planted fault, `tests/faults/trim_gate_on_neighbour_track.patch`, straps one way's trim-segment gate to its neighbour's track and is caught by LVS.
+
+## Area
+
+The output stage takes 120,809 um². The rest of the macro is not drawn yet. An estimate from the schematics' gate areas, with the layout factor that the output stage shows for its power devices and about 30 for small logic, gives about 0.78 mm² for the whole macro:
+
+| part | basis | estimate |
+|---|---|---|
+| output stage | drawn (LVS check) | 0.121 mm² |
+| vdd decoupling, 2.2 nF | 169,400 um² of MOS gate (spice/core.spice), plus 25% for contacts and spacing | 0.212 mm² |
+| vpa decoupling, 4.4 nF | 338,800 um² of MOS gate, plus 25% | 0.424 mm² |
+| three gates and predrivers | 514 um² of gate area, times about 30 | 0.015 mm² |
+| squarer | two 16 um by 16 um MIM capacitors and its inverters | 0.002 mm² |
+| encoder | 112 cells with 12 flip-flops in a generic Yosys synthesis (not mapped to the kit's cells yet), at about 9 um² a gate and 50 um² a flip-flop and 70% utilisation | 0.002 mm² |
+| total | | about 0.78 mm² |
+
+The decoupling takes about 82% of the estimate.
 
 ## Running
 
-You need the tools that `.ci/run` checks for: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, xschem, Icarus Verilog (with ngspice's `ivlng` co-simulation library), GNU make, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+You need the tools that `.ci/run` checks for: ngspice 45 with the d_cosim code model and the IHP SG13G2 models under `$PDK_ROOT`, xschem, Magic with the IHP SG13G2 technology, netgen, KLayout, Icarus Verilog (with ngspice's `ivlng` co-simulation library), GNU make, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `.ci/run` installs from apt and pip what those serve, and stops with a message naming what no package serves.
 
-Run the full-scale bench at the typical corner, which prints output power, PAE and total power:
-
-```
-make fullscale
-```
-
-Run the tests:
+Run the tests, as CI does:
 
 ```
 make test
 ```
 
-`make all` netlists the leaf cells from xschem into `build/` and compiles the encoder for co-simulation. `make signoff` runs the whole sign-off, as CI does. `make retime-shift` runs the function bench with slot_clk moved 60 ps early and late at every corner (recorded in `doc/retime_shift.md`, not part of CI). `make trim-table` remeasures the trim table on transistors and rewrites `model/trim_table.csv`.
+`make all` netlists the leaf cells from xschem into `build/`, compiles the encoder for co-simulation, draws the output stage (`make layout`) and extracts it (`make extracted`). `make fullscale` runs the full-scale bench at the typical corner, and `make signoff` runs the whole-circuit sign-off as CI does. `make trim-table` remeasures the trim table on transistors and rewrites `model/trim_table.csv`.
+
+These runs take too long for CI and are recorded in `doc/`:
+
+| command | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench once at seven crossings of the corner ranges | doc/crossings.md |
+| `make function-mismatch` | the function bench over five mismatch samples at ss_cold and ff_cold | doc/function_mismatch.md |
+| `make retime-shift` | the function bench with slot_clk 60 ps early and late at every corner | doc/retime_shift.md |
 
 ## Sign-off
 
-`signoff` is a tool this project needs. `signoff run signoff/triad.toml` simulates every bench at the corners of the locked limits file `signoff/triad.limits.toml` (an unchanged copy of the specification's rows) and judges each row. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failing items, each of which is listed with its reason in `signoff/pending`, together with the parts of the specification that are not built yet. CI prints that list.
+`signoff` is a tool this project needs, and only a run that ends in SIGNOFF PASS is signed off. CI runs both configurations in `signoff/`:
 
-## Simulation cost
+- `signoff run signoff/triad.toml` simulates every whole-circuit bench at the corners of the locked limits file `signoff/triad.limits.toml` (an unchanged copy of the specification's rows), with the extracted output stage, and judges each row. A run that ends in SIGNOFF OPEN has failing items, each of which is listed with its reason in `signoff/pending`, together with the parts of the specification that are not built yet. CI prints that list.
+- `signoff run signoff/output_stage.toml` judges the drawn output stage on its own: DRC, LVS, its extraction and its on-resistance bench.
 
-The first whole-circuit deck, the full-scale bench at tt, at first cost about 36 CPU-seconds per simulated nanosecond (361 s for its first 10 ns), because ngspice lowers trtol to 1 when XSPICE devices are present and the deck forced a 1 ps step. With xtrtol = 7 and a 10 ps print step it costs 5.4 CPU-seconds per simulated nanosecond (131 s of user time for 24.2 ns, ngspice alone on the full-scale deck of the CI run of commit e54e905), within the budget of 7.
-
-A CI run simulates about 1,360 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 72 ns, function 4 x 43.5 ns and once more at every corner for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 25 ns a sample for ten samples plus a second pass where a code moves, and the trim table 51 ns. The CI run of commit e54e905 on this 8-core machine took 1,669 s of wall time (28 minutes) and 8,566 CPU-seconds (143 minutes). The CI run of commit 4406856 took 1,626 s (27 minutes) and 8,540 CPU-seconds. signoff runs one simulation per core, so a 2-core machine needs about 75 minutes.
+SIMULATION_COST
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf-cell schematics (squarer, gate, predriver, output stage), the sources of the leaf cells |
-| `spice/` | way, core and macro netlists |
+| `spice/` | way, core and macro netlists, and the loop resistors of the drawn stage |
 | `rtl/` | encoder and its co-simulation wrapper |
-| `benches/` | ngspice decks, the balun and the bench harness; `benches/dev/` holds the block benches of the gate and the output stage, which are run by hand |
+| `layout/` | the Magic script of the output stage (`output_stage.tcl`), the loop-resistance calculation (`wiring.py`), the finger merge of the extraction (`merge_fingers.py`) and the script that draws `doc/output_stage_layout.png` (`picture.py`) |
+| `benches/` | ngspice decks, the balun and its design check (`balun_design.py`), the bench harness, and the configurations of the crossings; `benches/dev/` holds the block benches of the gate and the output stage, which are run by hand |
 | `model/` | measurement code, coding model and trim procedure (Python) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests and, in `tests/faults/`, the planted faults |
-| `doc/` | design review, design failures and recorded runs |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest tests, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, recorded runs outside CI and the layout picture |

@@ -37,9 +37,9 @@ Each block gets its own run folder under `build/crossings/` (squarer, function, 
 make crossings CROSSING_BLOCKS=squarer
 ```
 
-The output stage block (`ron`, the drawn stage) makes the layout first and is simulated on the extracted stage. The whole-circuit benches use the netlists that `signoff/triad.toml` names, which on this working tree are the schematics.
+The output stage block (`ron`, the drawn stage) makes the layout first and is simulated on the extracted stage. The whole-circuit benches use the netlists that `signoff/triad.toml` names: the extracted output stage, and the schematics of the squarer, gates and predrivers.
 
-To run the function bench over mismatch, use `make function-mismatch`. It runs five samples (seeds 1 to 5) at ss_cold and at ff_cold, together with one run at each corner without mismatch, into `build/crossings/function_mismatch`. It has not been run yet.
+To run the function bench over mismatch, use `make function-mismatch`. It runs five samples (seeds 1 to 5) at ss_cold and at ff_cold, together with one run at each corner without mismatch, into `build/crossings/function_mismatch`. Its results are in doc/function_mismatch.md.
 
 ## Squarer
 
@@ -72,28 +72,36 @@ The phase margin falls where best-case passives raise the loop's unity-gain freq
 
 ## Gate and predriver
 
-The function bench (codes 1, 14 and 17, whole circuit, 43.5 ns) has not been run at the crossings yet, because the output network of the whole-circuit benches is being reworked. Its run folder will be `build/crossings/function`.
+The function bench (codes 1, 14 and 17, whole circuit with the extracted output stage, 43.5 ns) was run at every crossing by `make crossings CROSSING_BLOCKS="function fullscale" CROSSING_CORES=4` on 2026-12-21, with the tree of commit b5cc590, run folder `build/crossings/function`. The pulse margins (widest and narrowest pulse in percent of the carrier period, lowest peak in percent of vpa) were not printed by the bench in that run; they were added to the function measurement afterwards and read by running it again on the same simulation output, with no new simulation. A whole half-cycle lasts 30% to 70% of the period and reaches 90% of vpa.
 
-| crossing | cycle errors (function.cycle_errors) |
-|---|---|
-| ss_cold_typ | not run yet |
-| ff_hot_low | not run yet |
-| tt_bcs | not run yet |
-| tt_wcs | not run yet |
-| ss_cold_bcs | not run yet |
-| ss_hot_bcs | not run yet |
-| ff_cold_wcs | not run yet |
+| crossing | cycle errors | widest pulse (%) | narrowest pulse (%) | lowest peak (% of vpa) |
+|---|---|---|---|---|
+| ss_cold_typ | 0 | 65.73 | 38.32 | 93.74 |
+| ff_hot_low | 0 | 53.78 | 49.85 | 93.10 |
+| tt_bcs | 0 | 54.92 | 51.58 | 94.27 |
+| tt_wcs | 0 | 55.03 | 51.25 | 94.19 |
+| ss_cold_bcs | 0 | 65.23 | 38.38 | 93.81 |
+| ss_hot_bcs | 0 | 60.86 | 39.76 | 91.80 |
+| ff_cold_wcs | 0 | 54.53 | 52.43 | 96.31 |
+
+The row function_every_corner holds at every crossing. The margins follow the transistors: with slow transistors at -40 C the widest pulse is 65 to 66% of the period, against 70% for a whole half-cycle, and the same bench over mismatch at ss_cold misses by one pulse of 70.16% (doc/function_mismatch.md). The lowest peak, 91.8% of vpa at ss_hot_bcs, is the first half-cycle after an un-park.
 
 ## Output stage
 
-The full-scale bench (whole circuit, 24.2 ns) and the drawn stage's on-resistance bench (`ron` in `signoff/output_stage.toml`, extracted stage) have not been run at the crossings yet. Their run folders will be `build/crossings/fullscale` and `build/crossings/output_stage`.
+The full-scale bench (whole circuit with the extracted output stage, 24.2 ns) was run in the same `make crossings` run, run folder `build/crossings/fullscale`. The drawn stage's on-resistance bench (`ron` in `signoff/output_stage.toml`, extracted stage, each way active in turn at trim code 4 into 10 ohm, no mismatch) was run by `signoff sim benches/crossings_output_stage.toml ron` at the seven crossings with `--samples 0 -j 3`, the command that `make crossings CROSSING_BLOCKS=output_stage` runs, run folder `build/crossings/output_stage`, with the same tree.
 
 | crossing | output power (dBm) | PAE (%) | total power (mW) | worst on-resistance (ohm) | way-to-way spread (%) |
 |---|---|---|---|---|---|
-| ss_cold_typ | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_hot_low | not run yet | not run yet | not run yet | not run yet | not run yet |
-| tt_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
-| tt_wcs | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_cold_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_hot_bcs | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_cold_wcs | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_cold_typ | 16.866 | 27.25 | 178.28 | 3.151 | 0.000 |
+| ff_hot_low | 17.182 | 26.38 | 198.05 | 2.787 | 0.000 |
+| tt_bcs | 18.052 | 27.42 | 232.80 | 2.282 | 0.000 |
+| tt_wcs | 18.053 | 27.43 | 232.72 | 2.282 | 0.000 |
+| ss_cold_bcs | 16.862 | 27.23 | 178.24 | 3.151 | 0.000 |
+| ss_hot_bcs | 16.510 | 25.61 | 174.71 | 3.764 | 0.000 |
+| ff_cold_wcs | 18.338 | 26.78 | 254.58 | 1.918 | 0.000 |
+
+Full scale and PAE hold at every crossing: the lowest output power is 16.51 dBm at ss_hot_bcs, the same as at the sign-off corner ss_hot, so the passives do not move it, and the lowest PAE is 25.61% there. The total power of 254.58 mW at ff_cold_wcs is above 250 mW, but the specification bounds total power at the typical corner only (row power_total_typical, tt), where it is 232.8 mW at both passive ends. The output power moves by 0.001 dB between tt_bcs and tt_wcs: the stage's loop resistors carry the metals' temperature coefficient but no passive corner, and the balun is the bench's.
+
+The on-resistance does not depend on the passive corner, because the extraction holds capacitance only and the bench is at DC: ss_cold_typ and ss_cold_bcs, tt_bcs and tt_wcs, and ss_hot_bcs and the sign-off corner ss_hot read the same. The stretch row ron_max (3 ohm) is missed wherever the transistors are slow: 3.151 ohm at -40 C and 3.764 ohm at 85 C. Without mismatch the three ways read the same to 1e-10 %, because they are drawn alike. The spread over mismatch is the row ron_spread of `signoff/output_stage.toml`, judged in CI at tt, ss_hot and ff_cold.
+
+No block stopped working or missed a binding row at a crossing, so no crossing was added as a project row.

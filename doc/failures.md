@@ -93,3 +93,7 @@ Three more attempts followed on the function misses, and the last of them is the
 The trim-table bench then found that a way needs about 9 ns from its start to settle, because the vpa decoupling and the output network ring and drift, and about 6 ns after a change of way. Its code-0 readings came too early, which counted a step of +0.10% against a mean of +0.46% on way 0, so the bench now reads way 0 from 18 ns and the other ways 10 ns after their change, and the production trim reads each way 3 ns after its first edge.
 
 **Function bench rejected a valid slow run.** The function measurement required the first output half-cycle within one slot of the frame output, but at ss_cold with slot_clk 60 ps early it came 2.011 ns after, which is the normal half slot, one pipeline cycle and a 0.5 ns driver delay. The bound is now one and a half slots, which still rejects outputs a whole slot late, and the run counted 0 cycle errors.
+
+**A pulse too wide at ss_cold over mismatch.** The function bench over five mismatch samples (`make function-mismatch`, extracted stage, 2026-12-21, build/crossings/function_mismatch) counted 2 cycle errors in ss_cold sample 5: a pulse on way 0's N output, 1.15 ns after that way un-parks, lasts 70.16% of the carrier period against the 70% of a whole half-cycle. Without mismatch the widest pulse at ss_cold is 66.18%, and the widest pulses follow un-parks, where the primary currents are largest and the slow bridge lets them slow the falling edges. ff_cold reads 54 to 55% in every sample. Not fixed; the miss stands in signoff/pending, and doc/function_mismatch.md gives every sample's margins.
+
+**Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time (build/work/speed), so the whole-circuit benches use it. CI also runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle. The cause of the higher cost per nanosecond since e54e905 was not traced.
