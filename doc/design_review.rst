@@ -120,7 +120,10 @@ them.
        codes 0 and 7 on transistors. It writes the table that the trim
        procedure uses and fails on a step of the wrong sign or size, a way
        whose range differs, or a committed table that no longer matches.
-     - Row trim_steps.
+       The production trim reads each way on the same schedule, because
+       earlier readings caught the output network's ringing and trimmed it
+       (doc/failures.md).
+     - Rows trim_steps and trim_spread_after.
    * - R10
      - A parked primary, tuned by its series capacitors, carried 60 mA
        leading the carrier, so at an un-park the bridge NMOS conducted in
@@ -173,8 +176,8 @@ them.
      - Magic extracts every finger as a device, about twelve times slower
        than the schematic, so layout/merge_fingers.py merges the parallel
        fingers of the capacitance-only extraction, which is exact for it.
-       The whole-circuit benches solve with KLU, which gave the same
-       full-scale figures as the default solver in about 20% less time.
+       The output stage's sign-off runs beside the whole-circuit one, and
+       the planted circuit fault is judged at the typical corner alone.
        The README records the cost per nanosecond and the CI time.
      - CI wall and CPU time in the README.
    * - R16

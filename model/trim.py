@@ -19,11 +19,14 @@ CODES = range(8)
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
 
-# Test-mode schedule: each way alone for one step, measured after it settles
-STEP_NS = 7.0
-FIRST_STEP_NS = 3.0
-SETTLE_CYCLES = 6
-MEASURE_CYCLES = 8
+# Test-mode schedule of a trim pass: each way alone, read once its output has settled.
+# The first way is read at the time that the trim-table bench reads its first code, and each later way as long
+# after its test_way change as that bench reads ways 1 and 2. There the three ways' code-0 readings agree within
+# 0.06% without mismatch (trim-table bench at tt, CI run of commit 45ef5da). Reading sooner caught the ways in
+# the ringing of the output network, and the procedure then trimmed that ringing instead of the ways.
+FIRST_READ_NS = 18.9
+CHANGE_READ_NS = 10.75
+MEASURE_CYCLES = 4
 
 
 def read_table(path=TABLE):
@@ -69,9 +72,14 @@ def choose_codes(readings, table):
             for reading in readings]
 
 
-def step_windows(ways=coding.WAYS):
-    """Start of each way's measurement window, in ns, before alignment to the carrier."""
-    return [FIRST_STEP_NS + way * STEP_NS for way in range(ways)]
+def pass_schedule(ways=coding.WAYS):
+    """(test_way change, start of the reading) of each way in a trim pass, in ns."""
+    reading_ns = MEASURE_CYCLES * PERIOD * 1e9
+    schedule = [(0.0, FIRST_READ_NS)]
+    for _ in range(1, ways):
+        change = schedule[-1][1] + reading_ns + 0.1
+        schedule.append((change, change + CHANGE_READ_NS))
+    return schedule
 
 
 def pwl(changes):
@@ -127,10 +135,11 @@ def deck(trims, test_ways, stop, root=ROOT):
 
 
 def pass_deck(codes):
-    """One trim pass: test_way steps through the ways, a nanosecond ahead of each launch."""
-    test_ways = [(0.0, 0)] + [(start - 1.0, way) for way, start in enumerate(step_windows()) if way]
+    """One trim pass: test_way steps through the ways on the pass schedule."""
+    schedule = pass_schedule()
+    test_ways = [(change, way) for way, (change, _) in enumerate(schedule)]
     trims = {way: [(0.0, code)] for way, code in enumerate(codes)}
-    return deck(trims, test_ways, FIRST_STEP_NS + coding.WAYS * STEP_NS + 4.0)
+    return deck(trims, test_ways, schedule[-1][1] + MEASURE_CYCLES * PERIOD * 1e9 + 0.2)
 
 
 def local_copies(root=ROOT):
@@ -145,13 +154,12 @@ def way_readings(time, waves):
     """Fundamental of the load voltage with each way alone, over whole cycles after it settles."""
     output = waves["v(lp)"] - waves["v(ln)"]
     readings = []
-    for way, step in enumerate(step_windows()):
+    for way, (change, start) in enumerate(pass_schedule()):
         edges = [edge for edge in measure.rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
-                 if edge > step * 1e-9]
+                 if change * 1e-9 < edge < start * 1e-9]
         if not edges:
-            raise MeasureError(f"way {way} never drives in its test step")
-        start = edges[0] + SETTLE_CYCLES * PERIOD - PERIOD / 4
-        readings.append(abs(measure.fundamental(time, output, FREQUENCY, start, MEASURE_CYCLES)))
+            raise MeasureError(f"way {way} does not drive between its test_way change and its reading")
+        readings.append(abs(measure.fundamental(time, output, FREQUENCY, start * 1e-9, MEASURE_CYCLES)))
     return readings
 
 

@@ -90,10 +90,12 @@ Three more attempts followed on the function misses, and the last of them is the
 7. The same design with the extracted stage: stress 1.204 and 1.190 V at ss_cold and 1.304 and 1.308 V at ff_cold, with every excursion within 100 mV (63 and 72 mV, 83 and 77 mV) [ext_stress_ss_cold, ext_stress_ff_cold], full scale 16.81 dBm at ss_hot and 243.3 mW at tt [ext_fullscale_ss_hot, ext_fullscale_tt], but 12 cycle errors at ss_hot [ext_function_ss_hot], where the first P and N half-cycles after an un-park peaked at 0.973 to 0.99 V.
 8. The first balun with the wider bridge, the gate of attempt 6 and the extracted stage. Stress reads 1.295 and 1.320 V at tt, 1.213 and 1.244 V at ss_cold, 1.319 and 1.351 V at ff_cold and 1.193 and 1.213 V at ss_hot, function 0 cycle errors at every corner, the sweep 0.159 LSB, and full scale 18.05 dBm and 232.8 mW at tt and 16.51 dBm at ss_hot [first_BENCH_CORNER]. The rule is still missed: a way un-parks against 44 to 67% of its peak current, and the outputs pass their rails by 79 to 140 mV below vss and 124 to 166 mV above vpa, but every device-voltage row holds with at least 49 mV to spare. This is the design now. benches/balun_design.py prints this balun against each term of the rule.
 
-The trim-table bench then found that a way needs about 9 ns from its start to settle, because the vpa decoupling and the output network ring and drift, and about 6 ns after a change of way. Its code-0 readings came too early, which counted a step of +0.10% against a mean of +0.46% on way 0, so the bench now reads way 0 from 18 ns and the other ways 10 ns after their change, and the production trim reads each way 3 ns after its first edge.
+The trim-table bench then found that a way needs about 9 ns from its start to settle, because the vpa decoupling and the output network ring and drift, and about 6 ns after a change of way. Its code-0 readings came too early, which counted a step of +0.10% against a mean of +0.46% on way 0, so the bench now reads way 0 from 18 ns and the other ways 10 ns after their change. The production trim was left reading each way 3 ns after its first edge, which the next entry found wrong.
+
+**The trim procedure trimmed the output network's ringing.** The production trim read each way 3 ns after its first edge in test mode, before the way had settled. In the CI run of commit 45ef5da every one of the ten mismatch samples chose codes 4, 5 and 3, with 0.96 to 1.42% of spread before trim, so the codes followed the schedule and not the mismatch. The trim-table bench of the same run, which reads later, gives code-0 readings of the three ways within 0.06% of each other. Sample 1 of that run, read on the trim-table bench's schedule (way 0 at 18.9 ns, each later way 10.75 ns after its test_way change, four cycles each; build/work/trimfix, default solver, 2026-12-21), reads 605.99, 606.43 and 606.32 mV at code 4, a spread of 0.07%, which keeps code 4 on every way. With the codes 4, 5 and 3 that the old schedule chose it reads 605.99, 608.29 and 601.51 mV, a spread of 1.13%: the old procedure made the spread worse, and the row trim_spread_after passed only because it was read with the same early schedule. The pass now reads on the trim-table bench's schedule (46.8 ns a pass instead of 28 ns). Readings taken 3 ns earlier differ from these by at most 0.11%. On the same sample, code 5 raised way 1 by 0.31% and code 3 lowered way 2 by 0.79%, against 0.59% and 0.63% on way 0 in the trim table; the trim-table bench checks ways 1 and 2 only at their ends, so this was not followed further.
 
 **Function bench rejected a valid slow run.** The function measurement required the first output half-cycle within one slot of the frame output, but at ss_cold with slot_clk 60 ps early it came 2.011 ns after, which is the normal half slot, one pipeline cycle and a 0.5 ns driver delay. The bound is now one and a half slots, which still rejects outputs a whole slot late, and the run counted 0 cycle errors.
 
 **A pulse too wide at ss_cold over mismatch.** The function bench over five mismatch samples (`make function-mismatch`, extracted stage, 2026-12-21, build/crossings/function_mismatch) counted 2 cycle errors in ss_cold sample 5: a pulse on way 0's N output, 1.15 ns after that way un-parks, lasts 70.16% of the carrier period against the 70% of a whole half-cycle. Without mismatch the widest pulse at ss_cold is 66.18%, and the widest pulses follow un-parks, where the primary currents are largest and the slow bridge lets them slow the falling edges. ff_cold reads 54 to 55% in every sample. Not fixed; the miss stands in signoff/pending, and doc/function_mismatch.md gives every sample's margins.
 
-**Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time (build/work/speed), so the whole-circuit benches use it. CI also runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle. The cause of the higher cost per nanosecond since e54e905 was not traced.
+**Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. Most of the rise is in the trim bench: its readings came before the ways had settled (next entry), so every sample moved its codes and ran its second pass. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time (build/work/speed), but in the CI run of commit 45ef5da the stress bench at tt stopped with "Timestep too small" on vdd at 67.3 ns, where the default solver had run through, so the benches stay on the default solver. CI now runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle, and judges the planted circuit fault on a row at tt alone (function_typical), because the fault's run of all four corners took 470 s while it shows at tt. The cause of the higher cost per nanosecond since e54e905 was not traced.
