@@ -176,8 +176,10 @@ them.
      - Magic extracts every finger as a device, about twelve times slower
        than the schematic, so layout/merge_fingers.py merges the parallel
        fingers of the capacitance-only extraction, which is exact for it.
-       The output stage's sign-off runs beside the whole-circuit one, and
-       the planted circuit fault is judged at the typical corner alone.
+       The benches solve with KLU (and rshunt = 1e12, which one stress run
+       needed), the output stage's sign-off runs beside the whole-circuit
+       one, and the planted circuit fault is judged at the typical corner
+       alone.
        The README records the cost per nanosecond and the CI time.
      - CI wall and CPU time in the README.
    * - R16

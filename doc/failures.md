@@ -98,4 +98,4 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 
 **A pulse too wide at ss_cold over mismatch.** The function bench over five mismatch samples (`make function-mismatch`, extracted stage, 2026-12-21, build/crossings/function_mismatch) counted 2 cycle errors in ss_cold sample 5: a pulse on way 0's N output, 1.15 ns after that way un-parks, lasts 70.16% of the carrier period against the 70% of a whole half-cycle. Without mismatch the widest pulse at ss_cold is 66.18%, and the widest pulses follow un-parks, where the primary currents are largest and the slow bridge lets them slow the falling edges. ff_cold reads 54 to 55% in every sample. Not fixed; the miss stands in signoff/pending, and doc/function_mismatch.md gives every sample's margins.
 
-**Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. Most of the rise is in the trim bench: its readings came before the ways had settled (next entry), so every sample moved its codes and ran its second pass. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time (build/work/speed), but in the CI run of commit 45ef5da the stress bench at tt stopped with "Timestep too small" on vdd at 67.3 ns, where the default solver had run through, so the benches stay on the default solver. CI now runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle, and judges the planted circuit fault on a row at tt alone (function_typical), because the fault's run of all four corners took 470 s while it shows at tt. The cause of the higher cost per nanosecond since e54e905 was not traced.
+**Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. Most of the rise is in the trim bench: its readings came before the ways had settled (next entry), so every sample moved its codes and ran its second pass. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time on a quiet machine (build/work/speed) and 22% less on the stress deck with six runs side by side (build/work/klufix), and the CI run of commit dc0f72e on the default solver ran each trim sample at 10 to 15 CPU-seconds per nanosecond against 7.8 with KLU. In the CI run of commit 45ef5da the stress bench at tt stopped with "Timestep too small" on vdd at 67.3 ns, where rst_n falls, and the same deck with KLU stopped there again outside CI, while it ran through with rshunt = 1e12 (1 pS from every node to ground), with gmin = 1e-11 or with abstol = 1e-11, each within 0.1 mV of the others on every stress figure (build/work/klufix). The benches use KLU with rshunt = 1e12, the only one of the three that leaves every tolerance as it was. CI now runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle, and judges the planted circuit fault on a row at tt alone (function_typical), because the fault's run of all four corners took 470 s while it shows at tt. The cause of the higher cost per nanosecond since e54e905 was not traced.
