@@ -72,7 +72,7 @@ The phase margin falls where best-case passives raise the loop's unity-gain freq
 
 ## Gate and predriver
 
-The function bench (codes 1, 14 and 17, whole circuit with the extracted output stage, 43.5 ns) was run at every crossing by `make crossings CROSSING_BLOCKS="function fullscale" CROSSING_CORES=4` on 2026-12-21, with the tree of commit b5cc590, run folder `build/crossings/function`. That tree solved the whole-circuit benches with KLU, which CI no longer uses (doc/failures.md); the full-scale bench at tt gave the same figures with KLU and with the default solver. The pulse margins (widest and narrowest pulse in percent of the carrier period, lowest peak in percent of vpa) were not printed by the bench in that run; they were added to the function measurement afterwards and read by running it again on the same simulation output, with no new simulation. A whole half-cycle lasts 30% to 70% of the period and reaches 90% of vpa.
+The function bench (codes 1, 14 and 17, whole circuit with the extracted output stage, 43.5 ns) was run at every crossing by `make crossings CROSSING_BLOCKS="function fullscale" CROSSING_CORES=4` on 2026-12-21, with the tree of commit b5cc590, run folder `build/crossings/function`. That tree solved the whole-circuit benches with KLU but without the 1 pS node shunt that CI now adds (doc/failures.md). The pulse margins (widest and narrowest pulse in percent of the carrier period, lowest peak in percent of vpa) were not printed by the bench in that run; they were added to the function measurement afterwards and read by running it again on the same simulation output, with no new simulation. A whole half-cycle lasts 30% to 70% of the period and reaches 90% of vpa.
 
 | crossing | cycle errors | widest pulse (%) | narrowest pulse (%) | lowest peak (% of vpa) |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ The retime flop in each gate captures the PWM bit on a delayed copy of slot_clk,
 
 ## Run of 2026-12-21, extracted output stage
 
-The run was repeated on the final design of this issue: the first balun, the 20% wider bridge, the gate that enables the trim segments from the PWM bit, and the extracted output stage. The command was `signoff sim signoff/triad.toml function --corner tt,ss_hot,ss_cold,ff_cold --at slot_shift=-60p,60p -j 4 --out build/signoff/retime_shift`, which is `make retime-shift` with four simulations at a time, on the tree of commit b5cc590 with the pulse margins already added to the function measurement (committed in the next commit; they only print more figures). ngspice 45 with KLU, which CI no longer uses (doc/failures.md).
+The run was repeated on the final design of this issue: the first balun, the 20% wider bridge, the gate that enables the trim segments from the PWM bit, and the extracted output stage. The command was `signoff sim signoff/triad.toml function --corner tt,ss_hot,ss_cold,ff_cold --at slot_shift=-60p,60p -j 4 --out build/signoff/retime_shift`, which is `make retime-shift` with four simulations at a time, on the tree of commit b5cc590 with the pulse margins already added to the function measurement (committed in the next commit; they only print more figures). ngspice 45 with KLU, without the 1 pS node shunt that CI now adds (doc/failures.md).
 
 | corner | slot_clk | cycle errors | widest pulse (% of period) | narrowest pulse (% of period) | lowest peak (% of vpa) |
 |---|---|---|---|---|---|
