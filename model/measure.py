@@ -193,6 +193,19 @@ def excursions(time, values, low, high, mid, until=math.inf):
     return found
 
 
+# A pulse is a stretch above half the supply. It is a whole carrier half-cycle when it reaches 90% of the
+# supply and lasts 30% to 70% of the carrier period, measured at half the supply.
+PULSE_LEVEL = 0.5
+WHOLE_PEAK = 0.9
+WHOLE_WIDTH = (0.3, 0.7)
+
+
+def pulses(time, values, supply, start, stop):
+    """(start, width at half the supply, peak) of the pulses of one output that begin between `start` and `stop`."""
+    level = PULSE_LEVEL * supply
+    return [pulse for pulse in excursions(time, values, level, WHOLE_PEAK * supply, level, stop) if pulse[0] >= start]
+
+
 def count_cycles(time, values, supply, period, start, stop):
     """Whole carrier half-cycles and runt pulses of one output between `start` and `stop`.
 
@@ -202,10 +215,8 @@ def count_cycles(time, values, supply, period, start, stop):
     """
     whole = 0
     runts = 0
-    for begin, width, peak in excursions(time, values, 0.5 * supply, 0.9 * supply, 0.5 * supply, stop):
-        if begin < start:
-            continue
-        if peak >= 0.9 * supply and 0.3 * period <= width <= 0.7 * period:
+    for _, width, peak in pulses(time, values, supply, start, stop):
+        if peak >= WHOLE_PEAK * supply and WHOLE_WIDTH[0] * period <= width <= WHOLE_WIDTH[1] * period:
             whole += 1
         else:
             runts += 1
@@ -224,10 +235,9 @@ def pulse_margins(time, outputs, supply, frequency, windows):
     for start, stop, _ in windows:
         for out_p, out_n in outputs.values():
             for values in (out_p, out_n):
-                for begin, width, peak in excursions(time, values, 0.5 * supply, 0.9 * supply, 0.5 * supply, stop):
-                    if begin >= start:
-                        widths.append(width)
-                        peaks.append(peak)
+                for _, width, peak in pulses(time, values, supply, start, stop):
+                    widths.append(width)
+                    peaks.append(peak)
     if not widths:
         raise MeasureError("no pulse inside the frame windows")
     return 100.0 * max(widths) / period, 100.0 * min(widths) / period, 100.0 * min(peaks) / supply

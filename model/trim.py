@@ -19,14 +19,25 @@ CODES = range(8)
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
 
-# Test-mode schedule of a trim pass: each way alone, read once its output has settled.
-# The first way is read at the time that the trim-table bench reads its first code, and each later way as long
-# after its test_way change as that bench reads ways 1 and 2. There the three ways' code-0 readings agree within
-# 0.06% without mismatch (trim-table bench at tt, CI run of commit 45ef5da). Reading sooner caught the ways in
-# the ringing of the output network, and the procedure then trimmed that ringing instead of the ways.
-FIRST_READ_NS = 18.9
-CHANGE_READ_NS = 10.75
-MEASURE_CYCLES = 4
+# Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends; (test_way change, step to
+# code 7, (code-0 reading, code-7 reading)) for ways 1 and 2.
+# Way 0 drives from about 6.5 ns, and the vpa decoupling and the output network need about 9 ns to settle,
+# so its first code is read from 18 ns. After a way change the output network rings for about 10 ns, so ways 1
+# and 2 are read 10.75 ns after theirs; the three ways' code-0 readings then agree within 0.06% without
+# mismatch (trim-table bench at tt, CI run of commit 45ef5da).
+TABLE_START_NS = 18.0
+TABLE_STEP_NS = 3.0
+TABLE_SETTLE_NS = 0.9
+OTHER_WAYS = {1: (40.0, 53.0, (50.75, 54.0)), 2: (56.0, 69.0, (66.75, 70.0))}
+TABLE_STOP_NS = 72.2
+TABLE_CYCLES = 4
+
+# Test-mode schedule of a trim pass: each way alone, read on the trim-table bench's settling times, the first
+# way when that bench reads its first code and each later way as long after its test_way change as that bench
+# reads ways 1 and 2. Reading sooner caught the ways in the ringing, and the procedure then trimmed the ringing.
+FIRST_READ_NS = TABLE_START_NS + TABLE_SETTLE_NS
+CHANGE_READ_NS = OTHER_WAYS[1][2][0] - OTHER_WAYS[1][0]
+MEASURE_CYCLES = TABLE_CYCLES
 
 
 def read_table(path=TABLE):
@@ -194,16 +205,6 @@ def bench(args):
     print(f"spread_before_pct = {measure.spread_percent(before):.4f}")
     print(f"spread_after_pct = {measure.spread_percent(after):.4f}")
 
-
-# Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends
-# Way 0 drives from about 6.5 ns, and the vpa decoupling and the output network need about 9 ns to settle,
-# so its first code is read from 18 ns. A way change settles in about 6 ns, because the load on vpa stays the same.
-TABLE_START_NS = 18.0
-TABLE_STEP_NS = 3.0
-TABLE_SETTLE_NS = 0.9
-OTHER_WAYS = {1: (40.0, 53.0, (50.75, 54.0)), 2: (56.0, 69.0, (66.75, 70.0))}
-TABLE_STOP_NS = 72.2
-TABLE_CYCLES = 4
 
 # Design range of the segments, and the spread allowed about an even step
 MIN_RANGE_PCT = 0.7
