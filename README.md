@@ -111,7 +111,7 @@ These runs take too long for CI and are recorded in `doc/`:
 
 The whole-circuit decks cost 8 to 9 CPU-seconds per simulated nanosecond with the extracted stage. The full-scale deck at tt took 218 s for its 24.2 ns in the CI run of commit 0d86f04, alongside seven other simulations (9.0 CPU-seconds per ns), and 195 s with KLU but without the node shunt, with up to four other simulations running (8.1; build/work/speed/full_klu, 2026-12-21). The extracted stage costs no more than its schematic: the first 6 ns of that deck took 49 s extracted and 48 s with the schematic stage in its place. The finger merge matters here: Magic's one device per finger made the same deck about twelve times slower.
 
-A CI run simulates about 1,570 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns and once more at tt for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a second pass in the two samples that moved a code, and the trim table 72.2 ns. signoff runs one simulation per core and starts them in the order of the rows, so the sweep, a single 115.5 ns run that starts about 13 minutes in, sets the end of the whole-circuit run. The CI run of commit 0d86f04 on this 8-core machine took 1,965 s of wall time (33 minutes) and 10,027 CPU-seconds (167 minutes); of that, the whole-circuit specification rows took 1,577 s and its planted fault 297 s, with the output stage's sign-off running beside them. That is within the 40 minutes allowed, not the 30 aimed at. A 2-core machine would need about 90 minutes.
+A CI run simulates about 1,570 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns and once more at tt for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a second pass in the two samples that moved a code, and the trim table 72.2 ns. signoff runs one simulation per core and starts them in the order of the rows, so the sweep, a single 115.5 ns run that starts about 13 minutes in, sets the end of the whole-circuit run. The CI run of commit 0d86f04 on this 8-core machine took 1,965 s of wall time (33 minutes) and 10,027 CPU-seconds (167 minutes); of that, the whole-circuit specification rows took 1,577 s and its planted fault 297 s, with the output stage's sign-off running beside them. The CI run of commit a31d833, the same circuit and benches after a tidy-up of the measurement code, printed the same figures and took 2,090 s (35 minutes) and 11,488 CPU-seconds. That is within the 40 minutes allowed, not the 30 aimed at. A 2-core machine would need about 90 minutes.
 
 ## Files
 
