@@ -18,7 +18,7 @@ build/encoder/encoder_cosim.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 	iverilog -g2012 -o $@ -s encoder_cosim rtl/encoder_cosim.sv rtl/encoder.sv
 
 test:
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests benches/tests
 
 # Run the full-scale bench at the typical corner
 fullscale: all

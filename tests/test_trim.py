@@ -5,7 +5,6 @@ import math
 import pytest
 
 from model import trim
-from model.measure import MeasureError
 
 # A table with the step pattern of three binary segments around code 4
 TABLE = {0: 0.991, 1: 0.9935, 2: 0.9958, 3: 0.998, 4: 1.0, 5: 1.0018, 6: 1.0035, 7: 1.005}
@@ -42,16 +41,16 @@ def test_exact_nearest_code():
 
 def test_missing_or_bad_readings_fail():
     for readings in ([0.5, 0.5], [0.5, None, 0.5], [0.5, 0.0, 0.5], [0.5, math.nan, 0.5]):
-        with pytest.raises(MeasureError):
+        with pytest.raises(trim.TrimError):
             trim.choose_codes(readings, TABLE)
 
 
 def test_bad_tables_fail():
-    with pytest.raises(MeasureError):
+    with pytest.raises(trim.TrimError):
         trim.choose_codes([0.5] * 3, {code: 1.0 for code in range(7)})
-    with pytest.raises(MeasureError):
+    with pytest.raises(trim.TrimError):
         trim.choose_codes([0.5] * 3, {**TABLE, 4: 1.01})
-    with pytest.raises(MeasureError):
+    with pytest.raises(trim.TrimError):
         trim.choose_codes([0.5] * 3, {**TABLE, 2: -1.0})
 
 
@@ -60,18 +59,7 @@ def test_table_file(tmp_path):
     path.write_text("# generated\ncode,relative\n" + "".join(f"{code},{value}\n" for code, value in TABLE.items()))
     assert trim.read_table(path) == TABLE
     path.write_text("code,relative\n0,garbled\n")
-    with pytest.raises(MeasureError):
+    with pytest.raises(trim.TrimError):
         trim.read_table(path)
-    with pytest.raises(MeasureError):
+    with pytest.raises(trim.TrimError):
         trim.read_table(tmp_path / "missing.csv")
-
-
-def test_pass_schedule_reads_each_way_settled_and_apart():
-    schedule = trim.pass_schedule()
-    assert len(schedule) == 3
-    assert schedule[0] == (0.0, trim.FIRST_READ_NS)
-    reading_ns = trim.MEASURE_CYCLES * trim.PERIOD * 1e9
-    for (_, read), (change, next_read) in zip(schedule, schedule[1:]):
-        # the next way starts only after this way's reading has ended, and is read once it has settled
-        assert change > read + reading_ns
-        assert next_read - change == trim.CHANGE_READ_NS

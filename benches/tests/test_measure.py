@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model import coding, measure
+from benches import measure
+from model import coding
 
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY

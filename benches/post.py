@@ -7,9 +7,10 @@ import sys
 
 import numpy as np
 
-from model import coding, measure
-from model.measure import MeasureError
-from model.raw import read_raw
+from benches import measure
+from benches.measure import MeasureError
+from benches.raw import read_raw
+from model import coding
 
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from model import coding, post
-from model.raw import write_raw
+from benches import post
+from benches.tests.rawfile import write_raw
+from model import coding
 
 PERIOD = post.PERIOD
 STEP = 2e-12

@@ -1,0 +1,253 @@
+# Trim benches: production trim in simulation and the trim-table measurement
+
+import argparse
+import csv
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from benches import measure
+from benches.measure import MeasureError
+from benches.raw import read_raw
+from model import coding
+from model.trim import CODES, DEFAULT_CODE, TABLE, TrimError, choose_codes, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 2.0e9
+PERIOD = 1.0 / FREQUENCY
+
+# Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends; (test_way change, step to
+# code 7, (code-0 reading, code-7 reading)) for ways 1 and 2.
+# Way 0 drives from about 6.5 ns, and the vpa decoupling and the output network need about 9 ns to settle,
+# so its first code is read from 18 ns. After a way change the output network rings for about 10 ns, so ways 1
+# and 2 are read 10.75 ns after theirs; the three ways' code-0 readings then agree within 0.06% without
+# mismatch (trim-table bench at tt, CI run of commit 45ef5da).
+TABLE_START_NS = 18.0
+TABLE_STEP_NS = 3.0
+TABLE_SETTLE_NS = 0.9
+OTHER_WAYS = {1: (40.0, 53.0, (50.75, 54.0)), 2: (56.0, 69.0, (66.75, 70.0))}
+TABLE_STOP_NS = 72.2
+TABLE_CYCLES = 4
+
+# Test-mode schedule of a trim pass: each way alone, read on the trim-table bench's settling times, the first
+# way when that bench reads its first code and each later way as long after its test_way change as that bench
+# reads ways 1 and 2. Reading sooner caught the ways in the ringing, and the procedure then trimmed the ringing.
+FIRST_READ_NS = TABLE_START_NS + TABLE_SETTLE_NS
+CHANGE_READ_NS = OTHER_WAYS[1][2][0] - OTHER_WAYS[1][0]
+MEASURE_CYCLES = TABLE_CYCLES
+
+
+def pass_schedule(ways=coding.WAYS):
+    """(test_way change, start of the reading) of each way in a trim pass, in ns."""
+    reading_ns = MEASURE_CYCLES * PERIOD * 1e9
+    schedule = [(0.0, FIRST_READ_NS)]
+    for _ in range(1, ways):
+        change = schedule[-1][1] + reading_ns + 0.1
+        schedule.append((change, change + CHANGE_READ_NS))
+    return schedule
+
+
+def pwl(changes):
+    """A PWL source body from (time in ns, logic level) pairs, starting at time 0."""
+    points = [f"0 {'{vdd}' if changes[0][1] else 0}"]
+    level = changes[0][1]
+    for time, value in changes[1:]:
+        if value != level:
+            points.append(f"{time:g}n {'{vdd}' if level else 0} {time + 0.05:g}n {'{vdd}' if value else 0}")
+            level = value
+    return f"pwl({' '.join(points)})"
+
+
+def deck(trims, test_ways, stop, root=ROOT):
+    """A test-mode transient.
+
+    `trims` maps each way to its (time in ns, code) schedule and `test_ways` is the
+    (time in ns, way) schedule of test_way.
+    """
+    lines = [
+        "Triad trim pass",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".include triad.spice",
+        f".include {root}/spice/core.spice",
+        f".include {root}/spice/way.spice",
+        f".include {root}/benches/balun.spice",
+        ".include harness.spice",
+        "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
+        "rrst rst_n_src rst_n 200",
+        "vtest_en test_en 0 {vdd}",
+    ]
+    for bit in range(5):
+        lines.append(f"vcode{bit} code{bit} 0 0")
+    for bit in range(2):
+        lines.append(f"vtest_way{bit} test_way{bit} 0 {pwl([(time, (way >> bit) & 1) for time, way in test_ways])}")
+    for way in range(coding.WAYS):
+        for bit in range(3):
+            lines.append(f"vtrim{way}_{bit} trim{way}_{bit} 0 {pwl([(time, (code >> bit) & 1) for time, code in trims[way]])}")
+
+    vectors = "v(lp) v(ln) " + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS))
+    lines += [
+        f".save {vectors}",
+        f".tran 10p {stop:g}n",
+        ".control",
+        "run",
+        "set filetype=binary",
+        f"write pass.raw {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pass_deck(codes):
+    """One trim pass: test_way steps through the ways on the pass schedule."""
+    schedule = pass_schedule()
+    test_ways = [(change, way) for way, (change, _) in enumerate(schedule)]
+    trims = {way: [(0.0, code)] for way, code in enumerate(codes)}
+    return deck(trims, test_ways, schedule[-1][1] + MEASURE_CYCLES * PERIOD * 1e9 + 0.2)
+
+
+def local_copies(root=ROOT):
+    """Copy the decks that name files by project path into the run folder with absolute paths."""
+    triad = (root / "spice" / "triad.spice").read_text().replace("$ROOT", str(root))
+    Path("triad.spice").write_text(triad)
+    harness = (root / "benches" / "harness.spice").read_text().replace(".include benches/balun.spice", "")
+    Path("harness.spice").write_text(harness)
+
+
+def way_readings(time, waves):
+    """Fundamental of the load voltage with each way alone, over whole cycles after it settles."""
+    output = waves["v(lp)"] - waves["v(ln)"]
+    readings = []
+    for way, (change, start) in enumerate(pass_schedule()):
+        edges = [edge for edge in measure.rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
+                 if change * 1e-9 < edge < start * 1e-9]
+        if not edges:
+            raise MeasureError(f"way {way} does not drive between its test_way change and its reading")
+        readings.append(abs(measure.fundamental(time, output, FREQUENCY, start * 1e-9, MEASURE_CYCLES)))
+    return readings
+
+
+def simulate(text, name):
+    Path(f"{name}.spice").write_text(text)
+    print(f"simulating {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.spice"], capture_output=True, text=True)
+    Path(f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not Path("pass.raw").exists():
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    Path("pass.raw").rename(f"{name}.raw")
+    return read_raw(f"{name}.raw")
+
+
+def bench(args):
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    local_copies()
+    table = read_table(args.table)
+
+    before = way_readings(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS), "before"))
+    print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
+    codes = choose_codes(before, table)
+
+    # Skip the second pass when no code moved, because it would repeat the first exactly
+    if codes == [DEFAULT_CODE] * coding.WAYS:
+        print("every way stays at the default code, so the after-trim reading is the before-trim one")
+        after = before
+    else:
+        after = way_readings(*simulate(pass_deck(codes), "after"))
+    print("after trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(after)))
+    print(f"trim codes: {' '.join(str(code) for code in codes)}")
+    print(f"spread_before_pct = {measure.spread_percent(before):.4f}")
+    print(f"spread_after_pct = {measure.spread_percent(after):.4f}")
+
+
+# Design range of the segments, and the spread allowed about an even step
+MIN_RANGE_PCT = 0.7
+STEP_RATIO = (0.3, 3.0)
+WAY_RANGE_TOLERANCE = 0.3
+TABLE_TOLERANCE = 1e-3
+
+
+def table_deck():
+    test_ways = [(0.0, 0)] + [(change, way) for way, (change, _, _) in OTHER_WAYS.items()]
+    trims = {0: [(0.0, 0)] + [(TABLE_START_NS + TABLE_STEP_NS * code, code) for code in CODES if code]}
+    for way, (_, step, _) in OTHER_WAYS.items():
+        trims[way] = [(0.0, 0), (step, 7)]
+    return deck(trims, test_ways, TABLE_STOP_NS)
+
+
+def reading(time, output, start_ns):
+    return abs(measure.fundamental(time, output, FREQUENCY, start_ns * 1e-9, TABLE_CYCLES))
+
+
+def step_errors(relative, ranges, committed):
+    """Checks of the measured trim steps; returns the failures as text."""
+    failures = []
+    steps = [relative[code + 1] - relative[code] for code in range(7)]
+    mean_step = (relative[7] - relative[0]) / 7
+    range_pct = 100 * (relative[7] / relative[0] - 1)
+    if range_pct < MIN_RANGE_PCT:
+        failures.append(f"way 0 range {range_pct:.3f}% is under {MIN_RANGE_PCT}%")
+    for code, step in enumerate(steps):
+        if mean_step <= 0 or not STEP_RATIO[0] * mean_step <= step <= STEP_RATIO[1] * mean_step:
+            failures.append(f"way 0 step {code} to {code + 1} is {100 * step:+.3f}%, mean {100 * mean_step:+.3f}%")
+    for way, value in ranges.items():
+        if not (1 - WAY_RANGE_TOLERANCE) * range_pct <= value <= (1 + WAY_RANGE_TOLERANCE) * range_pct:
+            failures.append(f"way {way} range {value:.3f}% against {range_pct:.3f}% on way 0")
+    if committed is not None:
+        for code in CODES:
+            if abs(relative[code] - committed[code]) > TABLE_TOLERANCE:
+                failures.append(f"code {code} reads {relative[code]:.5f}, the committed table {committed[code]:.5f}")
+    return failures
+
+
+def table(args):
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    local_copies()
+    time, waves = simulate(table_deck(), "table")
+    output = waves["v(lp)"] - waves["v(ln)"]
+    way0 = {code: reading(time, output, TABLE_START_NS + TABLE_STEP_NS * code + TABLE_SETTLE_NS) for code in CODES}
+    relative = {code: way0[code] / way0[DEFAULT_CODE] for code in CODES}
+    ranges = {}
+    for way, (_, _, (low, high)) in OTHER_WAYS.items():
+        ranges[way] = 100 * (reading(time, output, high) / reading(time, output, low) - 1)
+    for code in CODES:
+        print(f"way 0 code {code}: {way0[code] * 1e3:.3f} mV, relative {relative[code]:.5f}")
+    for way, value in ranges.items():
+        print(f"way {way} range: {value:.3f}%")
+
+    with open("trim_table.csv", "w") as handle:
+        handle.write("# Generated by make trim-table from the transistor trim-table bench at tt; do not edit.\n")
+        handle.write("code,relative\n")
+        for code in CODES:
+            handle.write(f"{code},{relative[code]:.6f}\n")
+
+    committed = read_table(args.table) if Path(args.table).exists() else None
+    if committed is None:
+        print(f"note: no committed table at {args.table}, so its agreement is not checked")
+    failures = step_errors(relative, ranges, committed)
+    for failure in failures:
+        print(f"trim step error: {failure}")
+    print(f"range_pct = {100 * (relative[7] / relative[0] - 1):.4f}")
+    print(f"step_errors = {len(failures)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="production trim of the way amplitudes")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("bench", help="trim one part in simulation, as a sign-off command bench")
+    command.add_argument("--table", default=TABLE)
+    command = commands.add_parser("table", help="measure the trim steps and write the trim table")
+    command.add_argument("--table", default=TABLE)
+    args = parser.parse_args(argv)
+    try:
+        {"bench": bench, "table": table}[args.command](args)
+    except (MeasureError, TrimError, KeyError, OSError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

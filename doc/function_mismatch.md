@@ -6,7 +6,7 @@ The function bench (codes 1, 14 and 17, one frame each, whole circuit with the e
 
 `make function-mismatch CROSSING_CORES=4` on 2026-12-21, with the tree of commit b5cc590 (ngspice 45 with KLU, without the 1 pS node shunt that CI now adds, doc/failures.md; extracted output stage, schematic squarer, gates and predrivers). The target runs `signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5` into `build/crossings/function_mismatch`. It runs the five samples (seeds 1 to 5) and one run without mismatch at each corner. The bench's row in `benches/crossings.toml`, function_mismatch, allows 0 cycle errors in every sample.
 
-The pulse margins (the widest and the narrowest pulse in percent of the carrier period, and the lowest pulse peak in percent of vpa) were not printed by the bench in that run. They were added to the function measurement afterwards (`widest_pulse_pct`, `narrowest_pulse_pct` and `lowest_peak_pct` in `model/post.py`), and the figures below were read by running that measurement again on the same simulation output, with no new simulation.
+The pulse margins (the widest and the narrowest pulse in percent of the carrier period, and the lowest pulse peak in percent of vpa) were not printed by the bench in that run. They were added to the function measurement afterwards (`widest_pulse_pct`, `narrowest_pulse_pct` and `lowest_peak_pct` in `benches/post.py`), and the figures below were read by running that measurement again on the same simulation output, with no new simulation.
 
 | run | cycle errors | widest pulse (% of period) | narrowest pulse (% of period) | lowest peak (% of vpa) |
 |---|---|---|---|---|
