@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists encoder test fullscale signoff retime-shift trim-table clean
 
-all: netlists encoder extracted
+all: netlists encoder extracted flow
 
 netlists: $(NETLISTS)
 
@@ -90,3 +90,30 @@ crossings: all $(if $(filter output_stage,$(CROSSING_BLOCKS)),layout)
 function-mismatch: all
 	signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j $(CROSSING_CORES) \
 	  --out build/crossings/function_mismatch
+
+# Run the model bench at the typical corner (two whole-circuit transients side by side, a few minutes)
+.PHONY: model twotone
+model: all
+	signoff sim signoff/triad.toml model --corner tt
+
+# Run the two-tone bench on the model
+twotone:
+	signoff sim signoff/triad.toml twotone --corner tt
+
+# Regenerate the encoder's slot table from the coding model
+.PHONY: table flow
+table:
+	python3 -m model.coding table tests/cases/encoder_slots.csv
+
+# Place and route the encoder, run the slot table bench on its routed netlist, and time it and take its power
+# at the three Liberty corners
+NUM_CORES ?= $(shell nproc)
+flow: build/flow/encoder_power.csv
+
+build/flow/encoder_power.csv: rtl/encoder.sv $(wildcard flow/*) benches/encoder_tb.sv tests/cases/encoder_slots.csv
+	NUM_CORES=$(NUM_CORES) flow/run.sh
+
+# Redraw the datasheet plots in doc/ from the logs of the last make signoff
+.PHONY: plots
+plots:
+	python3 -m benches.plots build/signoff/triad

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from benches import measure
+from benches import flow, measure
 from benches.measure import MeasureError
 from benches.raw import read_raw
 from model import coding
@@ -79,28 +79,42 @@ def complete(windows, time):
     return [window for window in windows if window[1] <= time[-1]]
 
 
-def fullscale(args):
-    time, waves = read_raw("fullscale.raw")
-    vdd, vpa = supply("vdd"), supply("vpa")
-    start, cycles = args.start * 1e-9, args.cycles
+def powers(time, waves, vdd, vpa, start, cycles):
+    """Output fundamental and the powers over whole carrier cycles: output, vdd, vpa and carrier input, in W."""
     stop = start + cycles * PERIOD
-
-    print(f"measuring {cycles} carrier cycles from {start * 1e9:.1f} ns")
     output = measure.fundamental(time, vector(waves, "v(lp)") - vector(waves, "v(ln)"), FREQUENCY, start, cycles)
     pout_w = abs(output) ** 2 / (2 * LOAD_OHM)
     pvdd_w = -vdd * measure.average(time, vector(waves, "i(vvdd)"), start, stop)
     pvpa_w = -vpa * measure.average(time, vector(waves, "i(vvpa)"), start, stop)
     pin_w = sum(measure.average(time, -vector(waves, f"v(rf_{side})") * vector(waves, f"i(vrf_{side})"), start, stop)
                 for side in "pn")
-    ptotal_w = pvdd_w + pvpa_w
+    return output, pout_w, pvdd_w, pvpa_w, pin_w
 
-    print("note: the encoder runs in co-simulation and draws no supply current, so ptotal_mw and pae_pct leave it out")
+
+def fullscale(args):
+    time, waves = read_raw("fullscale.raw")
+    vdd, vpa = supply("vdd"), supply("vpa")
+    start, cycles = args.start * 1e-9, args.cycles
+
+    print(f"measuring {cycles} carrier cycles from {start * 1e9:.1f} ns")
+    output, pout_w, pvdd_w, pvpa_w, pin_w = powers(time, waves, vdd, vpa, start, cycles)
+    process = os.environ.get("SIGNOFF_PROCESS")
+    try:
+        pencoder_w = flow.encoder_power_mw(process) * 1e-3
+    except flow.FlowError as error:
+        raise MeasureError(f"no encoder power: {error}") from None
+    ptotal_w = pvdd_w + pvpa_w + pencoder_w
+
+    print(f"note: the encoder runs in co-simulation and draws no supply current here, so its power at code 18 "
+          f"({pencoder_w * 1e3:.3f} mW) is added to ptotal_mw and pae_pct from the routed encoder's power analysis "
+          f"with the {flow.LIB_CORNERS[process]} Liberty and the activity of its routed netlist at code 18 (make flow)")
     print(f"pout_dbm = {measure.power_dbm(abs(output), LOAD_OHM):.3f}")
     print(f"pae_pct = {measure.pae_percent(pout_w, pin_w, ptotal_w):.2f}")
     print(f"ptotal_mw = {ptotal_w * 1e3:.2f}")
     print(f"pvdd_mw = {pvdd_w * 1e3:.2f}")
     print(f"pvpa_mw = {pvpa_w * 1e3:.2f}")
     print(f"pin_mw = {pin_w * 1e3:.3f}")
+    print(f"pencoder_mw = {pencoder_w * 1e3:.3f}")
 
 
 def output_devices(netlist, subckt="output_stage"):
@@ -311,13 +325,16 @@ def sweep(args):
     time, waves = read_raw("sweep.raw")
     vdd, vpa = supply("vdd"), supply("vpa")
     windows = complete(frame_windows(time, waves, vdd, vpa), time)
-    output = vector(waves, "v(lp)") - vector(waves, "v(ln)")
     amplitudes = {}
     for start, stop, code in windows:
         if code in amplitudes:
             raise MeasureError(f"code {code} is swept twice")
-        amplitudes[code] = abs(measure.fundamental(time, output, FREQUENCY, start, FRAME_CYCLES))
-        print(f"code {code}: fundamental {amplitudes[code] * 1e3:.2f} mV")
+        output, pout_w, pvdd_w, pvpa_w, pin_w = powers(time, waves, vdd, vpa, start, FRAME_CYCLES)
+        amplitudes[code] = abs(output)
+        # PAE is printed on the record only; at code 0 there is no output to rate
+        pae = f"{measure.pae_percent(pout_w, pin_w, pvdd_w + pvpa_w):.2f}%" if code else "none"
+        print(f"code {code}: fundamental {amplitudes[code] * 1e3:.2f} mV, phase {np.angle(output * np.exp(-2j * np.pi * FREQUENCY * start), deg=True):.2f} deg, "
+              f"pvdd {pvdd_w * 1e3:.2f} mW, pvpa {pvpa_w * 1e3:.2f} mW, pae {pae}")
     missing = set(args.codes) - set(amplitudes)
     if missing:
         raise MeasureError(f"codes {sorted(missing)} were not swept")

@@ -15,13 +15,13 @@ vcode3 code3 0 pwl(0 0 50n 0 50.05n {vdd} 86n {vdd} 86.05n 0)
 vcode4 code4 0 pwl(0 0 86n 0 86.05n {vdd})
 
 .save v(frame) v(code0) v(code1) v(code2) v(code3) v(code4) v(lp) v(ln)
-+ v(out0_p) v(out1_p) v(out2_p)
++ v(out0_p) v(out1_p) v(out2_p) i(vvdd) i(vvpa) v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)
 .tran 10p 115.5n
 
 .control
 run
 set filetype=binary
 write sweep.raw v(frame) v(code0) v(code1) v(code2) v(code3) v(code4) v(lp) v(ln)
-+ v(out0_p) v(out1_p) v(out2_p)
++ v(out0_p) v(out1_p) v(out2_p) i(vvdd) i(vvpa) v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)
 .endc
 .end

@@ -1,9 +1,11 @@
 # Trim benches: production trim in simulation and the trim-table measurement
 
 import argparse
+import cmath
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +13,7 @@ from pathlib import Path
 from benches import measure
 from benches.measure import MeasureError
 from benches.raw import read_raw
-from model import coding
+from model import coding, transfer
 from model.trim import CODES, DEFAULT_CODE, TABLE, TrimError, choose_codes, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,17 +119,25 @@ def local_copies(root=ROOT):
     Path("harness.spice").write_text(harness)
 
 
-def way_readings(time, waves):
-    """Fundamental of the load voltage with each way alone, over whole cycles after it settles."""
+def way_phasors(time, waves):
+    """Fundamental of the load voltage with each way alone, over whole cycles after it settles.
+
+    Each is a phasor in volts, with its phase taken against time zero.
+    """
     output = waves["v(lp)"] - waves["v(ln)"]
-    readings = []
+    phasors = []
     for way, (change, start) in enumerate(pass_schedule()):
         edges = [edge for edge in measure.rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
                  if change * 1e-9 < edge < start * 1e-9]
         if not edges:
             raise MeasureError(f"way {way} does not drive between its test_way change and its reading")
-        readings.append(abs(measure.fundamental(time, output, FREQUENCY, start * 1e-9, MEASURE_CYCLES)))
-    return readings
+        phasors.append(absolute(measure.fundamental(time, output, FREQUENCY, start * 1e-9, MEASURE_CYCLES), start * 1e-9))
+    return phasors
+
+
+def absolute(phasor, start):
+    """A fundamental read from `start` seconds on, turned to its phase against time zero."""
+    return phasor * cmath.exp(-2j * math.pi * FREQUENCY * start)
 
 
 def simulate(text, name):
@@ -141,25 +151,158 @@ def simulate(text, name):
     return read_raw(f"{name}.raw")
 
 
+# Loop resistances for the model: the output stage alone with the core's wiring, each way active in turn at its
+# trim code while the other two are parked. A parked way's load carries vpa in series, alternating in sign, so
+# that it carries about the current of an active way. The load is about what a primary presents at the carrier,
+# so the devices carry about their RF current.
+LOOP_LOAD_OHM = 30.0
+LOOP_STATES = 2 * coding.WAYS
+
+
+def core_lines(path=ROOT / "spice" / "core.spice"):
+    """The output stage's instance and the wiring resistors of each way's loop, as the core has them."""
+    try:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = [line for line in text.splitlines()
+             if re.match(r"(\.param\s+rwire_|rwire_\S+\s|xout\s.*\soutput_stage\s*$)", line, re.I)]
+    if sum(1 for line in lines if line.lower().startswith("xout")) != 1:
+        raise MeasureError(f"{path} holds no single output_stage instance xout")
+    wired = {line.split()[0].lower() for line in lines if line.lower().startswith("rwire_")}
+    for way in range(coding.WAYS):
+        if not {f"rwire_out{way}_p", f"rwire_out{way}_n", f"rwire_vpa{way}", f"rwire_vss{way}"} <= wired:
+            raise MeasureError(f"{path} lacks a wiring resistor of way {way}")
+    return lines
+
+
+def select(states, value):
+    """A B-source expression that is `value` in the listed sel states and 0 elsewhere."""
+    if value == "0" or not states:
+        return "0"
+    return " + ".join(f"(abs(v(sel) - {state}) < 0.5 ? {value} : 0)" for state in states)
+
+
+def loop_deck(codes):
+    """DC states of the output stage: way k active at sel = 2k (P output high) and 2k + 1 (N output high)."""
+    lines = [
+        "Triad loop resistances",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *core_lines(),
+        "vvdd vdd 0 {vdd}",
+        "vvpa vpa 0 {vpa}",
+        "vvss vss 0 0",
+        "vsel sel 0 0",
+    ]
+    for way, code in enumerate(codes):
+        active = [2 * way, 2 * way + 1]
+        parked = [state for state in range(LOOP_STATES) if state not in active]
+        lines += [
+            f"bd{way}p d{way}p 0 v = {select(active[:1], '{vdd}')}",
+            f"bd{way}n d{way}n 0 v = {select(active[1:], '{vdd}')}",
+            f"bk{way}p k{way}p 0 v = {select(parked, '{vdd}')}",
+            f"bk{way}n k{way}n 0 v = {select(parked, '{vdd}')}",
+        ]
+        for bit in range(3):
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            for side in "pn":
+                lines.append(f"be{way}{side}{bit} e{way}{side}{bit} 0 v = {select(active, level)}")
+        even = [state for state in parked if state % 2 == 0]
+        odd = [state for state in parked if state % 2]
+        lines += [
+            f"rl{way} out{way}_p m{way} {LOOP_LOAD_OHM:g}",
+            f"bdrive{way} m{way} out{way}_n v = {select(even, '{vpa}')} + {select(odd, '-{vpa}')}",
+        ]
+    vectors = " ".join(f"v(out{way}_p) v(out{way}_n) v(m{way})" for way in range(coding.WAYS))
+    lines += [
+        ".control",
+        f"dc vsel 0 {LOOP_STATES - 1} 1",
+        f"wrdata loops.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def loop_ohms(path, vpa):
+    """Active and parked loop resistance of each way from the DC states of the loop deck."""
+    names = [f"v({node})" for way in range(coding.WAYS) for node in (f"out{way}_p", f"out{way}_n", f"m{way}")]
+    states, volts = measure.read_wrdata(path, names)
+    if len(states) != LOOP_STATES or not all(abs(state - index) < 1e-6 for index, state in enumerate(states)):
+        raise MeasureError(f"{path} does not hold the {LOOP_STATES} states of the loop deck")
+    active, parked = [], []
+    for way in range(coding.WAYS):
+        across = volts[f"v(out{way}_p)"] - volts[f"v(out{way}_n)"]
+        current = (volts[f"v(out{way}_p)"] - volts[f"v(m{way})"]) / LOOP_LOAD_OHM
+        ohms = {"active": [], "parked": []}
+        # Magnitudes only: the way-alone phasors carry each way's polarity, so a way wired the other way round
+        # still gets its resistances here and shows in the model as a way in opposite phase.
+        for state in range(LOOP_STATES):
+            if state // 2 == way:
+                # driving: the bridge's open-circuit voltage is vpa
+                ohms["active"].append((vpa - abs(across[state])) / abs(current[state]))
+            else:
+                # parked: the load pushes the current in against the outputs
+                ohms["parked"].append(abs(across[state]) / abs(current[state]))
+        for kind, values in ohms.items():
+            if not all(math.isfinite(value) and value > 0 for value in values):
+                raise MeasureError(f"way {way} {kind} resistance is not positive: {values}")
+        active.append(sum(ohms["active"]) / len(ohms["active"]))
+        parked.append(sum(ohms["parked"]) / len(ohms["parked"]))
+    return active, parked
+
+
+def loop_resistances(codes):
+    """Active resistance of each way at its trim code and its parked resistance, from a DC run of the output stage."""
+    Path("loops.spice").write_text(loop_deck(codes))
+    Path("loops.txt").unlink(missing_ok=True)
+    print("simulating loops", flush=True)
+    result = subprocess.run(["ngspice", "-b", "loops.spice"], capture_output=True, text=True)
+    Path("loops.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not Path("loops.txt").exists():
+        raise MeasureError("ngspice failed on loops, see loops.log")
+    return loop_ohms("loops.txt", float(os.environ["SIGNOFF_VPA"]))
+
+
+def level_error(phasors, codes):
+    """Peak level error over every code of the model built from the way readings at `codes`, and its level."""
+    active, parked = loop_resistances(codes)
+    for way, code in enumerate(codes):
+        print(f"way {way}: active {active[way]:.4f} ohm at trim code {code}, parked {parked[way]:.4f} ohm")
+    try:
+        stage = transfer.from_readings(phasors, active, parked, transfer.read_balun())
+        amplitudes = {code: abs(value) for code, value in stage.levels().items()}
+        return transfer.level_error_lsb(amplitudes)
+    except transfer.ModelError as error:
+        raise MeasureError(f"model: {error}") from error
+
+
 def bench(args):
     os.chdir(os.environ["SIGNOFF_DIR"])
     local_copies()
     table = read_table(args.table)
 
-    before = way_readings(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS), "before"))
+    before_phasors = way_phasors(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS), "before"))
+    before = [abs(phasor) for phasor in before_phasors]
     print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
     codes = choose_codes(before, table)
 
     # Skip the second pass when no code moved, because it would repeat the first exactly
     if codes == [DEFAULT_CODE] * coding.WAYS:
         print("every way stays at the default code, so the after-trim reading is the before-trim one")
-        after = before
+        after_phasors = before_phasors
     else:
-        after = way_readings(*simulate(pass_deck(codes), "after"))
+        after_phasors = way_phasors(*simulate(pass_deck(codes), "after"))
+    after = [abs(phasor) for phasor in after_phasors]
     print("after trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(after)))
     print(f"trim codes: {' '.join(str(code) for code in codes)}")
     print(f"spread_before_pct = {measure.spread_percent(before):.4f}")
     print(f"spread_after_pct = {measure.spread_percent(after):.4f}")
+
+    error, level = level_error(after_phasors, codes)
+    print(f"worst level after trim {level}")
+    print(f"level_error_lsb = {error:.4f}")
 
 
 # Design range of the segments, and the spread allowed about an even step

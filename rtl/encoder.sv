@@ -19,47 +19,55 @@ module encoder #(
 
     localparam int LEVELS = WAYS * SLOTS;
     localparam int SLOT_BITS = $clog2(SLOTS);
-    localparam int LEVEL_BITS = $clog2(LEVELS + 1);
 
     logic [SLOT_BITS-1:0] slot;
     logic [SLOT_BITS-1:0] launch;
-    logic [LEVEL_BITS-1:0] level;
-    logic [LEVEL_BITS-1:0] level_in;
-    logic [LEVEL_BITS-1:0] level_used;
     logic [WAYS-1:0] pwm_next;
 
-    // Rank of a way for the remainder slots: even ways first, then odd (0, 2, 1 for three ways)
-    function automatic int rank(input int way);
-        return (way % 2 == 0) ? way / 2 : (WAYS + 1) / 2 + way / 2;
+    // Lowest level at which a way drives in a slot
+    // A way's count is the quotient of the level by the ways, plus one while its rank for the remainder slots
+    // (even ways first, then odd: 0, 2, 1 for three ways) is below the remainder, so it never falls as the level
+    // rises. Its run of slots starts at its offset.
+    function automatic int threshold(input int way, input int slot_index);
+        int rank;
+        int position;
+        int count;
+        rank = (way % 2 == 0) ? way / 2 : (WAYS + 1) / 2 + way / 2;
+        position = (slot_index - OFFSET * way) % SLOTS;
+        if (position < 0)
+            position += SLOTS;
+        threshold = LEVELS;
+        for (int level = LEVELS; level >= 0; level--) begin
+            count = level / WAYS + ((rank < level % WAYS) ? 1 : 0);
+            if (position < count)
+                threshold = level;
+        end
     endfunction
-
-    // Clamp codes above full scale
-    assign level_in = (code > CODE_BITS'(LEVELS)) ? LEVEL_BITS'(LEVELS) : LEVEL_BITS'(code);
 
     // Pick the slot launched at this falling edge
     assign launch = (slot == SLOT_BITS'(SLOTS - 1)) ? '0 : slot + 1'b1;
 
-    // Sample the code for the frame that starts with this launch
-    assign level_used = (launch == '0) ? level_in : level;
+    for (genvar k = 0; k < WAYS; k++) begin : gen_way
+        logic [SLOTS-1:0] pattern;
+        logic [SLOTS-2:0] rest;
 
-    // Split the level into way counts and place each way's run of slots
-    always_comb begin
-        int quotient;
-        int remainder;
-        int count;
-        int position;
-        quotient = int'(level_used) / WAYS;
-        remainder = int'(level_used) % WAYS;
-        for (int k = 0; k < WAYS; k++) begin
-            count = quotient + ((rank(k) < remainder) ? 1 : 0);
-            position = (int'(launch) - OFFSET * k) % SLOTS;
-            if (position < 0)
-                position += SLOTS;
-            pwm_next[k] = position < count;
+        // Decode the code on the pins into the way's pattern for the frame
+        // Each slot is one comparison with a constant, because the code settles only half a slot ahead of
+        // slot 0. Codes above full scale pass every threshold, which clamps them to full scale.
+        for (genvar s = 0; s < SLOTS; s++) begin : gen_slot
+            localparam int THRESHOLD = threshold(k, s);
+            assign pattern[s] = code >= CODE_BITS'(THRESHOLD);
         end
-        if (test_en) begin
-            for (int k = 0; k < WAYS; k++)
-                pwm_next[k] = (int'(test_way) == k);
+
+        // Take slot 0 from the code and the later slots from the rest of the pattern
+        assign pwm_next[k] = test_en ? (int'(test_way) == k) : (launch == '0) ? pattern[0] : rest[0];
+
+        // Shift the rest of the pattern out, a slot at each falling edge
+        always_ff @(negedge slot_clk or negedge rst_n) begin
+            if (!rst_n)
+                rest <= '0;
+            else
+                rest <= (launch == '0) ? pattern[SLOTS-1:1] : rest >> 1;
         end
     end
 
@@ -67,13 +75,10 @@ module encoder #(
     always_ff @(negedge slot_clk or negedge rst_n) begin
         if (!rst_n) begin
             slot <= SLOT_BITS'(SLOTS - 1);
-            level <= '0;
             pwm <= '0;
             frame <= 1'b0;
         end else begin
             slot <= launch;
-            if (launch == '0)
-                level <= level_in;
             pwm <= pwm_next;
             frame <= (launch == '0);
         end

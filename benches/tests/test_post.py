@@ -234,3 +234,42 @@ def test_slow_latency_is_accepted_and_a_slot_late_is_not(tmp_path):
     assert post.latency(time, delayed(0.5e-9), rises, SUPPLY) == pytest.approx(LATENCY + 0.5e-9, abs=5e-12)
     with pytest.raises(post.MeasureError):
         post.latency(time, delayed(2.0e-9), rises, SUPPLY)
+
+
+def run_sweep(tmp_path, monkeypatch, capsys, amplitude_of):
+    """A sweep of codes 0, 9 and 18 whose load voltage in each frame is a cosine of amplitude_of(code)."""
+    codes = [0, 9, 18]
+    time, vectors = synthetic_run(codes=codes)
+    frame = coding.SLOTS * coding.CYCLES_PER_SLOT * PERIOD
+    load = np.zeros_like(time)
+    vpa_current = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        start = FIRST_FRAME + LATENCY + index * frame
+        inside = (time >= start - PERIOD / 4) & (time < start - PERIOD / 4 + frame)
+        load[inside] = amplitude_of(code) * np.cos(2 * np.pi * time[inside] / PERIOD)
+        vpa_current[inside] = -0.01 * code
+    vectors.update({"v(lp)": load / 2, "v(ln)": -load / 2, "i(vvdd)": np.full_like(time, -0.01),
+                    "i(vvpa)": vpa_current, "v(rf_p)": np.zeros_like(time), "v(rf_n)": np.zeros_like(time),
+                    "i(vrf_p)": np.zeros_like(time), "i(vrf_n)": np.zeros_like(time)})
+    write_raw(tmp_path / "sweep.raw", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
+    status = post.main(["sweep", "--codes", "0", "9", "18"])
+    return status, capsys.readouterr().out
+
+
+def test_sweep_of_a_straight_transfer_reads_no_error_and_the_known_pae(tmp_path, monkeypatch, capsys):
+    status, output = run_sweep(tmp_path, monkeypatch, capsys, lambda code: 0.1 * code)
+    assert status == 0
+    assert float(output.split("level_error_lsb = ")[1].split()[0]) == pytest.approx(0.0, abs=1e-3)
+    # code 18: 1.8 V peak into 25 ohm is 64.8 mW, from 12 mW on vdd and 216 mW on vpa
+    assert float(output.split("code 18: fundamental ")[1].split()[0]) == pytest.approx(1800, rel=1e-3)
+    assert "pae 28.42%" in output
+
+
+def test_sweep_reads_half_an_lsb_at_the_middle_code(tmp_path, monkeypatch, capsys):
+    status, output = run_sweep(tmp_path, monkeypatch, capsys, lambda code: 0.1 * code - (0.05 if code == 9 else 0))
+    assert status == 0
+    assert "worst level 9" in output
+    assert float(output.split("level_error_lsb = ")[1].split()[0]) == pytest.approx(0.5, abs=2e-3)

@@ -1,0 +1,200 @@
+# Model bench: the model at the corner against the transistors at l = 6, 12 and 18
+
+import argparse
+import cmath
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+from benches import measure, post, trim
+from benches.measure import MeasureError
+from benches.raw import read_raw
+from model import coding, transfer
+from model.trim import DEFAULT_CODE
+
+FREQUENCY = trim.FREQUENCY
+PERIOD = trim.PERIOD
+SLOT_S = coding.CYCLES_PER_SLOT * PERIOD
+LEVELS = (6, 12, 18)
+
+# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the sweep deck) and
+# held for two frames, and each level is read over six slots from SETTLE_NS after its first frame at the outputs.
+# The envelope is not constant within a frame: the first slot after a way change reads about 3% under the second
+# (l = 6 and 12), so a level is read over a whole frame's worth of slots. In a run that held each level for two to
+# three frames (tt), frame means read from 8 ns after a level's first frame were within 0.03% of those read later,
+# and those read from its first frame 1 to 2% low.
+SCHEDULE = ((0.0, 6), (26.0, 12), (50.0, 18))
+SETTLE_NS = 8.0
+STOP_NS = 75.5
+ALONE_NS = trim.pass_schedule()[-1][1] + trim.MEASURE_CYCLES * PERIOD * 1e9 + 0.2
+
+
+def levels_deck(schedule=SCHEDULE, stop=STOP_NS, root=trim.ROOT):
+    """Normal mode at the default trim, the code stepping through `schedule` of (time in ns, code)."""
+    lines = [
+        "Triad model levels",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".include triad.spice",
+        f".include {root}/spice/core.spice",
+        f".include {root}/spice/way.spice",
+        f".include {root}/benches/balun.spice",
+        ".include harness.spice",
+        f".include {root}/benches/pins_default.spice",
+        "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
+        "rrst rst_n_src rst_n 200",
+    ]
+    for bit in range(5):
+        lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in schedule])}")
+    vectors = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
+               + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS)))
+    lines += [
+        f".save {vectors}",
+        f".tran 10p {stop:g}n",
+        ".control",
+        "run",
+        "set filetype=binary",
+        f"write levels.raw {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start(text, name):
+    Path(f"{name}.spice").write_text(text)
+    print(f"simulating {name}", flush=True)
+    with open(f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.spice"], stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, name, raw):
+    if process.wait() != 0 or not Path(raw).exists():
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    return read_raw(raw)
+
+
+def cells(netlist):
+    """Subcircuits of the run's netlist, each with the note signoff puts above it."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    notes = dict(re.findall(r"^\*\s+(\S+),\s+(.*)$", text, re.M))
+    return [f"{name} ({notes[name]})" if name in notes else name for name in names]
+
+
+def level_readings(time, waves, vdd, vpa):
+    """Load voltage phasor at each level, over six slots from SETTLE_NS after its first frame.
+
+    Each slot read must hold the ways that the code drives there, so that the reading
+    is the frame's fundamental as the model has it.
+    """
+    windows = post.frame_windows(time, waves, vdd, vpa)
+    output = waves["v(lp)"] - waves["v(ln)"]
+    rises = [measure.rising_edges(time, waves[f"v(out{way}_p)"], vpa / 2) for way in range(coding.WAYS)]
+    settle_slots = int(round(SETTLE_NS * 1e-9 / SLOT_S))
+    readings = {}
+    for level in LEVELS:
+        frames = [window for window in windows if window[2] == level]
+        if not frames:
+            raise MeasureError(f"the run has no frame at l = {level}")
+        start = frames[0][0] + settle_slots * SLOT_S
+        stop = start + coding.SLOTS * SLOT_S
+        if stop > time[-1] or any(code != level for begin, end, code in windows if begin < stop and end > start):
+            raise MeasureError(f"l = {level} does not last until the end of its reading at {stop * 1e9:.2f} ns")
+        for index in range(coding.SLOTS):
+            slot = (settle_slots + index) % coding.SLOTS
+            slot_start = start + index * SLOT_S
+            for way in range(coding.WAYS):
+                count = int(((rises[way] >= slot_start) & (rises[way] < slot_start + SLOT_S)).sum())
+                wanted = coding.CYCLES_PER_SLOT if coding.way_on(level, way, slot) else 0
+                if count != wanted:
+                    raise MeasureError(f"l = {level}, slot {slot}: way {way} drives {count} cycles, the code {wanted}")
+        phasor = measure.fundamental(time, output, FREQUENCY, start, coding.SLOTS * coding.CYCLES_PER_SLOT)
+        readings[level] = trim.absolute(phasor, start)
+        print(f"level {level}: read {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SETTLE_NS:.2f} ns after its first frame")
+    return readings
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def bench():
+    os.chdir(os.environ["SIGNOFF_DIR"])
+    began = clock.time()
+    print("cells: " + ", ".join(cells(os.environ["SIGNOFF_NETLIST"])))
+    trim.local_copies()
+    vdd, vpa = post.supply("vdd"), post.supply("vpa")
+    codes = [DEFAULT_CODE] * coding.WAYS
+
+    # Start both transients, then run the DC states while they go
+    Path("pass.raw").unlink(missing_ok=True)
+    Path("levels.raw").unlink(missing_ok=True)
+    alone_run = start(trim.pass_deck(codes), "alone")
+    levels_run = start(levels_deck(), "levels")
+    try:
+        active, parked = trim.loop_resistances(codes)
+        alone = trim.way_phasors(*finish(alone_run, "alone", "pass.raw"))
+        measured = level_readings(*finish(levels_run, "levels", "levels.raw"), vdd, vpa)
+    finally:
+        for process in (alone_run, levels_run):
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    Path("pass.raw").replace("alone.raw")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulated {ALONE_NS:.1f} ns alone and "
+          f"{STOP_NS:.1f} ns of levels in {clock.time() - began:.0f} s, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} CPU-s in ngspice")
+
+    # Build the model from the way-alone readings and the DC states
+    try:
+        stage = transfer.from_readings(alone, active, parked, transfer.read_balun())
+        for way, reading in enumerate(alone):
+            print(f"way {way} alone: {abs(reading) * 1e3:.2f} mV at {math.degrees(cmath.phase(reading)):+.2f} deg")
+        for line in transfer.describe(stage):
+            print(line)
+        predicted = {level: stage.fundamental(level) for level in LEVELS}
+
+        # Record the model's whole transfer at this corner, for the datasheet
+        transfer_levels = stage.levels()
+        for level, value in transfer_levels.items():
+            print(f"model transfer {level}: {abs(value) * 1e3:.2f} mV at {math.degrees(cmath.phase(value)):+.2f} deg")
+        error_lsb, worst = transfer.level_error_lsb({level: abs(value) for level, value in transfer_levels.items()})
+        print(f"model level error at the default trim: {error_lsb:.4f} LSB at level {worst}")
+    except transfer.ModelError as error:
+        raise MeasureError(f"model: {error}") from error
+
+    errors = []
+    for level in LEVELS:
+        model_value, circuit = predicted[level], measured[level]
+        error = db(model_value) - db(circuit)
+        turn = math.degrees(cmath.phase(model_value / circuit))
+        errors.append(abs(error))
+        print(f"level {level}: model {abs(model_value) * 1e3:.2f} mV at {math.degrees(cmath.phase(model_value)):+.2f} deg, "
+              f"transistors {abs(circuit) * 1e3:.2f} mV at {math.degrees(cmath.phase(circuit)):+.2f} deg, "
+              f"{error:+.3f} dB, {turn:+.2f} deg")
+    print(f"error_db = {max(errors):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model against the transistors at l = 6, 12 and 18")
+    parser.parse_args(argv)
+    try:
+        bench()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

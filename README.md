@@ -120,9 +120,10 @@ A CI run simulates about 1,570 ns of the whole circuit: full scale 4 x 24.2 ns, 
 | `xschem/` | leaf-cell schematics (squarer, gate, predriver, output stage), the sources of the leaf cells |
 | `spice/` | way, core and macro netlists, and the loop resistors of the drawn stage |
 | `rtl/` | encoder and its co-simulation wrapper |
+| `flow/` | the encoder's place and route: `run.sh` runs the kit's stock OpenROAD flow with `config.mk` and `encoder.sdc`, checks the routed netlist against the slot table, and takes its power |
 | `layout/` | the Magic script of the output stage (`output_stage.tcl`), the loop-resistance calculation (`wiring.py`), the finger merge of the extraction (`merge_fingers.py`) and the script that draws `doc/output_stage_layout.png` (`picture.py`) |
-| `benches/` | ngspice decks, the balun and its design check (`balun_design.py`), the bench harness, and the configurations of the crossings; `benches/dev/` holds the block benches of the gate and the output stage, which are run by hand |
-| `model/` | measurement code, coding model and trim procedure (Python) |
+| `model/` | the Python model of the stage (`transfer.py`), the level code (`coding.py`), the production trim procedure (`trim.py`) and its trim table |
+| `benches/` | ngspice decks, the encoder's testbenches, the balun and its design check (`balun_design.py`), the bench harness, the configurations of the crossings, and the bench measurement code (`measure.py`, `post.py`, `raw.py`, the command benches `trim.py`, `model.py`, `twotone.py`, `encoder.py`, `flow.py`, and `plots.py`) with its tests in `benches/tests/`; `benches/dev/` holds the block benches of the gate and the output stage, which are run by hand |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | pytest tests, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, recorded runs outside CI and the layout picture |
+| `tests/` | tests of the model, the layout scripts and the co-simulation, the test inputs in `tests/cases/` (the encoder's slot table among them), and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, recorded runs outside CI, and the plots |
