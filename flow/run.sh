@@ -12,6 +12,9 @@ cores=${NUM_CORES:-$(nproc)}
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR=/tmp
 
+# Keep the flags of a parallel outer make away from ORFS, whose steps must run in order
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Place and route from a clean folder
 echo "flow: ORFS on $cores cores in $work"
 rm -rf "$work"
