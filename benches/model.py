@@ -6,14 +6,12 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
 from benches import measure, post, trim
 from benches.measure import MeasureError
-from benches.raw import read_raw
 from model import coding, transfer
 from model.trim import DEFAULT_CODE
 
@@ -22,33 +20,24 @@ PERIOD = trim.PERIOD
 SLOT_S = coding.CYCLES_PER_SLOT * PERIOD
 LEVELS = (6, 12, 18)
 
-# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the sweep deck) and
-# held for two frames, and each level is read over six slots from SETTLE_NS after its first frame at the outputs.
+# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the code sweep), l = 6
+# and 12 are held for two frames, and each level is read from SETTLE_NS after its first frame at the outputs.
 # The envelope is not constant within a frame: the first slot after a way change reads about 3% under the second
-# (l = 6 and 12), so a level is read over a whole frame's worth of slots. In a run that held each level for two to
+# (l = 6 and 12), so those levels are read over a whole frame's worth of slots. In a run that held each level for two to
 # three frames (tt), frame means read from 8 ns after a level's first frame were within 0.03% of those read later,
 # and those read from its first frame 1 to 2% low.
 SCHEDULE = ((0.0, 6), (26.0, 12), (50.0, 18))
 SETTLE_NS = 8.0
-STOP_NS = 75.5
+
+# l = 18 drives every way in every slot, so one slot reads it, and the run stops 1.5 ns after that slot at ss_cold
+READ_SLOTS = {6: coding.SLOTS, 12: coding.SLOTS, 18: 1}
+STOP_NS = 66.5
 ALONE_NS = trim.pass_schedule()[-1][1] + trim.MEASURE_CYCLES * PERIOD * 1e9 + 0.2
 
 
 def levels_deck(schedule=SCHEDULE, stop=STOP_NS, root=trim.ROOT):
     """Normal mode at the default trim, the code stepping through `schedule` of (time in ns, code)."""
-    lines = [
-        "Triad model levels",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".include triad.spice",
-        f".include {root}/spice/core.spice",
-        f".include {root}/spice/way.spice",
-        f".include {root}/benches/balun.spice",
-        ".include harness.spice",
-        f".include {root}/benches/pins_default.spice",
-        "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
-        "rrst rst_n_src rst_n 200",
-    ]
+    lines = trim.deck_header("Triad model levels", root) + [f".include {root}/benches/pins_default.spice"]
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in schedule])}")
     vectors = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
@@ -66,19 +55,6 @@ def levels_deck(schedule=SCHEDULE, stop=STOP_NS, root=trim.ROOT):
     return "\n".join(lines) + "\n"
 
 
-def start(text, name):
-    Path(f"{name}.spice").write_text(text)
-    print(f"simulating {name}", flush=True)
-    with open(f"{name}.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", f"{name}.spice"], stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, name, raw):
-    if process.wait() != 0 or not Path(raw).exists():
-        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-    return read_raw(raw)
-
-
 def cells(netlist):
     """Subcircuits of the run's netlist, each with the note signoff puts above it."""
     try:
@@ -91,7 +67,7 @@ def cells(netlist):
 
 
 def level_readings(time, waves, vdd, vpa):
-    """Load voltage phasor at each level, over six slots from SETTLE_NS after its first frame.
+    """Load voltage phasor at each level, over READ_SLOTS slots from SETTLE_NS after its first frame.
 
     Each slot read must hold the ways that the code drives there, so that the reading
     is the frame's fundamental as the model has it.
@@ -106,10 +82,10 @@ def level_readings(time, waves, vdd, vpa):
         if not frames:
             raise MeasureError(f"the run has no frame at l = {level}")
         start = frames[0][0] + settle_slots * SLOT_S
-        stop = start + coding.SLOTS * SLOT_S
+        stop = start + READ_SLOTS[level] * SLOT_S
         if stop > time[-1] or any(code != level for begin, end, code in windows if begin < stop and end > start):
             raise MeasureError(f"l = {level} does not last until the end of its reading at {stop * 1e9:.2f} ns")
-        for index in range(coding.SLOTS):
+        for index in range(READ_SLOTS[level]):
             slot = (settle_slots + index) % coding.SLOTS
             slot_start = start + index * SLOT_S
             for way in range(coding.WAYS):
@@ -117,7 +93,7 @@ def level_readings(time, waves, vdd, vpa):
                 wanted = coding.CYCLES_PER_SLOT if coding.way_on(level, way, slot) else 0
                 if count != wanted:
                     raise MeasureError(f"l = {level}, slot {slot}: way {way} drives {count} cycles, the code {wanted}")
-        phasor = measure.fundamental(time, output, FREQUENCY, start, coding.SLOTS * coding.CYCLES_PER_SLOT)
+        phasor = measure.fundamental(time, output, FREQUENCY, start, READ_SLOTS[level] * coding.CYCLES_PER_SLOT)
         readings[level] = trim.absolute(phasor, start)
         print(f"level {level}: read {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SETTLE_NS:.2f} ns after its first frame")
     return readings
@@ -138,12 +114,12 @@ def bench():
     # Start both transients, then run the DC states while they go
     Path("pass.raw").unlink(missing_ok=True)
     Path("levels.raw").unlink(missing_ok=True)
-    alone_run = start(trim.pass_deck(codes), "alone")
-    levels_run = start(levels_deck(), "levels")
+    alone_run = trim.start(trim.pass_deck(codes), "alone")
+    levels_run = trim.start(levels_deck(), "levels")
     try:
         active, parked = trim.loop_resistances(codes)
-        alone = trim.way_phasors(*finish(alone_run, "alone", "pass.raw"))
-        measured = level_readings(*finish(levels_run, "levels", "levels.raw"), vdd, vpa)
+        alone = trim.way_phasors(*trim.finish(alone_run, "alone", "pass.raw"))
+        measured = level_readings(*trim.finish(levels_run, "levels", "levels.raw"), vdd, vpa)
     finally:
         for process in (alone_run, levels_run):
             if process.poll() is None:

@@ -321,26 +321,20 @@ def function(args):
     print(f"lowest_peak_pct = {lowest:.2f}")
 
 
-def sweep(args):
-    time, waves = read_raw("sweep.raw")
-    vdd, vpa = supply("vdd"), supply("vpa")
-    windows = complete(frame_windows(time, waves, vdd, vpa), time)
-    amplitudes = {}
-    for start, stop, code in windows:
-        if code in amplitudes:
-            raise MeasureError(f"code {code} is swept twice")
+def sweep_frames(time, waves, vdd, vpa):
+    """Every whole frame of a sweep run: (code, fundamental against time zero, pout, pvdd, pvpa, pin), powers in W."""
+    frames = []
+    for start, stop, code in complete(frame_windows(time, waves, vdd, vpa), time):
         output, pout_w, pvdd_w, pvpa_w, pin_w = powers(time, waves, vdd, vpa, start, FRAME_CYCLES)
-        amplitudes[code] = abs(output)
-        # PAE is printed on the record only; at code 0 there is no output to rate
-        pae = f"{measure.pae_percent(pout_w, pin_w, pvdd_w + pvpa_w):.2f}%" if code else "none"
-        print(f"code {code}: fundamental {amplitudes[code] * 1e3:.2f} mV, phase {np.angle(output * np.exp(-2j * np.pi * FREQUENCY * start), deg=True):.2f} deg, "
-              f"pvdd {pvdd_w * 1e3:.2f} mW, pvpa {pvpa_w * 1e3:.2f} mW, pae {pae}")
-    missing = set(args.codes) - set(amplitudes)
-    if missing:
-        raise MeasureError(f"codes {sorted(missing)} were not swept")
-    error, level = measure.level_error_lsb(amplitudes)
-    print(f"worst level {level}")
-    print(f"level_error_lsb = {error:.4f}")
+        frames.append((code, output * np.exp(-2j * np.pi * FREQUENCY * start), pout_w, pvdd_w, pvpa_w, pin_w))
+    return frames
+
+
+def print_frame(code, output, pout_w, pvdd_w, pvpa_w, pin_w):
+    # PAE is printed on the record only; at code 0 there is no output to rate
+    pae = f"{measure.pae_percent(pout_w, pin_w, pvdd_w + pvpa_w):.2f}%" if code else "none"
+    print(f"code {code}: fundamental {abs(output) * 1e3:.2f} mV, phase {np.angle(output, deg=True):.2f} deg, "
+          f"pvdd {pvdd_w * 1e3:.2f} mW, pvpa {pvpa_w * 1e3:.2f} mW, pae {pae}")
 
 
 def subckt_lines(netlist, subckt):
@@ -383,15 +377,13 @@ def main(argv=None):
     command.add_argument("--netlist", default="cells.spice")
     command = commands.add_parser("function")
     command.add_argument("--frames", type=int, default=3)
-    command = commands.add_parser("sweep")
-    command.add_argument("--codes", type=int, nargs="+", default=[0, 1, 2, 6, 9, 12, 14, 17, 18])
     command = commands.add_parser("park")
     command.add_argument("case", choices=["ramp", "stop"])
     command.add_argument("--start", type=float, required=True, help="judged from here to the end, in ns")
     args = parser.parse_args(argv)
     try:
         os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-        {"fullscale": fullscale, "stress": stress, "function": function, "sweep": sweep, "park": park}[args.bench](args)
+        {"fullscale": fullscale, "stress": stress, "function": function, "park": park}[args.bench](args)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

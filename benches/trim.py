@@ -20,32 +20,33 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
 
-# Trim-table schedule: way 0 through every code, then ways 1 and 2 at both ends; (test_way change, step to
-# code 7, (code-0 reading, code-7 reading)) for ways 1 and 2.
-# Way 0 drives from about 6.5 ns, and the vpa decoupling and the output network need about 9 ns to settle,
-# so its first code is read from 18 ns. After a way change the output network rings for about 10 ns, so ways 1
-# and 2 are read 10.75 ns after theirs; the three ways' code-0 readings then agree within 0.06% without
-# mismatch (trim-table bench at tt, CI run of commit 45ef5da).
+# Trim-table schedule, in two transients side by side: way 0 through every code, and ways 1 and 2 at both ends,
+# with (test_way change, step to code 7, (code-0 reading, code-7 reading)) for ways 1 and 2.
+# A way first driven after reset drives from about 6.5 ns, and the vpa decoupling and the output network need about
+# 9 ns to settle, so the first code is read from 18 ns. After a way change the output network rings for about
+# 10 ns, so way 2 is read 10.75 ns after its change; the three ways' code-0 readings then agree within 0.06%
+# without mismatch (trim-table bench at tt, CI run of commit 45ef5da, with ways 1 and 2 both read after a change).
 TABLE_START_NS = 18.0
 TABLE_STEP_NS = 3.0
 TABLE_SETTLE_NS = 0.9
-OTHER_WAYS = {1: (40.0, 53.0, (50.75, 54.0)), 2: (56.0, 69.0, (66.75, 70.0))}
-TABLE_STOP_NS = 72.2
+TABLE_STOP_NS = 42.2
+OTHER_WAYS = {1: (0.0, 21.0, (18.9, 22.0)), 2: (24.0, 37.0, (34.75, 38.0))}
+OTHER_STOP_NS = 40.2
 TABLE_CYCLES = 4
 
 # Test-mode schedule of a trim pass: each way alone, read on the trim-table bench's settling times, the first
 # way when that bench reads its first code and each later way as long after its test_way change as that bench
 # reads ways 1 and 2. Reading sooner caught the ways in the ringing, and the procedure then trimmed the ringing.
 FIRST_READ_NS = TABLE_START_NS + TABLE_SETTLE_NS
-CHANGE_READ_NS = OTHER_WAYS[1][2][0] - OTHER_WAYS[1][0]
+CHANGE_READ_NS = OTHER_WAYS[2][2][0] - OTHER_WAYS[2][0]
 MEASURE_CYCLES = TABLE_CYCLES
 
 
-def pass_schedule(ways=coding.WAYS):
-    """(test_way change, start of the reading) of each way in a trim pass, in ns."""
+def pass_schedule(ways=range(coding.WAYS)):
+    """(test_way change, start of the reading) of each of `ways` in a trim pass, in their order, in ns."""
     reading_ns = MEASURE_CYCLES * PERIOD * 1e9
     schedule = [(0.0, FIRST_READ_NS)]
-    for _ in range(1, ways):
+    for _ in list(ways)[1:]:
         change = schedule[-1][1] + reading_ns + 0.1
         schedule.append((change, change + CHANGE_READ_NS))
     return schedule
@@ -62,14 +63,10 @@ def pwl(changes):
     return f"pwl({' '.join(points)})"
 
 
-def deck(trims, test_ways, stop, root=ROOT):
-    """A test-mode transient.
-
-    `trims` maps each way to its (time in ns, code) schedule and `test_ways` is the
-    (time in ns, way) schedule of test_way.
-    """
-    lines = [
-        "Triad trim pass",
+def deck_header(title, root=ROOT):
+    """Title, models, netlists, harness and reset of a whole-circuit deck written by a command bench."""
+    return [
+        title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         ".include triad.spice",
@@ -79,8 +76,16 @@ def deck(trims, test_ways, stop, root=ROOT):
         ".include harness.spice",
         "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
         "rrst rst_n_src rst_n 200",
-        "vtest_en test_en 0 {vdd}",
     ]
+
+
+def deck(trims, test_ways, stop, root=ROOT, raw="pass.raw"):
+    """A test-mode transient.
+
+    `trims` maps each way to its (time in ns, code) schedule and `test_ways` is the
+    (time in ns, way) schedule of test_way.
+    """
+    lines = deck_header("Triad trim pass", root) + ["vtest_en test_en 0 {vdd}"]
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit} 0 0")
     for bit in range(2):
@@ -96,17 +101,17 @@ def deck(trims, test_ways, stop, root=ROOT):
         ".control",
         "run",
         "set filetype=binary",
-        f"write pass.raw {vectors}",
+        f"write {raw} {vectors}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def pass_deck(codes):
-    """One trim pass: test_way steps through the ways on the pass schedule."""
-    schedule = pass_schedule()
-    test_ways = [(change, way) for way, (change, _) in enumerate(schedule)]
+def pass_deck(codes, ways=range(coding.WAYS)):
+    """One trim pass: test_way steps through `ways` on the pass schedule."""
+    schedule = pass_schedule(ways)
+    test_ways = [(change, way) for way, (change, _) in zip(ways, schedule)]
     trims = {way: [(0.0, code)] for way, code in enumerate(codes)}
     return deck(trims, test_ways, schedule[-1][1] + MEASURE_CYCLES * PERIOD * 1e9 + 0.2)
 
@@ -119,14 +124,14 @@ def local_copies(root=ROOT):
     Path("harness.spice").write_text(harness)
 
 
-def way_phasors(time, waves):
-    """Fundamental of the load voltage with each way alone, over whole cycles after it settles.
+def way_phasors(time, waves, ways=range(coding.WAYS)):
+    """Fundamental of the load voltage with each of `ways` alone, over whole cycles after it settles.
 
-    Each is a phasor in volts, with its phase taken against time zero.
+    Each is a phasor in volts, with its phase taken against time zero, in the order of `ways`.
     """
     output = waves["v(lp)"] - waves["v(ln)"]
     phasors = []
-    for way, (change, start) in enumerate(pass_schedule()):
+    for way, (change, start) in zip(ways, pass_schedule(ways)):
         edges = [edge for edge in measure.rising_edges(time, waves[f"v(out{way}_p)"], float(os.environ["SIGNOFF_VPA"]) / 2)
                  if change * 1e-9 < edge < start * 1e-9]
         if not edges:
@@ -138,6 +143,20 @@ def way_phasors(time, waves):
 def absolute(phasor, start):
     """A fundamental read from `start` seconds on, turned to its phase against time zero."""
     return phasor * cmath.exp(-2j * math.pi * FREQUENCY * start)
+
+
+def start(text, name):
+    """Start ngspice on a deck in the background, so that several runs can go side by side."""
+    Path(f"{name}.spice").write_text(text)
+    print(f"simulating {name}", flush=True)
+    with open(f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.spice"], stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, name, raw):
+    if process.wait() != 0 or not Path(raw).exists():
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    return read_raw(raw)
 
 
 def simulate(text, name):
@@ -288,12 +307,17 @@ def bench(args):
     print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
     codes = choose_codes(before, table)
 
-    # Skip the second pass when no code moved, because it would repeat the first exactly
-    if codes == [DEFAULT_CODE] * coding.WAYS:
+    # Read again only the ways whose code moved. A parked way's trim segments are off, so a way that kept its code
+    # reads nearly as before: with all three read again, sample 2 at tt gave a spread after trim of 0.309%, and with
+    # only its moved way 0 read again, 0.296% (trim bench, CI run of commit f281363 and signoff sim at tt).
+    moved = [way for way, code in enumerate(codes) if code != DEFAULT_CODE]
+    after_phasors = list(before_phasors)
+    if not moved:
         print("every way stays at the default code, so the after-trim reading is the before-trim one")
-        after_phasors = before_phasors
     else:
-        after_phasors = way_phasors(*simulate(pass_deck(codes), "after"))
+        print(f"reading again way {', '.join(str(way) for way in moved)}, whose code moved")
+        for way, phasor in zip(moved, way_phasors(*simulate(pass_deck(codes, moved), "after"), moved)):
+            after_phasors[way] = phasor
     after = [abs(phasor) for phasor in after_phasors]
     print("after trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(after)))
     print(f"trim codes: {' '.join(str(code) for code in codes)}")
@@ -312,12 +336,13 @@ WAY_RANGE_TOLERANCE = 0.3
 TABLE_TOLERANCE = 1e-3
 
 
-def table_deck():
-    test_ways = [(0.0, 0)] + [(change, way) for way, (change, _, _) in OTHER_WAYS.items()]
-    trims = {0: [(0.0, 0)] + [(TABLE_START_NS + TABLE_STEP_NS * code, code) for code in CODES if code]}
-    for way, (_, step, _) in OTHER_WAYS.items():
-        trims[way] = [(0.0, 0), (step, 7)]
-    return deck(trims, test_ways, TABLE_STOP_NS)
+def table_decks():
+    """Way 0 stepped through every code, and ways 1 and 2 at codes 0 and 7."""
+    way0 = {0: [(0.0, 0)] + [(TABLE_START_NS + TABLE_STEP_NS * code, code) for code in CODES if code]}
+    others = {way: [(0.0, 0), (step, 7)] for way, (_, step, _) in OTHER_WAYS.items()}
+    return (deck({**way0, **{way: [(0.0, DEFAULT_CODE)] for way in OTHER_WAYS}}, [(0.0, 0)], TABLE_STOP_NS, raw="table.raw"),
+            deck({0: [(0.0, DEFAULT_CODE)], **others},
+                 [(change, way) for way, (change, _, _) in OTHER_WAYS.items()], OTHER_STOP_NS, raw="others.raw"))
 
 
 def reading(time, output, start_ns):
@@ -348,13 +373,23 @@ def step_errors(relative, ranges, committed):
 def table(args):
     os.chdir(os.environ["SIGNOFF_DIR"])
     local_copies()
-    time, waves = simulate(table_deck(), "table")
+    way0_deck, others_deck = table_decks()
+    runs = [start(way0_deck, "table"), start(others_deck, "others")]
+    try:
+        time, waves = finish(runs[0], "table", "table.raw")
+        other_time, other_waves = finish(runs[1], "others", "others.raw")
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     output = waves["v(lp)"] - waves["v(ln)"]
     way0 = {code: reading(time, output, TABLE_START_NS + TABLE_STEP_NS * code + TABLE_SETTLE_NS) for code in CODES}
     relative = {code: way0[code] / way0[DEFAULT_CODE] for code in CODES}
+    other_output = other_waves["v(lp)"] - other_waves["v(ln)"]
     ranges = {}
     for way, (_, _, (low, high)) in OTHER_WAYS.items():
-        ranges[way] = 100 * (reading(time, output, high) / reading(time, output, low) - 1)
+        ranges[way] = 100 * (reading(other_time, other_output, high) / reading(other_time, other_output, low) - 1)
     for code in CODES:
         print(f"way 0 code {code}: {way0[code] * 1e3:.3f} mV, relative {relative[code]:.5f}")
     for way, value in ranges.items():

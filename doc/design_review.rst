@@ -96,9 +96,13 @@ them.
      - The encoder runs in co-simulation and draws no supply current, so
        total power and PAE leave out about 2 mW.
      - Minor
-     - The full-scale bench prints a note saying so until the routed encoder
-       is simulated as transistors.
-     - Full-scale bench output.
+     - The routed encoder is not simulated as transistors in the full-scale
+       bench, because its 154 cells would add to the cost of every corner's
+       run. Its power at code 18 is added to total power and PAE instead, from
+       OpenROAD's power report on the routed design with the activity of its
+       routed netlist simulated in Icarus at code 18 (1.03 to 1.56 mW over
+       the Liberty corners), and the bench prints a note saying so.
+     - Rows power_total_typical and pae_full_scale.
    * - S1
      - A capacitance-only extraction of the output stage leaves out the
        wiring resistance of the output, vpa and vss paths, about 0.7 ohm a
@@ -203,3 +207,44 @@ them.
        errors in one of five samples); not fixed, listed in signoff/pending.
      - ``make retime-shift`` (doc/retime_shift.md) and ``make
        function-mismatch`` (doc/function_mismatch.md).
+   * - R19
+     - The encoder's slot-0 path ran from the code pins through the division
+       into way counts, half a slot ahead of the launch, and missed setup by
+       0.77 ns at the slow corner with the 5% derate (routed by the stock
+       flow).
+     - Serious
+     - Each way compares the code with a fixed threshold once a slot, and a
+       shift register plays out slots 1 to 5, so slot 0 is a few gates deep.
+       The flip-flops went from 12 to 22. A bounded Yosys comparison with
+       the first RTL over 40 cycles found no difference, and both
+       testbenches pass on the RTL and on the routed netlist.
+     - Rows encoder_setup_slack, encoder_hold_slack and encoder_bench.
+   * - R20
+     - A level read within its first frame came out 1 to 2% low at tt,
+       because the output network rings after a level change, and a level
+       read over one slot hides the loss at each slot change, which the model
+       does not have.
+     - Minor
+     - Each of l = 6, 12 and 18 is held for two frames and read over six
+       slots from 8 ns after its first frame, where later windows agreed
+       within 0.03%. The settling was chosen at tt.
+     - Row model_agreement at every corner.
+   * - R21
+     - The trim bench's DC run of the loop resistances read signed voltages,
+       so a way wired the other way round would stop the bench with a
+       negative resistance instead of showing in the model as a way in
+       opposite phase (found by reading the code).
+     - Minor
+     - The DC run reads magnitudes, and the way-alone phasors carry each
+       way's polarity.
+     - Planted fault tests/faults/way1_outputs_swapped.patch on row
+       level_error_two_samples, and benches/tests/test_model_bench.py.
+   * - R22
+     - The whole-circuit benches drive the gates from the co-simulated
+       encoder through kit buffers, while the routed encoder drives its
+       outputs straight from its flip-flops. With a buffer in that path the
+       slow corner's setup slack would be about -0.04 ns.
+     - Minor
+     - Not reconciled. The flow's output delays hold the 0.3 ns setup and
+       hold at the retime flops for the unbuffered outputs.
+     - Listed in signoff/pending (encoder:record:output_buffers).

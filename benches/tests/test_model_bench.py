@@ -155,9 +155,9 @@ def test_a_core_without_a_wiring_resistor_fails(tmp_path):
 
 def test_a_failed_or_silent_simulation_fails(tmp_path):
     with pytest.raises(MeasureError, match="ngspice failed on levels"):
-        model.finish(subprocess.Popen(["false"]), "levels", tmp_path / "levels.raw")
+        trim.finish(subprocess.Popen(["false"]), "levels", tmp_path / "levels.raw")
     with pytest.raises(MeasureError, match="ngspice failed on alone"):
-        model.finish(subprocess.Popen(["true"]), "alone", tmp_path / "pass.raw")
+        trim.finish(subprocess.Popen(["true"]), "alone", tmp_path / "pass.raw")
 
 
 def test_the_bench_exits_non_zero_outside_a_signoff_run(monkeypatch, capsys):

@@ -236,10 +236,9 @@ def test_slow_latency_is_accepted_and_a_slot_late_is_not(tmp_path):
         post.latency(time, delayed(2.0e-9), rises, SUPPLY)
 
 
-def run_sweep(tmp_path, monkeypatch, capsys, amplitude_of):
-    """A sweep of codes 0, 9 and 18 whose load voltage in each frame is a cosine of amplitude_of(code)."""
-    codes = [0, 9, 18]
-    time, vectors = synthetic_run(codes=codes)
+def sweep_run(amplitude_of, codes=(0, 9, 18)):
+    """A sweep run whose load voltage in each frame is a cosine of amplitude_of(code)."""
+    time, vectors = synthetic_run(codes=list(codes))
     frame = coding.SLOTS * coding.CYCLES_PER_SLOT * PERIOD
     load = np.zeros_like(time)
     vpa_current = np.zeros_like(time)
@@ -251,25 +250,24 @@ def run_sweep(tmp_path, monkeypatch, capsys, amplitude_of):
     vectors.update({"v(lp)": load / 2, "v(ln)": -load / 2, "i(vvdd)": np.full_like(time, -0.01),
                     "i(vvpa)": vpa_current, "v(rf_p)": np.zeros_like(time), "v(rf_n)": np.zeros_like(time),
                     "i(vrf_p)": np.zeros_like(time), "i(vrf_n)": np.zeros_like(time)})
-    write_raw(tmp_path / "sweep.raw", time, vectors)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
-    status = post.main(["sweep", "--codes", "0", "9", "18"])
-    return status, capsys.readouterr().out
+    return time, vectors
 
 
-def test_sweep_of_a_straight_transfer_reads_no_error_and_the_known_pae(tmp_path, monkeypatch, capsys):
-    status, output = run_sweep(tmp_path, monkeypatch, capsys, lambda code: 0.1 * code)
-    assert status == 0
-    assert float(output.split("level_error_lsb = ")[1].split()[0]) == pytest.approx(0.0, abs=1e-3)
-    # code 18: 1.8 V peak into 25 ohm is 64.8 mW, from 12 mW on vdd and 216 mW on vpa
-    assert float(output.split("code 18: fundamental ")[1].split()[0]) == pytest.approx(1800, rel=1e-3)
-    assert "pae 28.42%" in output
+def test_sweep_frames_read_each_frame_and_its_powers(capsys):
+    frames = post.sweep_frames(*sweep_run(lambda code: 0.1 * code), SUPPLY, SUPPLY)
+    assert [frame[0] for frame in frames] == [0, 9, 18]
+    code, output, pout_w, pvdd_w, pvpa_w, pin_w = frames[2]
+    assert abs(output) == pytest.approx(1.8, rel=1e-3)
+    # 1.8 V peak into 25 ohm is 64.8 mW, from 12 mW on vdd and 216 mW on vpa
+    assert pout_w == pytest.approx(0.0648, rel=2e-3)
+    assert pvdd_w == pytest.approx(0.012, rel=1e-6) and pvpa_w == pytest.approx(0.216, rel=1e-3)
+    post.print_frame(*frames[2])
+    assert "pae 28.42%" in capsys.readouterr().out
 
 
-def test_sweep_reads_half_an_lsb_at_the_middle_code(tmp_path, monkeypatch, capsys):
-    status, output = run_sweep(tmp_path, monkeypatch, capsys, lambda code: 0.1 * code - (0.05 if code == 9 else 0))
-    assert status == 0
-    assert "worst level 9" in output
-    assert float(output.split("level_error_lsb = ")[1].split()[0]) == pytest.approx(0.5, abs=2e-3)
+def test_sweep_frames_fail_without_the_supply_currents():
+    time, vectors = sweep_run(lambda code: 0.1 * code)
+    del vectors["i(vvpa)"]
+    with pytest.raises(post.MeasureError):
+        post.sweep_frames(time, vectors, SUPPLY, SUPPLY)
+

@@ -75,14 +75,14 @@ The output stage takes 120,809 um². The rest of the macro is not drawn yet. An 
 | vpa decoupling, 4.4 nF | 338,800 um² of MOS gate, plus 25% | 0.424 mm² |
 | three gates and predrivers | 514 um² of gate area, times about 30 | 0.015 mm² |
 | squarer | two 16 um by 16 um MIM capacitors and its inverters | 0.002 mm² |
-| encoder | 112 cells with 12 flip-flops in a generic Yosys synthesis (not mapped to the kit's cells yet), at about 9 um² a gate and 50 um² a flip-flop and 70% utilisation | 0.002 mm² |
+| encoder | routed by the stock OpenROAD flow (`make flow`): 154 kit cells with 22 flip-flops on a die of 101 um by 101 um | 0.010 mm² |
 | total | | about 0.78 mm² |
 
 The decoupling takes about 82% of the estimate.
 
 ## Running
 
-You need the tools that `.ci/run` checks for: ngspice 45 with the d_cosim code model and the IHP SG13G2 models under `$PDK_ROOT`, xschem, Magic with the IHP SG13G2 technology, netgen, KLayout, Icarus Verilog (with ngspice's `ivlng` co-simulation library), GNU make, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `.ci/run` installs from apt and pip what those serve, and stops with a message naming what no package serves.
+You need the tools that `.ci/run` checks for: ngspice 45 with the d_cosim code model and the IHP SG13G2 models under `$PDK_ROOT`, xschem, Magic with the IHP SG13G2 technology, netgen, KLayout, Icarus Verilog 13 (with ngspice's `ivlng` co-simulation library), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with the packages of `requirements.txt` (NumPy, pytest, spicelib, whose RawRead reads the ngspice raw files, and matplotlib for the plots), and `signoff`, the project's sign-off command. `.ci/run` installs from apt and pip what those serve, and stops with a message naming what no package serves.
 
 Run the tests, as CI does:
 
@@ -90,7 +90,7 @@ Run the tests, as CI does:
 make test
 ```
 
-`make all` netlists the leaf cells from xschem into `build/`, compiles the encoder for co-simulation, draws the output stage (`make layout`) and extracts it (`make extracted`). `make fullscale` runs the full-scale bench at the typical corner, and `make signoff` runs the whole-circuit sign-off as CI does. `make trim-table` remeasures the trim table on transistors and rewrites `model/trim_table.csv`.
+`make all` netlists the leaf cells from xschem into `build/`, compiles the encoder for co-simulation, draws the output stage (`make layout`) and extracts it (`make extracted`), and places and routes the encoder with the kit's stock OpenROAD flow (`make flow`, which also runs both encoder testbenches on the routed netlist and takes its power at code 18). `make fullscale` runs the full-scale bench at the typical corner, `make model` the model bench and `make twotone` the two-tone bench, and `make signoff` runs the whole-circuit sign-off as CI does. `make trim-table` remeasures the trim table on transistors and rewrites `model/trim_table.csv`, `make table` rewrites the encoder's slot table `tests/cases/encoder_slots.csv` from `model/coding.py`, and `make plots` redraws the datasheet's plots from the output of `make signoff` (`build/signoff/triad`).
 
 These runs take too long for CI and are recorded in `doc/`:
 

@@ -99,3 +99,16 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 **A pulse too wide at ss_cold over mismatch.** The function bench over five mismatch samples (`make function-mismatch`, extracted stage, 2026-12-21, build/crossings/function_mismatch) counted 2 cycle errors in ss_cold sample 5: a pulse on way 0's N output, 1.15 ns after that way un-parks, lasts 70.16% of the carrier period against the 70% of a whole half-cycle. Without mismatch the widest pulse at ss_cold is 66.18%, and the widest pulses follow un-parks, where the primary currents are largest and the slow bridge lets them slow the falling edges. ff_cold reads 54 to 55% in every sample. Not fixed; the miss stands in signoff/pending, and doc/function_mismatch.md gives every sample's margins.
 
 **Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. Most of the rise is in the trim bench: its readings came before the ways had settled (next entry), so every sample moved its codes and ran its second pass. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time on a quiet machine (build/work/speed) and 22% less on the stress deck with six runs side by side (build/work/klufix), and the CI run of commit dc0f72e on the default solver ran each trim sample at 10 to 15 CPU-seconds per nanosecond against 7.8 with KLU. In the CI run of commit 45ef5da the stress bench at tt stopped with "Timestep too small" on vdd at 67.3 ns, where rst_n falls, and the same deck with KLU stopped there again outside CI, while it ran through with rshunt = 1e12 (1 pS from every node to ground), with gmin = 1e-11 or with abstol = 1e-11, each within 0.1 mV of the others on every stress figure (build/work/klufix). The benches use KLU with rshunt = 1e12, the only one of the three that leaves every tolerance as it was. CI now runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle, and judges the planted circuit fault on a row at tt alone (function_typical), because the fault's run of all four corners took 470 s while it shows at tt. The cause of the higher cost per nanosecond since e54e905 was not traced.
+
+## Encoder and flow
+
+**Setup missed at the slow corner.** The first encoder passed its testbenches, but routed by the stock flow it missed setup by 0.77 ns at the slow corner with the 5% derate. Its slot-0 path ran from the code pins through the division of the level into way counts. Each way now compares the code with a fixed threshold once a slot, and a shift register plays out slots 1 to 5, so slot 0 is a few gates deep. Setup slack is now 0.06 ns at the slow corner (flow bench, routed). The outputs have no port buffers, because a buffer in that path cost about 0.1 ns.
+
+**ORFS stopped at the floorplan under a parallel make.** With `make -j4 all` in CI, the flow's own make inherited the outer make's jobserver flags and stopped with "No rule to make target 2_1_floorplan.sdc". `flow/run.sh` now clears MAKEFLAGS before it calls the flow.
+
+## Model
+
+**Levels read in their first frame came out low.** The model bench first read each of l = 6, 12 and 18 within the frame that started it. The output network was still ringing, and the readings came out 1 to 2% low at tt. A reading over a single slot also hid the loss at each slot change, which the model leaves out. Each level is now held for two frames and read over six slots from 8 ns after its first frame.
+
+**A way wired the other way round would have stopped the trim bench.** The DC run that gives the model its loop resistances read signed voltages, so with one way's outputs swapped (the planted fault) the resistance it works out for that way comes out negative and the bench stops, which is no catch. This was found by reading the code before the fault was first run. It now reads magnitudes, and the way-alone phasors carry the polarity, so that fault shows as a way in opposite phase and a level error of 4.07 LSB at tt (trim bench, transistors, signoff sim at tt in a patched copy).
+
