@@ -224,7 +224,7 @@ def main(argv=None):
             raise PlotError(f"{args.output} is not a folder")
 
         # Read every value before writing any plot
-        sweep_log = args.output / "spec" / "sweep" / SWEEP_CORNER / "post.log"
+        sweep_log = args.output / "spec" / "sweep" / SWEEP_CORNER / "command.log"
         points = sweep_points(read_log(sweep_log), str(sweep_log))
         transfers = {}
         for corner, folder in corner_folders(args.output, "model").items():

@@ -95,7 +95,7 @@ def test_the_spectrum_puts_a_tone_on_its_own_line(offset):
 def signoff_folder(root, model_corners=("tt", "ss_cold"), model_case="plots_model.log"):
     """A sign-off output folder laid out as signoff leaves it, with the test logs."""
     spec = root / "spec"
-    for bench, corner, log, name in [("sweep", "tt", "post.log", "plots_sweep.log"),
+    for bench, corner, log, name in [("sweep", "tt", "command.log", "plots_sweep.log"),
                                      ("twotone", "tt", "command.log", "plots_twotone.log")] + \
             [("model", corner, "command.log", model_case) for corner in model_corners]:
         (spec / bench / corner).mkdir(parents=True, exist_ok=True)
@@ -127,7 +127,7 @@ def test_a_broken_folder_fails_and_writes_nothing(tmp_path, capsys, break_folder
     elif break_folder == "no model bench":
         shutil.rmtree(output / "spec" / "model")
     elif break_folder == "no sweep":
-        (output / "spec" / "sweep" / "tt" / "post.log").unlink()
+        (output / "spec" / "sweep" / "tt" / "command.log").unlink()
     else:
         log = output / "spec" / "twotone" / "tt" / "command.log"
         log.write_text(log.read_text().replace("96.758", "95.758"))
