@@ -18,37 +18,42 @@ The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, out
 
 ## Results
 
-The figures below are from the CI run of commit 0d86f04 (`bash .ci/run` on a clean clone, 2026-12-21), which ends in SIGNOFF OPEN for `signoff/triad.toml` and SIGNOFF PASS for `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. The worst corner is given, with the spread over the corners or samples that the row names. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+The figures below are from the CI run of commit 444fbdf (`bash .ci/run` on a clean clone, 2026-12-21), which ends in SIGNOFF PASS for both `signoff/triad.toml` and `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. Rows marked model are figures of the Python model (`model/transfer.py`), built at each corner from block runs on the same netlists. The worst corner is given, with the spread over the corners or samples that the row names. What is not met is listed, with its reasons, in `signoff/pending`, and `doc/datasheet.md` gives the figures as a user guide.
 
 | row | limit | result | worst at | range | netlist | status |
 |---|---|---|---|---|---|---|
 | pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.51 dBm | ss_hot | 16.51 to 18.34 | extracted stage | met |
-| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.6% | ss_hot | 25.6 to 27.4 | extracted stage | met |
-| pae_stretch (fullscale.pae_pct) | at least 30% | 25.6% | ss_hot | 25.6 to 27.4 | extracted stage | stretch, missed |
-| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 232.8 mW | tt | | extracted stage | met |
+| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.5% | ss_hot | 25.5 to 27.3 | extracted stage | met |
+| pae_stretch (fullscale.pae_pct) | at least 30% | 25.5% | ss_hot | 25.5 to 27.3 | extracted stage | stretch, missed |
+| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 234.0 mW | tt | | extracted stage | met |
 | vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.319 V | ff_cold | 1.193 to 1.319 | extracted stage | met |
 | vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.352 V | ff_cold | 1.213 to 1.352 | extracted stage | met |
 | vpeak_unpark (stress.vpeak_unpark_v) | at most 1.4 V | 1.294 V | ff_cold | 1.157 to 1.294 | extracted stage | met |
 | trim_spread_after (trim.spread_after_pct) | at most 2% | 0.51% | tt, 10 samples | 0.07 to 0.51 | extracted stage | met |
 | trim_spread_before (trim.spread_before_pct) | printed | 0.61% | tt, 10 samples | 0.07 to 0.61 | extracted stage | printed |
-| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | | | | model | not built (model), pending |
-| model_agreement (model.error_db) | at most 0.5 dB | | | | model | not built, pending |
-| two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | | | | model | stretch, not built |
+| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | 0.049 LSB | tt, 10 samples | 0.048 to 0.049 | model | met |
+| model_agreement (model.error_db) | at most 0.5 dB | 0.296 dB | ss_hot | 0.106 to 0.296 | model against extracted stage | met |
+| two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | 96.8% | tt | | model | stretch, met |
 | function_every_corner (function.cycle_errors) | 0 cycles | 0 | every corner | 0 | extracted stage | met |
-| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.159 LSB | tt | | extracted stage | met |
+| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.158 LSB | tt | | extracted stage | met |
 | squarer_startup (startup.time_ns) | at most 100 ns | 12.96 ns | ss_cold | 5.96 to 12.96 | schematic | met |
 | squarer_phase_margin (stability.phase_margin_deg) | at least 45 deg | 77.5 deg | ss_cold | 77.5 to 82.6 | schematic | met |
-| encoder rows (encoder, flow benches) | | | | | | not built, pending |
+| encoder_bench (encoder.failures) | 0 checks | 0 | | | RTL in Icarus | met |
+| encoder_reset (encoder.unknowns) | 0 outputs | 0 | | | RTL in Icarus | met |
+| encoder_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.060 ns | slow Liberty | | routed encoder | met |
+| encoder_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.115 ns | fast Liberty | | routed encoder | met |
+| encoder_route_violations (flow.violations) | 0 | 0 | | | routed encoder | met |
 | park_ramp_out, park_stop_out (project rows) | at most 0.1 V | 0.051 V | ss_hot | 0.002 to 0.051 | extracted stage | met |
 | park_ramp_ibridge, park_stop_ibridge (project rows) | at most 100 uA | 18.7 uA | ff_cold | 1.5 to 18.7 | extracted stage | met |
 | trim_steps (project row, trimtable.step_errors) | 0 errors | 0 | tt | | extracted stage | met |
 | function_typical (project row, function.cycle_errors) | 0 cycles | 0 | tt | | extracted stage | met |
+| level_error_two_samples (project row, trim.level_error_lsb) | at most 0.5 LSB | 0.049 LSB | tt, 2 samples | 0.048 to 0.049 | model | met |
 | ron_spread (output stage, ron.ron_spread_pct) | at most 1% | 0.263% | tt, 10 samples | 0.054 to 0.263 | extracted stage alone | met |
 | ron_max (output stage, ron.ron_max) | about 3 ohm | 3.76 ohm | ss_hot | 1.92 to 3.76 | extracted stage alone | stretch, missed |
 
-At full scale and tt the macro takes 48.9 mW from vdd and 183.9 mW from vpa (232.8 mW in all) and delivers 18.05 dBm. The encoder runs in co-simulation and draws no supply current, so it is left out of these totals. The stress bench also prints, for the record, each way's primary current at its un-park edge (43 to 67% of its peak), the largest excursion past each rail (79 to 139 mV below vss and 124 to 167 mV above vpa, against the 100 mV of the architecture's output network rule, which is not met) and the last driver stage's peak (1.30 to 1.57 V, 1.57 V at ff_cold across the park gate driver's PMOS; doc/failures.md). Two of the ten mismatch samples moved a trim code. Both planted faults are caught: the N latch fed from the retime flop turns function_typical from met to missed (2 cycle errors at tt), and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
+At full scale and tt the macro takes 48.9 mW from vdd, 183.9 mW from vpa and 1.26 mW in the encoder (234.0 mW in all) and delivers 18.05 dBm. The encoder runs in co-simulation and draws no supply current there, so its power is added from the routed encoder's power analysis at code 18 (`make flow`). The stress bench also prints, for the record, each way's primary current at its un-park edge (44 to 67% of its peak), the largest excursion past each rail (79 to 139 mV below vss and 124 to 167 mV above vpa, against the 100 mV of the architecture's output network rule, which is not met) and the last driver stage's peak (1.30 to 1.57 V, 1.57 V at ff_cold across the park gate driver's PMOS; doc/failures.md). Two of the ten mismatch samples moved a trim code (way 0 to code 5 in both). Every planted fault is caught: the N latch fed from the retime flop turns function_typical from met to missed, way 1's outputs connected the wrong way round turn level_error_two_samples from met to missed (the model's level error after trim reads 4.07 LSB), the ways taking the remainder slots in plain order turn encoder_bench from met to missed, and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
 
-Outside CI (see Running), the function bench over five mismatch samples at ss_cold misses in one sample by a pulse of 70.16% of the carrier period against 70% (doc/function_mismatch.md, listed in signoff/pending), the crossings of the corner ranges hold every binding row (doc/crossings.md), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md).
+Outside CI (see Running), the function bench over five mismatch samples at ss_cold misses in one sample by a pulse of 70.16% of the carrier period against 70% (doc/function_mismatch.md, listed in signoff/pending), the crossings of the corner ranges hold every binding row (doc/crossings.md), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). Those runs were made before the encoder was restructured for timing (review item R19), which changed neither its outputs nor the whole-circuit figures in CI.
 
 ## Output stage layout
 
@@ -111,7 +116,7 @@ These runs take too long for CI and are recorded in `doc/`:
 
 The whole-circuit decks cost 8 to 9 CPU-seconds per simulated nanosecond with the extracted stage. The full-scale deck at tt took 218 s for its 24.2 ns in the CI run of commit 0d86f04, alongside seven other simulations (9.0 CPU-seconds per ns), and 195 s with KLU but without the node shunt, with up to four other simulations running (8.1; build/work/speed/full_klu, 2026-12-21). The extracted stage costs no more than its schematic: the first 6 ns of that deck took 49 s extracted and 48 s with the schematic stage in its place. The finger merge matters here: Magic's one device per finger made the same deck about twelve times slower.
 
-A CI run simulates about 1,570 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns and once more at tt for the planted fault, the sweep 115.5 ns, the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a second pass in the two samples that moved a code, and the trim table 72.2 ns. signoff runs one simulation per core and starts them in the order of the rows, so the sweep, a single 115.5 ns run that starts about 13 minutes in, sets the end of the whole-circuit run. The CI run of commit 0d86f04 on this 8-core machine took 1,965 s of wall time (33 minutes) and 10,027 CPU-seconds (167 minutes); of that, the whole-circuit specification rows took 1,577 s and its planted fault 297 s, with the output stage's sign-off running beside them. The CI run of commit a31d833, the same circuit and benches after a tidy-up of the measurement code, printed the same figures and took 2,090 s (35 minutes) and 11,488 CPU-seconds. That is within the 40 minutes allowed, not the 30 aimed at. A 2-core machine would need about 90 minutes.
+A CI run simulates about 2,140 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns, the code sweep 154.5 ns in three transients side by side (43.5, 55.5 and 55.5 ns, the last two with a lead-in frame), the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a 21.1 ns second pass of the moved way in the two samples that moved a code, the trim table in two transients side by side (42.2 and 40.2 ns), and the model bench 46.8 ns of way-alone readings beside 66.5 ns of levels at each of the four corners; the planted faults add the function bench at tt and the trim bench on two samples. signoff runs one simulation per core and starts them in the order of the rows, so a single long run late in that order sets the end of the whole-circuit run; that is why the sweep and the trim table are split into transients that run side by side, and the model bench runs its two transients at once. The CI run of commit 444fbdf on this 8-core machine took 2,299 s of wall time (38 minutes) and 14,972 CPU-seconds (250 minutes): the whole-circuit specification rows took 1,785 s and its planted faults 390 s, with the output stage's sign-off running beside them. The CI run of commit f281363 before those splits took 2,913 s, over the 40 minutes allowed, with the single 115.5 ns sweep starting 23 minutes in. The run is within the 40 minutes, not the 30 aimed at.
 
 ## Files
 

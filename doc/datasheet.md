@@ -1,0 +1,197 @@
+# Triad datasheet
+
+Triad is a digital power amplifier for a 2.0 GHz transmitter on IHP SG13G2, delivered as a hard macro. Three voltage-mode class-D ways drive three primaries of an off-chip balun whose secondaries are in series into a 25 ohm differential load. A 5-bit code l from 0 to 18 sets the output amplitude. The encoder inside the macro spreads each code over a frame of six slots of four carrier cycles, so the 19 levels come from three ways. Each way has a 3-bit amplitude trim, and the production procedure that sets it ships with the macro (`model/trim.py`).
+
+You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.4% or more.
+
+Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 444fbdf (`bash .ci/run` on a clean clone, 2026-12-21).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_p, rf_n | input | 2.0 GHz carrier, differential sine, AC-coupled inside |
+| slot_clk | input | 500 MHz slot clock, rising edges aligned with the rising carrier edges at the pins |
+| rst_n | input | reset, active low, parks every way asynchronously, with or without clocks |
+| code[4:0] | input | level l, 0 to 18 (codes 19 to 31 give 18) |
+| test_en | input | test mode: way test_way at full duty, the other two parked |
+| test_way[1:0] | input | way under test, 0 to 2 (3 parks every way) |
+| trim0[2:0], trim1[2:0], trim2[2:0] | input | static trim code of each way, 4 by default |
+| frame | output | high during slot 0 of every frame |
+| out0_p/n, out1_p/n, out2_p/n | output | bridge outputs to the three balun primaries |
+| vpa | supply | PA supply of the output stage, 1.1 to 1.2 V |
+| vdd | supply | 1.2 V +-10% for the squarer, gates, predrivers and encoder |
+| vss | supply | common ground |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| vpa | 1.1 to 1.2 V |
+| vdd | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| carrier | 2.0 GHz sine, 0.6 V peak-to-peak on each side from 50 ohm |
+| slot_clk | 500 MHz from 200 ohm with 50 ps edges, rising with the carrier |
+| supply feeds | each of vdd, vpa and vss through 0.25 nH and 0.05 ohm of package (the benches' feed) |
+
+The sign-off corners are tt (vdd 1.2 V, vpa 1.2 V, 27 C), ss_hot (1.08 V, 1.1 V, 85 C, worst-case passives), ss_cold (1.08 V, 1.1 V, -40 C, worst-case passives) and ff_cold (1.32 V, 1.2 V, -40 C, best-case passives). The crossings of these ranges were run outside CI (doc/crossings.md).
+
+## Application circuit
+
+Each way's outputs drive one primary of a 1:0.55 transformer. The secondaries are in series into the load, 12.5 ohm from each side to ground. These are the values of `benches/balun.spice`, which every bench and the model use.
+
+| part, each way | value |
+|---|---|
+| series capacitor in each primary lead | 7.036 pF with 0.226 ohm (Q = 50), two per way |
+| primary winding | 3.0 nH with 3.77 ohm (Q = 10 at 2.0 GHz) |
+| secondary winding | 0.9075 nH with 1.140 ohm (Q = 10) |
+| coupling | k = 0.8 |
+| secondary series capacitor | 11.63 pF with 0.137 ohm (Q = 50) |
+| load | 25 ohm differential across the chain of three secondaries |
+
+The capacitors cancel 60% of each winding's reactance. Each series capacitor has 100 kohm across it, which gives the loops a DC path and changes its Q by less than 1%. With this network a parked way's primary carries about half of its peak current when the way un-parks, which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
+
+## Level code
+
+A frame is six slots of four carrier cycles, 12 ns. The encoder splits l into three streams, with q = l div 3 and r = l mod 3: way 0 is on for q + (r >= 1) slots from slot 0, way 1 for q slots from slot 2, and way 2 for q + (r >= 2) slots from slot 4. A way that is on drives whole carrier cycles, P half first. A way that is off is parked, with both outputs held low.
+
+| l | way 0 slots | way 1 slots | way 2 slots | way 0 pattern | way 1 pattern | way 2 pattern |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 000000 | 000000 | 000000 |
+| 1 | 1 | 0 | 0 | 100000 | 000000 | 000000 |
+| 2 | 1 | 0 | 1 | 100000 | 000000 | 000010 |
+| 3 | 1 | 1 | 1 | 100000 | 001000 | 000010 |
+| 4 | 2 | 1 | 1 | 110000 | 001000 | 000010 |
+| 5 | 2 | 1 | 2 | 110000 | 001000 | 000011 |
+| 6 | 2 | 2 | 2 | 110000 | 001100 | 000011 |
+| 7 | 3 | 2 | 2 | 111000 | 001100 | 000011 |
+| 8 | 3 | 2 | 3 | 111000 | 001100 | 100011 |
+| 9 | 3 | 3 | 3 | 111000 | 001110 | 100011 |
+| 10 | 4 | 3 | 3 | 111100 | 001110 | 100011 |
+| 11 | 4 | 3 | 4 | 111100 | 001110 | 110011 |
+| 12 | 4 | 4 | 4 | 111100 | 001111 | 110011 |
+| 13 | 5 | 4 | 4 | 111110 | 001111 | 110011 |
+| 14 | 5 | 4 | 5 | 111110 | 001111 | 111011 |
+| 15 | 5 | 5 | 5 | 111110 | 101111 | 111011 |
+| 16 | 6 | 5 | 5 | 111111 | 101111 | 111011 |
+| 17 | 6 | 5 | 6 | 111111 | 101111 | 111111 |
+| 18 | 6 | 6 | 6 | 111111 | 111111 | 111111 |
+
+A pattern lists slots 0 to 5 from the left. The same table, with codes 19 to 31 and test mode, is `tests/cases/encoder_slots.csv`, which `python3 -m model.coding table` writes and the encoder's testbench checks against. At l = 6, 12 and 18 exactly one, two and three ways are on in every slot.
+
+The encoder samples the code once a frame, at the slot_clk falling edge that launches slot 0, and launches every slot on a falling edge half a slot ahead of the outputs. Change code, test_en and test_way between 0.3 ns after a slot_clk falling edge and the next rising edge, as the benches do at the rising edge. Release rst_n away from a slot_clk falling edge, because the encoder's reset release is not synchronised.
+
+## Output power and efficiency
+
+Full scale (l = 18) at every corner, transistors (fullscale bench). Total power counts vdd and vpa and the encoder. The encoder runs in co-simulation and draws no current in the bench, so its power at code 18 is added from the routed encoder's power analysis (`make flow`: the routed netlist simulated in Icarus at code 18, then OpenROAD's power report with the typical, slow or fast Liberty of the corner's process).
+
+| corner | output power | PAE | total power | vdd | vpa | encoder |
+|---|---|---|---|---|---|---|
+| tt | 18.05 dBm | 27.3% | 234.0 mW | 48.9 mW | 183.9 mW | 1.26 mW |
+| ss_hot | 16.51 dBm | 25.5% | 175.7 mW | 36.7 mW | 137.9 mW | 1.03 mW |
+| ss_cold | 16.87 dBm | 27.1% | 179.3 mW | 37.3 mW | 141.0 mW | 1.03 mW |
+| ff_cold | 18.34 dBm | 26.6% | 256.2 mW | 61.8 mW | 192.8 mW | 1.56 mW |
+
+The specification asks for at least 16 dBm and 20% PAE at every corner and at most 250 mW at tt. The 30% PAE stretch goal is not met.
+
+## Transfer
+
+![Transfer](transfer.png)
+
+The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18, one frame each, in three transients side by side, and each frame follows the same code as it would in one run through the codes in order. Its peak level error against the endpoint line is 0.158 LSB, at l = 17 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
+
+| l | fundamental | output power | PAE | phase |
+|---|---|---|---|---|
+| 0 | 0 mV | none | none | |
+| 1 | 98.4 mV | -7.13 dBm | 1.1% | 47.5 deg |
+| 2 | 196.9 mV | -1.10 dBm | 2.5% | 48.7 deg |
+| 6 | 587.9 mV | 8.40 dBm | 9.4% | 51.5 deg |
+| 9 | 896.2 mV | 12.06 dBm | 14.1% | 47.5 deg |
+| 12 | 1185.0 mV | 14.48 dBm | 19.4% | 46.0 deg |
+| 14 | 1385.2 mV | 15.84 dBm | 21.4% | 43.0 deg |
+| 17 | 1669.7 mV | 17.46 dBm | 26.5% | 40.9 deg |
+| 18 | 1784.5 mV | 18.04 dBm | 27.9% | 40.6 deg |
+
+The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.035 to 0.050 LSB over the four corners. The model has no slot-change dynamics, so it reads a smaller level error than the transistors.
+
+![PAE against level](pae_level.png)
+
+## Device voltage
+
+The peak voltage across any output device (the largest of Vds, Vgs and Vgd over every device with a terminal on an output) must stay at or below 1.4 V. The stress bench runs a long park, l = 14 for two frames, l = 18, a park of every way and four resets at l = 18 at different carrier phases (transistors).
+
+| corner | l = 18, park steps included | l = 14 | first cycle after a park |
+|---|---|---|---|
+| tt | 1.295 V | 1.320 V | 1.268 V |
+| ss_hot | 1.193 V | 1.213 V | 1.157 V |
+| ss_cold | 1.213 V | 1.244 V | 1.174 V |
+| ff_cold | 1.319 V | 1.352 V | 1.294 V |
+
+## Reset and start-up
+
+While rst_n is low every way is parked, with both outputs held low, even with no carrier or slot clock. With vdd ramped up and rst_n held low, no bridge output rises above 0.005 V and the stage draws at most 11.9 uA from vpa, and with the carrier stopped at full duty and rst_n then pulled low, no output stays above 0.051 V (park benches, transistors, every corner). The squarer reaches full swing with 45 to 55% duty within 12.96 ns of vdd reaching 90% (startup bench at ss_cold, schematic), and its self-bias loop has at least 77.5 degrees of phase margin. Hold rst_n low through that start-up. The first active cycle after a release is whole and starts with the P half.
+
+## Trim
+
+Each way's 3-bit trim code switches three binary-weighted bridge segments that are on only while the way is active. Code 4 is the default. The table below is each code's fundamental relative to code 4, measured on way 0 at tt on transistors (trim-table bench, `make trim-table`, committed as `model/trim_table.csv`). CI checks on every run that the table still matches the circuit, with ways 1 and 2 at both ends of their range.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| relative fundamental | 0.9734 | 0.9771 | 0.9874 | 0.9937 | 1.0000 | 1.0059 | 1.0134 | 1.0175 |
+
+The range is -2.7% to +1.7% around code 4, and the largest step is 1.06% (code 1 to 2).
+
+### Production procedure
+
+The tester sets test_en, reads each way's fundamental at full duty with the other two parked (test_way 0, 1 and 2 in turn, trim code 4), predicts each code's fundamental from the trim table, and sets each way to the code nearest the mean of the three readings. It then reads again each way whose code moved. A parked way's trim segments are off, so a way that kept its code reads nearly as before (within 0.013% in the one sample where this was compared). The procedure is `choose_codes` in `model/trim.py`, and the trim bench runs it on transistors.
+
+Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.07 to 0.61% before trim and 0.07 to 0.51% after it. The specification allows 2% after trim. Two samples moved way 0 to code 5 (0.61% to 0.30% and 0.55% to 0.20%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own readings and resistances, was 0.048 to 0.049 LSB against the 0.5 LSB allowed.
+
+### What the tester reads
+
+In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or the output power, with one way at full duty. Only the ratio of the three readings of a pass is used, so the tester's absolute accuracy does not matter, but its repeatability does: to choose the nearest code, the ratio of two readings must be good to about a third of the smallest trim step, about 0.1% in amplitude (0.01 dB). A reading must begin once the way has settled. After rst_n is released in test mode, the first way drives from about 6.5 ns and has settled at 18.9 ns. After test_way changes, the network rings for about 10 ns, so a way is read 10.75 ns after the change. Reading sooner caught the ringing and moved the chosen codes.
+
+### Tester time per part
+
+A part whose codes all stay at 4 needs three reads, and a part needs one more read for each way whose code moved. In the mismatch run two of the ten samples moved one way each, so those took four reads and the others three. The part itself needs 18.9 ns before its first read and 10.75 ns before each later read of a pass, plus the capture, which was 4 carrier cycles (2 ns) in simulation, so a pass of three reads takes 46.8 ns of the part's time and a second read of one way 21 ns. A tester's power measurement with 0.01 dB repeatability takes far longer than that, so the tester time per part is the number of reads times the tester's own time per reading, plus setting the nine trim pins once. With t_read for one reading, a part takes 3 t_read, or 4 t_read when one way moves.
+
+## Model
+
+The model (`model/transfer.py`) treats each way as a source phasor behind its loop resistance, its active resistance at its trim code while it drives and its parked resistance while it is parked, on the balun's loop equations at 2.0 GHz. A code's fundamental is the mean of its six slots' load voltages. Each way's source is its way-alone reading divided by the network's transfer in that state, so nothing is fitted to the levels that the model is judged on. At every corner the model bench takes the way-alone readings from a test-mode transient and the resistances from DC runs of the extracted output stage with the core's wiring, and compares the model with one transistor transient that runs l = 6, 12 and 18.
+
+| corner | way source | active resistance | parked resistance | l = 6 | l = 12 | l = 18 | error |
+|---|---|---|---|---|---|---|---|
+| tt | 1.506 to 1.509 V | 4.65 ohm | 2.61 ohm | +0.122 dB | +0.107 dB | +0.107 dB | 0.122 dB |
+| ss_hot | 1.339 to 1.346 V | 6.46 ohm | 3.49 ohm | +0.296 dB | +0.215 dB | +0.178 dB | 0.296 dB |
+| ss_cold | 1.346 to 1.353 V | 5.27 ohm | 2.80 ohm | +0.288 dB | +0.226 dB | +0.160 dB | 0.288 dB |
+| ff_cold | 1.512 to 1.515 V | 3.71 ohm | 2.28 ohm | +0.081 dB | +0.091 dB | +0.106 dB | 0.106 dB |
+
+The specification allows 0.5 dB. The model reads 0.08 to 0.30 dB high at every level. It leaves out the loss at each slot change, which the transistors show as a first slot about 3% low after each way change at l = 6 and 12, and the part of the difference at l = 18, where no way changes state, was not traced. Its phase differs from the transistors' by up to 17.4 degrees at l = 18, which no row judges.
+
+## Two-tone
+
+A two-tone with its tones 5.21 MHz apart (the frame rate over 16) is encoded with the encoder's own code stream on the model with ideal equal ways: the envelope is quantised to a code once a frame and the carrier phase flips at its zeros, as a polar transmitter would carry it on the carrier input. Over 256 frames (3.07 us, eight envelope periods), 96.8% of the power around the carrier lies within one tone spacing of it (twotone bench, model). The stretch goal is 80%.
+
+![Two-tone spectrum](twotone_spectrum.png)
+
+## Encoder
+
+The encoder (`rtl/encoder.sv`) is placed and routed by the kit's stock OpenROAD flow (`make flow`, `flow/run.sh`) with the 500 MHz slot clock, the slow and fast Liberty corners and a 5% derate. It has 154 cells with 22 flip-flops on a die of 101 um by 101 um. The worst setup slack is 0.060 ns at the slow corner and the worst hold slack 0.115 ns at the fast corner, with no routing and antenna violations. Its self-checking testbench drives every code from 0 to 31, test mode with every test_way and a code change at every slot, and counted 0 failures against the slot table. The reset test, with and without slot_clk running, counted 0 unknown or high-impedance outputs (encoder bench, RTL in Icarus). Both testbenches also pass on the routed netlist in `make flow`. The encoder takes 1.26 mW at code 18 at the typical corner.
+
+## Area
+
+The output stage is drawn (`layout/output_stage.tcl`) and takes 323.4 um by 373.56 um, 120,809 um² (LVS check of `signoff run signoff/output_stage.toml`). The three ways' bridges, trim and park segments and last driver stages are interdigitated in columns 0 1 2 2 1 0. The rest of the macro is not drawn. The estimate in the README gives about 0.78 mm² for the whole macro, 82% of it decoupling.
+
+![Output stage layout](output_stage_layout.png)
+
+## Limits not met
+
+- PAE stays under the 30% stretch goal at every corner.
+- The outputs ring past their rails by up to 139 mV below vss and 167 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V device rows hold.
+- The park gate driver's PMOS, which has no terminal on an output, sees 1.57 V at ff_cold.
+- Via2 on the output stage's finger strips carries 139% of the kit's current limit at the 100 mA peak (44% at the mean of a half-wave).
+- Over five mismatch samples at ss_cold (run outside CI), one pulse after an un-park lasted 70.16% of the carrier period against the 70% of a whole half-cycle (doc/function_mismatch.md).
+- At trim code 4 a way's parked loop resistance is 1.4 to 3.0 ohm below its active one over the corners, where the architecture aims at equal resistances.
+- The output stage's on-resistance reaches 3.76 ohm per device at ss_hot, against the first-cut budget of about 3 ohm (a stretch row of the output stage's own sign-off).
+
+`signoff/pending` lists each of these, except the two stretch goals, with its reason.
