@@ -248,3 +248,17 @@ them.
      - Not reconciled. The flow's output delays hold the 0.3 ns setup and
        hold at the retime flops for the unbuffered outputs.
      - Listed in signoff/pending (encoder:record:output_buffers).
+   * - R23
+     - With the model bench at every corner, CI took 2,913 s, over the 40
+       minutes allowed. signoff starts one run per core in the order of the
+       rows, and the single 115.5 ns code sweep started 23 minutes in and
+       set the end of the whole-circuit run, with the trim table and a
+       nominal trim run behind it.
+     - Serious
+     - The sweep runs as three transients side by side and the trim table
+       as two, a second trim pass reads only the ways whose code moved, the
+       model bench reads l = 18 over one slot, and the planted fault of the
+       model's figure is judged on two mismatch samples that the main run
+       already simulates. CI took 2,299 s.
+     - CI wall and CPU time in the README.
+

@@ -14,7 +14,7 @@ Triad is a three-way series-combined voltage-mode class-D digital power amplifie
                                        └──── balun (off chip) ────┘──► 25 ohm
 ```
 
-The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, output_stage), the levels above them are SPICE in `spice/` (way, core, and the macro `triad` with the co-simulated encoder and its kit standard-cell buffers), and the encoder is `rtl/encoder.sv`. The output stage is also drawn, by the Magic script `layout/output_stage.tcl`, and every whole-circuit bench runs on its extracted netlist. The squarer, gates, predrivers, decoupling and encoder are not drawn yet and run as schematics with estimated wire loads.
+The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, output_stage), the levels above them are SPICE in `spice/` (way, core, and the macro `triad` with the co-simulated encoder and its kit standard-cell buffers), and the encoder is `rtl/encoder.sv`. The output stage is also drawn, by the Magic script `layout/output_stage.tcl`, and every whole-circuit bench runs on its extracted netlist. The squarer, gates, predrivers and decoupling are not drawn yet and run as schematics with estimated wire loads. The encoder is placed and routed on its own by the kit's stock OpenROAD flow (`flow/`), while the whole-circuit benches run its RTL in co-simulation. The Python model of the stage is `model/transfer.py`, and `doc/datasheet.md` is the user guide.
 
 ## Results
 

@@ -112,3 +112,7 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 
 **A way wired the other way round would have stopped the trim bench.** The DC run that gives the model its loop resistances read signed voltages, so with one way's outputs swapped (the planted fault) the resistance it works out for that way comes out negative and the bench stops, which is no catch. This was found by reading the code before the fault was first run. It now reads magnitudes, and the way-alone phasors carry the polarity, so that fault shows as a way in opposite phase and a level error of 4.07 LSB at tt (trim bench, transistors, signoff sim at tt in a patched copy).
 
+## Continuous integration
+
+**CI over 40 minutes with the model bench.** The CI run of commit f281363, the first with the model bench at every corner, took 2,913 s. signoff starts one simulation per core in the order of the rows, so the single 115.5 ns code sweep started 23 minutes in and ran alone for its last 10 minutes, and the trim table and a nominal trim run for the planted fault came after it. The sweep now runs as three transients side by side, each led in by the code before its first swept code, and reads the same figure within 0.0003 LSB (0.1583 against 0.1586 LSB at tt). The trim table runs as two transients, a second trim pass reads only the ways whose code moved, the model bench reads l = 18 over one slot, and the planted fault of the model's figure is judged on two mismatch samples that the main run already simulates. The CI run of commit 444fbdf took 2,299 s.
+
