@@ -90,6 +90,29 @@ module encoder_reset_tb;
         end
     endtask
 
+    // Stop the clock at `level` with the ways driving `driving`, reset and release with the clock stopped, then
+    // restart the clock and expect the same ways back
+    task automatic reset_clock_stopped(input logic level, input logic [WAYS-1:0] driving);
+        string edge_name;
+        edge_name = level ? "high" : "low";
+        phase = {"reset, clock stopped ", edge_name};
+        $display("encoder_reset_tb: %s", phase);
+        stop_clock(level);
+        #(PERIOD / 4);
+        expect_pwm(driving);
+        #(2 * PERIOD);
+        rst_n = 1'b0;
+        #(4 * PERIOD);
+        rst_n = 1'b1;
+        phase = {"released, clock stopped ", edge_name};
+        #(4 * PERIOD);
+        expect_pwm('0);
+        clock_running = 1'b1;
+        phase = "clock restarted";
+        #(3 * SLOTS * PERIOD);
+        expect_pwm(driving);
+    endtask
+
     initial begin : sequence_run
         // Assert reset between edges with the clock running, at full scale so that every way is driving
         #(5 * PERIOD + 300);
@@ -106,43 +129,13 @@ module encoder_reset_tb;
         expect_pwm('1);
 
         // Stop the clock low with every way driving, then reset, release and restart it
-        phase = "reset, clock stopped low";
-        $display("encoder_reset_tb: %s", phase);
-        stop_clock(1'b0);
-        #(PERIOD / 4);
-        expect_pwm('1);
-        #(2 * PERIOD);
-        rst_n = 1'b0;
-        #(4 * PERIOD);
-        rst_n = 1'b1;
-        phase = "released, clock stopped low";
-        #(4 * PERIOD);
-        expect_pwm('0);
-        clock_running = 1'b1;
-        phase = "clock restarted";
-        #(3 * SLOTS * PERIOD);
-        expect_pwm('1);
+        reset_clock_stopped(1'b0, '1);
 
         // Stop the clock high in test mode on way 1, then reset, release and restart it
         test_en = 1'b1;
         test_way = 2'd1;
         #(2 * PERIOD);
-        phase = "reset, clock stopped high";
-        $display("encoder_reset_tb: %s", phase);
-        stop_clock(1'b1);
-        #(PERIOD / 4);
-        expect_pwm(3'b010);
-        #(2 * PERIOD);
-        rst_n = 1'b0;
-        #(4 * PERIOD);
-        rst_n = 1'b1;
-        phase = "released, clock stopped high";
-        #(4 * PERIOD);
-        expect_pwm('0);
-        clock_running = 1'b1;
-        phase = "clock restarted";
-        #(3 * SLOTS * PERIOD);
-        expect_pwm(3'b010);
+        reset_clock_stopped(1'b1, 3'b010);
 
         // Pulse reset for less than half a period between edges, clock running
         phase = "short reset pulse, clock running";

@@ -42,17 +42,7 @@ def levels_deck(schedule=SCHEDULE, stop=STOP_NS, root=trim.ROOT):
         lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in schedule])}")
     vectors = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
                + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS)))
-    lines += [
-        f".save {vectors}",
-        f".tran 10p {stop:g}n",
-        ".control",
-        "run",
-        "set filetype=binary",
-        f"write levels.raw {vectors}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + trim.deck_footer(vectors, stop, "levels.raw")) + "\n"
 
 
 def cells(netlist):
@@ -112,20 +102,18 @@ def bench():
     codes = [DEFAULT_CODE] * coding.WAYS
 
     # Start both transients, then run the DC states while they go
-    Path("pass.raw").unlink(missing_ok=True)
+    Path("alone.raw").unlink(missing_ok=True)
     Path("levels.raw").unlink(missing_ok=True)
-    alone_run = trim.start(trim.pass_deck(codes), "alone")
-    levels_run = trim.start(levels_deck(), "levels")
+    runs = [(trim.start(trim.pass_deck(codes, raw="alone.raw"), "alone"), "alone", "alone.raw"),
+            (trim.start(levels_deck(), "levels"), "levels", "levels.raw")]
     try:
         active, parked = trim.loop_resistances(codes)
-        alone = trim.way_phasors(*trim.finish(alone_run, "alone", "pass.raw"))
-        measured = level_readings(*trim.finish(levels_run, "levels", "levels.raw"), vdd, vpa)
-    finally:
-        for process in (alone_run, levels_run):
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    Path("pass.raw").replace("alone.raw")
+    except MeasureError:
+        trim.stop([process for process, _, _ in runs])
+        raise
+    alone_run, levels_run = trim.finish_all(runs)
+    alone = trim.way_phasors(*alone_run)
+    measured = level_readings(*levels_run, vdd, vpa)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulated {ALONE_NS:.1f} ns alone and "
           f"{STOP_NS:.1f} ns of levels in {clock.time() - began:.0f} s, "

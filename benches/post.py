@@ -10,7 +10,7 @@ import numpy as np
 from benches import flow, measure
 from benches.measure import MeasureError
 from benches.raw import read_raw
-from model import coding
+from model import coding, transfer
 
 FREQUENCY = 2.0e9
 PERIOD = 1.0 / FREQUENCY
@@ -339,15 +339,11 @@ def print_frame(code, output, pout_w, pvdd_w, pvpa_w, pin_w):
 
 def subckt_lines(netlist, subckt):
     try:
-        text = open(netlist).read()
+        return transfer.subckt(open(netlist).read(), subckt)
     except OSError as error:
         raise MeasureError(f"cannot read {netlist}: {error}") from error
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise MeasureError(f"{netlist} has no subcircuit {subckt}")
-    lines = [line.split() for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
-    return match.group(1).split(), lines
+    except transfer.ModelError:
+        raise MeasureError(f"{netlist} has no subcircuit {subckt}") from None
 
 
 def park(args):

@@ -38,17 +38,7 @@ def segment_deck(lead, codes, raw, root=trim.ROOT):
     lines.append(f".include {root}/benches/pins_default.spice")
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in steps])}")
-    lines += [
-        f".save {VECTORS}",
-        f".tran 10p {steps[-1][0] + TAIL_NS:g}n",
-        ".control",
-        "run",
-        "set filetype=binary",
-        f"write {raw} {VECTORS}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + trim.deck_footer(VECTORS, steps[-1][0] + TAIL_NS, raw)) + "\n"
 
 
 def merge(segments):
@@ -75,18 +65,10 @@ def bench():
     vdd, vpa = post.supply("vdd"), post.supply("vpa")
 
     # Start the three segments, then read each as it ends
-    runs = [(f"segment{index}", trim.start(segment_deck(lead, codes, f"segment{index}.raw"), f"segment{index}"))
-            for index, (lead, codes) in enumerate(SEGMENTS)]
-    segments = []
-    try:
-        for (name, process), segment in zip(runs, SEGMENTS):
-            time, waves = trim.finish(process, name, f"{name}.raw")
-            segments.append((segment, post.sweep_frames(time, waves, vdd, vpa)))
-    finally:
-        for _, process in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    runs = [(trim.start(segment_deck(lead, codes, f"segment{index}.raw"), f"segment{index}"), f"segment{index}",
+             f"segment{index}.raw") for index, (lead, codes) in enumerate(SEGMENTS)]
+    segments = [(segment, post.sweep_frames(time, waves, vdd, vpa))
+                for segment, (time, waves) in zip(SEGMENTS, trim.finish_all(runs))]
 
     frames = merge(segments)
     for frame in frames:

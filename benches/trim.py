@@ -2,7 +2,6 @@
 
 import argparse
 import cmath
-import csv
 import math
 import os
 import re
@@ -10,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import measure
+from benches import measure, post
 from benches.measure import MeasureError
 from benches.raw import read_raw
 from model import coding, transfer
@@ -95,7 +94,12 @@ def deck(trims, test_ways, stop, root=ROOT, raw="pass.raw"):
             lines.append(f"vtrim{way}_{bit} trim{way}_{bit} 0 {pwl([(time, (code >> bit) & 1) for time, code in trims[way]])}")
 
     vectors = "v(lp) v(ln) " + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS))
-    lines += [
+    return "\n".join(lines + deck_footer(vectors, stop, raw)) + "\n"
+
+
+def deck_footer(vectors, stop, raw):
+    """Save `vectors`, run the transient to `stop` ns and write them to the binary raw file `raw`."""
+    return [
         f".save {vectors}",
         f".tran 10p {stop:g}n",
         ".control",
@@ -105,15 +109,14 @@ def deck(trims, test_ways, stop, root=ROOT, raw="pass.raw"):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
-def pass_deck(codes, ways=range(coding.WAYS)):
+def pass_deck(codes, ways=range(coding.WAYS), raw="pass.raw"):
     """One trim pass: test_way steps through `ways` on the pass schedule."""
     schedule = pass_schedule(ways)
     test_ways = [(change, way) for way, (change, _) in zip(ways, schedule)]
     trims = {way: [(0.0, code)] for way, code in enumerate(codes)}
-    return deck(trims, test_ways, schedule[-1][1] + MEASURE_CYCLES * PERIOD * 1e9 + 0.2)
+    return deck(trims, test_ways, schedule[-1][1] + MEASURE_CYCLES * PERIOD * 1e9 + 0.2, raw=raw)
 
 
 def local_copies(root=ROOT):
@@ -159,15 +162,26 @@ def finish(process, name, raw):
     return read_raw(raw)
 
 
+def stop(processes):
+    """Stop the runs that are still going, after one of a set run side by side has failed."""
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def finish_all(runs):
+    """Time axis and vectors of each of `runs`, (process, name, raw) started side by side, in their order."""
+    try:
+        return [finish(process, name, raw) for process, name, raw in runs]
+    finally:
+        stop([process for process, _, _ in runs])
+
+
 def simulate(text, name):
-    Path(f"{name}.spice").write_text(text)
-    print(f"simulating {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.spice"], capture_output=True, text=True)
-    Path(f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not Path("pass.raw").exists():
-        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-    Path("pass.raw").rename(f"{name}.raw")
-    return read_raw(f"{name}.raw")
+    """Run one deck that writes NAME.raw, and read it."""
+    Path(f"{name}.raw").unlink(missing_ok=True)
+    return finish(start(text, name), name, f"{name}.raw")
 
 
 # Loop resistances for the model: the output stage alone with the core's wiring, each way active in turn at its
@@ -180,11 +194,7 @@ LOOP_STATES = 2 * coding.WAYS
 
 def core_lines(path=ROOT / "spice" / "core.spice"):
     """The output stage's instance and the wiring resistors of each way's loop, as the core has them."""
-    try:
-        text = re.sub(r"\n\+", " ", Path(path).read_text())
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    lines = [line for line in text.splitlines()
+    lines = [line for line in post.core_text(path).splitlines()
              if re.match(r"(\.param\s+rwire_|rwire_\S+\s|xout\s.*\soutput_stage\s*$)", line, re.I)]
     if sum(1 for line in lines if line.lower().startswith("xout")) != 1:
         raise MeasureError(f"{path} holds no single output_stage instance xout")
@@ -302,7 +312,7 @@ def bench(args):
     local_copies()
     table = read_table(args.table)
 
-    before_phasors = way_phasors(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS), "before"))
+    before_phasors = way_phasors(*simulate(pass_deck([DEFAULT_CODE] * coding.WAYS, raw="before.raw"), "before"))
     before = [abs(phasor) for phasor in before_phasors]
     print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
     codes = choose_codes(before, table)
@@ -316,7 +326,7 @@ def bench(args):
         print("every way stays at the default code, so the after-trim reading is the before-trim one")
     else:
         print(f"reading again way {', '.join(str(way) for way in moved)}, whose code moved")
-        for way, phasor in zip(moved, way_phasors(*simulate(pass_deck(codes, moved), "after"), moved)):
+        for way, phasor in zip(moved, way_phasors(*simulate(pass_deck(codes, moved, raw="after.raw"), "after"), moved)):
             after_phasors[way] = phasor
     after = [abs(phasor) for phasor in after_phasors]
     print("after trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(after)))
@@ -374,15 +384,8 @@ def table(args):
     os.chdir(os.environ["SIGNOFF_DIR"])
     local_copies()
     way0_deck, others_deck = table_decks()
-    runs = [start(way0_deck, "table"), start(others_deck, "others")]
-    try:
-        time, waves = finish(runs[0], "table", "table.raw")
-        other_time, other_waves = finish(runs[1], "others", "others.raw")
-    finally:
-        for process in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    (time, waves), (other_time, other_waves) = finish_all(
+        [(start(way0_deck, "table"), "table", "table.raw"), (start(others_deck, "others"), "others", "others.raw")])
     output = waves["v(lp)"] - waves["v(ln)"]
     way0 = {code: reading(time, output, TABLE_START_NS + TABLE_STEP_NS * code + TABLE_SETTLE_NS) for code in CODES}
     relative = {code: way0[code] / way0[DEFAULT_CODE] for code in CODES}
