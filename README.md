@@ -116,7 +116,7 @@ These runs take too long for CI and are recorded in `doc/`:
 
 The whole-circuit decks cost 8 to 9 CPU-seconds per simulated nanosecond with the extracted stage. The full-scale deck at tt took 218 s for its 24.2 ns in the CI run of commit 0d86f04, alongside seven other simulations (9.0 CPU-seconds per ns), and 195 s with KLU but without the node shunt, with up to four other simulations running (8.1; build/work/speed/full_klu, 2026-12-21). The extracted stage costs no more than its schematic: the first 6 ns of that deck took 49 s extracted and 48 s with the schematic stage in its place. The finger merge matters here: Magic's one device per finger made the same deck about twelve times slower.
 
-A CI run simulates about 2,140 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns, the code sweep 154.5 ns in three transients side by side (43.5, 55.5 and 55.5 ns, the last two with a lead-in frame), the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a 21.1 ns second pass of the moved way in the two samples that moved a code, the trim table in two transients side by side (42.2 and 40.2 ns), and the model bench 46.8 ns of way-alone readings beside 66.5 ns of levels at each of the four corners; the planted faults add the function bench at tt and the trim bench on two samples. signoff runs one simulation per core and starts them in the order of the rows, so a single long run late in that order sets the end of the whole-circuit run; that is why the sweep and the trim table are split into transients that run side by side, and the model bench runs its two transients at once. The CI run of commit 444fbdf on this 8-core machine took 2,299 s of wall time (38 minutes) and 14,972 CPU-seconds (250 minutes): the whole-circuit specification rows took 1,785 s and its planted faults 390 s, with the output stage's sign-off running beside them. The CI run of commit f281363 before those splits took 2,913 s, over the 40 minutes allowed, with the single 115.5 ns sweep starting 23 minutes in. The CI run of commit 1a54e5c, after a tidy-up that leaves every deck unchanged, printed the same figures and took 2,387 s and 15,525 CPU-seconds, 13 s inside the 40 minutes, so the margin to that bound is small and varies from run to run. Neither run is within the 30 minutes aimed at.
+A CI run simulates about 2,140 ns of the whole circuit: full scale 4 x 24.2 ns, stress 4 x 87.3 ns, function 4 x 43.5 ns, the code sweep 154.5 ns in three transients side by side (43.5, 55.5 and 55.5 ns, the last two with a lead-in frame), the two park benches 4 x 20 ns each, the trim bench 46.8 ns a pass for ten samples plus a 21.1 ns second pass of the moved way in the two samples that moved a code, the trim table in two transients side by side (42.2 and 40.2 ns), and the model bench 46.8 ns of way-alone readings beside 66.5 ns of levels at each of the four corners; the planted faults add the function bench at tt and the trim bench on two samples. signoff runs one simulation per core and starts them in the order of the rows, so a single long run late in that order sets the end of the whole-circuit run; that is why the sweep and the trim table are split into transients that run side by side, and the model bench runs its two transients at once. The CI run of commit 444fbdf on this 8-core machine took 2,299 s of wall time (38 minutes) and 14,972 CPU-seconds (250 minutes): the whole-circuit specification rows took 1,785 s and its planted faults 390 s, with the output stage's sign-off running beside them. The CI run of commit f281363 before those splits took 2,913 s, over the 40 minutes allowed, with the single 115.5 ns sweep starting 23 minutes in. The CI run of commit 1a54e5c, after a tidy-up that leaves every deck unchanged, printed the same figures and took 2,387 s and 15,520 CPU-seconds, 13 s inside the 40 minutes, so the margin to that bound is small and varies from run to run. Neither run is within the 30 minutes aimed at.
 
 ## Files
 
