@@ -4,7 +4,9 @@
 * series into the load. Each primary sees 32 + j4 ohm at 2.0 GHz with all ways
 * driving, bridges included, and 46 ohm at 6 GHz. The tuning capacitors cancel
 * 60% of each winding's reactance, which keeps the level transfer insensitive to
-* a difference between a way's active and parked resistance.
+* a difference between a way's active and parked resistance. The primary
+* capacitors also cancel the 1.0 nH of the two package pins in each primary loop
+* (benches/package.spice), so the bridge sees the same loop as without a package.
 * A parked primary carries about 44 mA leading the carrier by about 90 deg, so a
 * way un-parks against about half of its peak current. The gate enables the trim
 * segments a slot ahead of an un-park, so their NMOS helps hold the output at that
@@ -21,10 +23,10 @@ xt2 p2 n2 s12 ln balun_way
 
 * one way: split primary series capacitor, transformer, secondary series capacitor
 .subckt balun_way p n sa sb
-cp1 p p1 7.036p
-rp1 p1 p2 0.226
-cp2 n n1 7.036p
-rn1 n1 n2 0.226
+cp1 p p1 4.523p
+rp1 p1 p2 0.352
+cp2 n n1 4.523p
+rn1 n1 n2 0.352
 lpri p2 pr 3.0n
 rpri pr n2 3.77
 lsec sa sr 0.9075n

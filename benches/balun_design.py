@@ -5,7 +5,10 @@
 
 Each of three transformers (k = 0.8, Q = 10 at 2.0 GHz) has a series capacitor
 on its primary and on its secondary, and the secondaries are in series into
-25 ohm. Each bridge is a square wave of +-vpa behind its loop resistance, the
+25 ohm. Each primary reaches its bridge through two package pins, whose bond
+wires are in series with the winding; the primary capacitor cancels their whole
+reactance as well as its share of the winding's. The pads' capacitance sits
+across the bridge, which drives it as a voltage source, so it is left out here. Each bridge is a square wave of +-vpa behind its loop resistance, the
 same whether its way is active or parked. The loop resistances are fitted to
 the fullscale bench on the schematic, so they include the switching losses.
 
@@ -37,6 +40,8 @@ FREQUENCY = 2.0e9
 INDUCTOR_Q = 10.0
 CAPACITOR_Q = 50.0
 OMEGA = 2 * np.pi * FREQUENCY
+PIN_HENRY = 0.5e-9
+PIN_OHM = 0.1
 HARMONICS = range(1, 16, 2)
 
 # loop resistance of a way at tt and ss_hot, fitted to the fullscale bench
@@ -53,7 +58,12 @@ BOW_LIMIT = 0.015
 SLOW_POWER_DBM = 16.7
 
 # bench balun: primary, ratio, primary and secondary series capacitance of each way
-BENCH = (3.0e-9, 0.55, 3.518e-12, 11.63e-12)
+BENCH = (3.0e-9, 0.55, 2.261e-12, 11.63e-12)
+
+
+def primary_capacitance(primary, share):
+    """Series capacitance that cancels both pins' reactance and `share` of the primary winding's, at the carrier."""
+    return 1 / (OMEGA * (OMEGA * primary * share + 2 * OMEGA * PIN_HENRY))
 
 
 def capacitor(capacitance, frequency):
@@ -72,7 +82,7 @@ def currents(candidate, frequency, drive, active_ohm=BRIDGE_OHM, parked_ohm=BRID
     for way in range(3):
         bridge = active_ohm if drive[way] else parked_ohm
         matrix[way, way] = (OMEGA * primary / INDUCTOR_Q + 1j * omega * primary + bridge
-                            + capacitor(c_primary, frequency))
+                            + 2 * (PIN_OHM + 1j * omega * PIN_HENRY) + capacitor(c_primary, frequency))
         matrix[way, 3] = 1j * omega * mutual
         matrix[3, way] = 1j * omega * mutual
     matrix[3, 3] = 3 * (OMEGA * secondary / INDUCTOR_Q + 1j * omega * secondary
@@ -142,13 +152,13 @@ def describe(candidate, result):
 
 
 def main():
-    print("searching primaries of 1.75 to 3.5 nH with 0 to 60% of their reactance cancelled")
+    print("searching primaries of 1.75 to 3.5 nH with the pins and 0 to 60% of the winding reactance cancelled")
     found = []
     for primary in np.arange(1.75e-9, 3.51e-9, 0.25e-9):
         for ratio in np.arange(0.4, 0.91, 0.025):
             for primary_share in np.arange(0.0, 0.61, 0.05):
                 for secondary_share in np.arange(0.0, 1.01, 0.1):
-                    c_primary = 1 / (OMEGA ** 2 * primary * primary_share) if primary_share else None
+                    c_primary = primary_capacitance(primary, primary_share)
                     c_secondary = 1 / (OMEGA ** 2 * ratio ** 2 * primary * secondary_share) if secondary_share else None
                     candidate = (primary, ratio, c_primary, c_secondary)
                     result = figures(candidate)

@@ -1,6 +1,7 @@
-* Triad bench harness: supplies, carrier, slot clock, balun and load
+* Triad bench harness: supplies, carrier, slot clock, package, balun and load
 
 .include benches/balun.spice
+.include benches/package.spice
 
 * supplies and ground through the package
 vvdd vdd_src 0 {vdd}
@@ -31,7 +32,15 @@ xdut rf_p rf_n slot_clk rst_n code0 code1 code2 code3 code4 test_en test_way0 te
 * frame output load
 cframe frame vss 20f
 
+* package of each output pin
+xpkg0_p out0_p pin0_p package
+xpkg0_n out0_n pin0_n package
+xpkg1_p out1_p pin1_p package
+xpkg1_n out1_n pin1_n package
+xpkg2_p out2_p pin2_p package
+xpkg2_n out2_n pin2_n package
+
 * balun and 25 ohm differential load
-xbalun out0_p out0_n out1_p out1_n out2_p out2_n lp ln balun
+xbalun pin0_p pin0_n pin1_p pin1_n pin2_p pin2_n lp ln balun
 rload_p lp 0 12.5
 rload_n ln 0 12.5

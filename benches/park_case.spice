@@ -1,4 +1,4 @@
-* Triad park bench: one macro with its package, balun and load
+* Triad park bench: one macro with its packages, balun and load
 
 * supplies and drives come from the ports
 .subckt park_case vdd_src vpa_src rf_p_src rf_n_src slot_src rst_n code1 code4 out0_p out0_n out1_p out1_n out2_p out2_n
@@ -16,7 +16,13 @@ xdut rf_p rf_n slot_clk rst_n 0 code1 0 0 code4 0 0 0
 + frame out0_p out0_n out1_p out1_n out2_p out2_n vdd vpa vss triad
 rtrim trim_high vdd 1k
 cframe frame vss 20f
-xbalun out0_p out0_n out1_p out1_n out2_p out2_n lp ln balun
+xpkg0_p out0_p pin0_p package
+xpkg0_n out0_n pin0_n package
+xpkg1_p out1_p pin1_p package
+xpkg1_n out1_n pin1_n package
+xpkg2_p out2_p pin2_p package
+xpkg2_n out2_n pin2_n package
+xbalun pin0_p pin0_n pin1_p pin1_n pin2_p pin2_n lp ln balun
 rload_p lp 0 12.5
 rload_n ln 0 12.5
 .ends park_case

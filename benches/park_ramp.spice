@@ -3,6 +3,7 @@ Triad park on a supply ramp: vdd comes up with rst_n low, no carrier and no slot
 .include spice/core.spice
 .include spice/way.spice
 .include benches/balun.spice
+.include benches/package.spice
 .include benches/park_case.spice
 
 * vdd comes up over 10 ns with vpa already up

@@ -3,6 +3,7 @@ Triad park with the carrier stopped: full duty, carrier held with rf_p high, the
 .include spice/core.spice
 .include spice/way.spice
 .include benches/balun.spice
+.include benches/package.spice
 .include benches/park_case.spice
 
 * the carrier stops with rf_p high at 12.125 ns and rst_n falls at 16 ns

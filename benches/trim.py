@@ -72,6 +72,7 @@ def deck_header(title, root=ROOT):
         f".include {root}/spice/core.spice",
         f".include {root}/spice/way.spice",
         f".include {root}/benches/balun.spice",
+        f".include {root}/benches/package.spice",
         ".include harness.spice",
         "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
         "rrst rst_n_src rst_n 200",
@@ -123,7 +124,9 @@ def local_copies(root=ROOT):
     """Copy the decks that name files by project path into the run folder with absolute paths."""
     triad = (root / "spice" / "triad.spice").read_text().replace("$ROOT", str(root))
     Path("triad.spice").write_text(triad)
-    harness = (root / "benches" / "harness.spice").read_text().replace(".include benches/balun.spice", "")
+    harness = (root / "benches" / "harness.spice").read_text()
+    for name in ("balun", "package"):
+        harness = harness.replace(f".include benches/{name}.spice", "")
     Path("harness.spice").write_text(harness)
 
 

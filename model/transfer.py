@@ -13,6 +13,7 @@ from model import coding
 FREQUENCY = 2.0e9
 LOAD_OHM = 25.0
 BALUN = Path(__file__).resolve().parent.parent / "benches" / "balun.spice"
+PACKAGE = Path(__file__).resolve().parent.parent / "benches" / "package.spice"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -100,13 +101,37 @@ def walk(start, stop, branches, omega):
     return Loop(impedance, *winding)
 
 
-def read_balun(path=BALUN, frequency=FREQUENCY, load_ohm=LOAD_OHM):
-    """The bench balun at `frequency`: one way's primary and secondary loops, and their mutual inductance."""
+def read_package(path=PACKAGE, frequency=FREQUENCY):
+    """Series impedance of one output pin's package from its die port to its board port.
+
+    The pad capacitance to ground sits across a bridge, which drives it as a voltage source, so it is left out.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the package {path}: {error}") from error
+    ports, lines = subckt(text, "package")
+    if len(ports) != 2:
+        raise ModelError("package needs the ports pin board")
+    branches = []
+    for parts in lines:
+        kind = parts[0][0].lower()
+        if kind not in "rcl" or len(parts) < 4:
+            raise ModelError(f"package holds an element the model does not take: {' '.join(parts)}")
+        if "0" not in parts[1:3]:
+            branches.append((parts[0].lower(), kind, parts[1], parts[2], spice_number(parts[3])))
+    return walk(ports[0], ports[1], branches, 2 * math.pi * frequency).impedance
+
+
+def read_balun(path=BALUN, frequency=FREQUENCY, load_ohm=LOAD_OHM, package=PACKAGE):
+    """The bench balun at `frequency` behind two package pins a primary: one way's primary and secondary loops,
+    and their mutual inductance."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"cannot read the balun {path}: {error}") from error
     omega = 2 * math.pi * frequency
+    pins = 2 * read_package(package, frequency)
 
     # Series-connected secondaries between the load ports
     ports, lines = subckt(text, "balun")
@@ -140,6 +165,7 @@ def read_balun(path=BALUN, frequency=FREQUENCY, load_ohm=LOAD_OHM):
     primary_nodes = {primary_p, primary_n}
     primary_branches, secondary_branches = split(branches, primary_nodes)
     primary = walk(primary_p, primary_n, primary_branches, omega)
+    primary = Loop(primary.impedance + pins, primary.winding, primary.sense)
     secondary = walk(secondary_a, secondary_b, secondary_branches, omega)
 
     if len(couplings) != 1 or {couplings[0][0], couplings[0][1]} != {primary.winding, secondary.winding}:

@@ -25,12 +25,13 @@ def signed_errors(stage):
 
 
 def test_balun_loops_match_the_bench_balun_by_hand():
-    print("checking the loops read from benches/balun.spice against its element values")
+    print("checking the loops read from benches/balun.spice and two package pins against their element values")
 
     def capacitor(farads, bleed):
         return 1 / (1j * OMEGA * farads + 1 / bleed)
 
-    primary = 2 * (capacitor(7.036e-12, 100e3) + 0.226) + 1j * OMEGA * 3.0e-9 + 3.77
+    pins = 2 * (0.1 + 1j * OMEGA * 0.5e-9)
+    primary = 2 * (capacitor(4.523e-12, 100e3) + 0.352) + 1j * OMEGA * 3.0e-9 + 3.77 + pins
     secondary = 1j * OMEGA * 0.9075e-9 + 1.140 + capacitor(11.63e-12, 100e3) + 0.137
     mutual = 1j * OMEGA * 0.8 * math.sqrt(3.0e-9 * 0.9075e-9)
     assert BALUN.primary.impedance == pytest.approx(primary, abs=1e-9)
@@ -45,7 +46,12 @@ def test_loop_equations_agree_with_an_ac_run_of_the_balun(tmp_path):
             transfer.Way(1.4 * cmath.exp(-0.17j), 4.7, 1.0)]
     resistances = [4.5, 2.5, 4.7]
     lines = ["Balun at the carrier", f".include {transfer.BALUN}",
-             "xbalun p0 n0 p1 n1 p2 n2 lp ln balun", "rload_p lp 0 12.5", "rload_n ln 0 12.5"]
+             "xbalun b0 c0 b1 c1 b2 c2 lp ln balun", "rload_p lp 0 12.5", "rload_n ln 0 12.5"]
+    # bond wires of the package, without the pads that the model leaves across the bridges
+    for index in range(3):
+        for side, far in (("p", "b"), ("n", "c")):
+            lines += [f"rpin{index}{side} {side}{index} w{side}{index} 0.1",
+                      f"lpin{index}{side} w{side}{index} {far}{index} 0.5n"]
     for index, (way, ohms) in enumerate(zip(ways, resistances)):
         source = way.source if index != 1 else 0
         lines += [f"v{index} s{index} n{index} dc 0 ac {abs(source)} {math.degrees(cmath.phase(source))}",
@@ -123,7 +129,7 @@ def less_tuned(balun, reactance):
 # The bench balun cancels 60% of each primary's reactance, where a small difference between active and parked
 # resistance hardly moves the transfer and 2.4 ohm bows it slightly upwards. With 25 ohm of primary reactance
 # left, the parked ways load the secondary more as their resistance rises, and the same difference bows it down.
-@pytest.mark.parametrize("reactance, bow", [(None, (0.01423, 0.02123)), (25.0, (-0.11140, -0.11024))])
+@pytest.mark.parametrize("reactance, bow", [(None, (0.02266, 0.02925)), (25.0, (-0.10484, -0.10360))])
 def test_parked_above_active_bows_the_constant_envelope_levels_as_by_hand(reactance, bow):
     balun = BALUN if reactance is None else less_tuned(BALUN, reactance)
     print(f"parked resistance 2.4 ohm above the active one, primary reactance {balun.primary.impedance.imag:.2f} ohm")
@@ -183,7 +189,7 @@ def test_level_error_fails_on_too_few_or_falling_levels():
 
 def test_a_broken_balun_fails(tmp_path):
     text = transfer.BALUN.read_text()
-    for broken in (text.replace("kx lpri lsec 0.8", ""), text.replace("7.036p", "7.036x7"),
+    for broken in (text.replace("kx lpri lsec 0.8", ""), text.replace("4.523p", "4.523x7"),
                    text.replace("xt2 p2 n2 s12 ln balun_way", "xt2 p2 n2 s12 s23 balun_way")):
         path = tmp_path / "balun.spice"
         path.write_text(broken)
@@ -191,3 +197,17 @@ def test_a_broken_balun_fails(tmp_path):
             transfer.read_balun(path)
     with pytest.raises(transfer.ModelError):
         transfer.read_balun(tmp_path / "missing.spice")
+
+
+def test_a_broken_or_missing_package_fails(tmp_path):
+    print("reading packages with a bond wire cut, an element the model does not take, and no file")
+    text = transfer.PACKAGE.read_text()
+    for broken in (text.replace("lbond bond board 0.5n", "lbond bond open 0.5n"),
+                   text.replace("rbond pin bond 0.1", "rbond pin bond 0.1\nvprobe bond 0 0")):
+        path = tmp_path / "package.spice"
+        path.write_text(broken)
+        with pytest.raises(transfer.ModelError):
+            transfer.read_package(path)
+    with pytest.raises(transfer.ModelError):
+        transfer.read_balun(package=tmp_path / "missing.spice")
+    assert transfer.read_package() == pytest.approx(0.1 + 1j * OMEGA * 0.5e-9, abs=1e-12)
