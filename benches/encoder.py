@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "encoder.sv"
 TABLE = ROOT / "tests" / "cases" / "encoder_slots.csv"
-TESTBENCHES = {"encoder_tb": [f"+table={TABLE}"], "encoder_reset_tb": []}
+TESTBENCHES = {"encoder_tb": [f"+table={TABLE}"], "encoder_reset_tb": [f"+table={TABLE}"]}
 COUNTS = ("checks", "failures", "unknowns")
 
 
@@ -48,7 +48,7 @@ def run(command, log_path):
 def run_testbench(name, folder):
     source = ROOT / "benches" / f"{name}.sv"
     executable = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(executable), "-s", name, str(source), str(RTL)],
+    run(["iverilog", "-g2012", "-I", str(source.parent), "-o", str(executable), "-s", name, str(source), str(RTL)],
         folder / f"{name}.compile.log")
     log = run(["vvp", "-n", str(executable), *TESTBENCHES[name]], folder / f"{name}.log")
     for line in log.splitlines():

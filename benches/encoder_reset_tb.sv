@@ -7,7 +7,11 @@ module encoder_reset_tb;
     localparam int WAYS = 3;
     localparam int SLOTS = 6;
     localparam int PERIOD = 2000;
+    localparam int PHASE_STEP = 100;
     localparam int REPORTED = 20;
+    localparam string BENCH = "encoder_reset_tb";
+
+    `include "encoder_table.svh"
 
     logic            slot_clk = 1'b0;
     logic            clock_running = 1'b1;
@@ -35,12 +39,20 @@ module encoder_reset_tb;
     end
 
     bit armed = 1'b0;
+    bit holding = 1'b0;
     int checks = 0;
     int failures = 0;
     int unknowns = 0;
+    int releases = 0;
     string phase = "power-up";
 
-    // Count unknown outputs, and any way not parked while rst_n is low
+    function automatic void fail(input string message);
+        failures++;
+        if (failures <= REPORTED)
+            $display("FAIL at %0t ps (%s): %s", $time, phase, message);
+    endfunction
+
+    // Count unknown outputs, and any output high while rst_n is low or before the first frame after a release
     task automatic inspect();
         logic [WAYS:0] outputs;
         string name;
@@ -56,11 +68,10 @@ module encoder_reset_tb;
                     $display("UNKNOWN at %0t ps (%s): %s is %b", $time, phase, name, outputs[bit_index]);
             end
         end
-        if (rst_n !== 1'b1 && pwm !== '0) begin
-            failures++;
-            if (failures <= REPORTED)
-                $display("FAIL at %0t ps (%s): pwm %b while rst_n is low, expected 000", $time, phase, pwm);
-        end
+        if (rst_n !== 1'b1 && outputs !== '0)
+            fail($sformatf("pwm %b, frame %b while rst_n is low, expected 0", pwm, frame));
+        else if (holding && outputs !== '0)
+            fail($sformatf("pwm %b, frame %b before the first frame, expected 0", pwm, frame));
     endtask
 
     // Look 1 ps after every change, and every 100 ps off the stimulus grid, from the first reset on
@@ -84,19 +95,63 @@ module encoder_reset_tb;
 
     task automatic expect_pwm(input logic [WAYS-1:0] value);
         checks++;
-        if (pwm !== value) begin
-            failures++;
-            $display("FAIL at %0t ps (%s): pwm %b, expected %b", $time, phase, pwm, value);
+        if (pwm !== value)
+            fail($sformatf("pwm %b, expected %b", pwm, value));
+    endtask
+
+    task automatic set_inputs(input logic [4:0] code_next, input logic test_next, input logic [1:0] way_next);
+        code = code_next;
+        test_en = test_next;
+        test_way = way_next;
+    endtask
+
+    // Expect the outputs low through the two falling edges of the synchroniser, then the whole first frame of the
+    // inputs' row from the third falling edge after the release
+    task automatic check_first_frame();
+        int row;
+        int seen;
+        logic [SLOTS-1:0] observed [WAYS];
+        logic [SLOTS-1:0] frame_seen;
+
+        row = row_of(code, test_en, test_way);
+        releases++;
+        holding = 1'b1;
+        repeat (3)
+            @(negedge slot_clk);
+        holding = 1'b0;
+
+        for (int slot = 0; slot < SLOTS; slot++) begin
+            @(posedge slot_clk);
+            for (int way = 0; way < WAYS; way++)
+                observed[way][slot] = pwm[way];
+            frame_seen[slot] = frame;
         end
+
+        for (int way = 0; way < WAYS; way++) begin
+            seen = 0;
+            for (int slot = 0; slot < SLOTS; slot++)
+                seen += (observed[way][slot] === 1'b1);
+            checks += 2;
+            if (seen != table_count[row][way])
+                fail($sformatf("first frame (%s) way %0d: %0d slots, expected %0d", row_name(row), way, seen,
+                               table_count[row][way]));
+            if (observed[way] !== table_pattern[row][way])
+                fail($sformatf("first frame (%s) way %0d: slots %s, expected %s", row_name(row), way,
+                               pattern_text(observed[way]), pattern_text(table_pattern[row][way])));
+        end
+        checks++;
+        if (frame_seen !== table_frame[row])
+            fail($sformatf("first frame (%s) frame output: %s, expected %s", row_name(row),
+                           pattern_text(frame_seen), pattern_text(table_frame[row])));
     endtask
 
     // Stop the clock at `level` with the ways driving `driving`, reset and release with the clock stopped, then
-    // restart the clock and expect the same ways back
+    // restart the clock and expect the first frame
     task automatic reset_clock_stopped(input logic level, input logic [WAYS-1:0] driving);
         string edge_name;
         edge_name = level ? "high" : "low";
         phase = {"reset, clock stopped ", edge_name};
-        $display("encoder_reset_tb: %s", phase);
+        $display("%s: %s", BENCH, phase);
         stop_clock(level);
         #(PERIOD / 4);
         expect_pwm(driving);
@@ -105,19 +160,27 @@ module encoder_reset_tb;
         #(4 * PERIOD);
         rst_n = 1'b1;
         phase = {"released, clock stopped ", edge_name};
-        #(4 * PERIOD);
-        expect_pwm('0);
-        clock_running = 1'b1;
-        phase = "clock restarted";
-        #(3 * SLOTS * PERIOD);
+        fork
+            check_first_frame();
+            begin
+                #(4 * PERIOD);
+                clock_running = 1'b1;
+                phase = {"clock restarted after stopping ", edge_name};
+            end
+        join
+        #(2 * PERIOD);
         expect_pwm(driving);
     endtask
 
     initial begin : sequence_run
+        int row;
+
+        load_table();
+
         // Assert reset between edges with the clock running, at full scale so that every way is driving
         #(5 * PERIOD + 300);
         phase = "reset, clock running";
-        $display("encoder_reset_tb: %s", phase);
+        $display("%s: %s", BENCH, phase);
         rst_n = 1'b0;
         armed = 1'b1;
         #1;
@@ -125,32 +188,51 @@ module encoder_reset_tb;
         #(6 * PERIOD);
         rst_n = 1'b1;
         phase = "after release, clock running";
-        #(3 * SLOTS * PERIOD);
-        expect_pwm('1);
+        check_first_frame();
+
+        // Release at every phase of slot_clk, off the clock's own edges, each time with another row of the table
+        $display("%s: releases every %0d ps over a slot_clk period", BENCH, PHASE_STEP);
+        for (int offset = PHASE_STEP / 2; offset < PERIOD; offset += PHASE_STEP) begin
+            phase = $sformatf("release %0d ps after a rising edge", offset);
+            @(posedge slot_clk);
+            #((offset * 7) % PERIOD);
+            rst_n = 1'b0;
+            row = (offset / PHASE_STEP) * 7 % TABLE_ROWS;
+            if (row < TABLE_CODES)
+                set_inputs(5'(row), 1'b0, 2'd0);
+            else
+                set_inputs(5'd0, 1'b1, 2'(row - TABLE_CODES));
+            repeat (2)
+                @(posedge slot_clk);
+            #offset;
+            rst_n = 1'b1;
+            check_first_frame();
+        end
 
         // Stop the clock low with every way driving, then reset, release and restart it
+        set_inputs(5'd18, 1'b0, 2'd0);
+        #(3 * SLOTS * PERIOD);
         reset_clock_stopped(1'b0, '1);
 
         // Stop the clock high in test mode on way 1, then reset, release and restart it
-        test_en = 1'b1;
-        test_way = 2'd1;
+        set_inputs(5'd18, 1'b1, 2'd1);
         #(2 * PERIOD);
         reset_clock_stopped(1'b1, 3'b010);
 
         // Pulse reset for less than half a period between edges, clock running
         phase = "short reset pulse, clock running";
-        $display("encoder_reset_tb: %s", phase);
-        test_en = 1'b0;
+        $display("%s: %s", BENCH, phase);
+        set_inputs(5'd14, 1'b0, 2'd0);
         @(posedge slot_clk);
         #(PERIOD / 8);
         rst_n = 1'b0;
         #(PERIOD / 4);
         rst_n = 1'b1;
         phase = "after short pulse";
-        #(3 * SLOTS * PERIOD);
-        expect_pwm('1);
+        check_first_frame();
 
-        $display("encoder_reset_tb summary: %0d checks, %0d failures, %0d unknowns", checks, failures, unknowns);
+        $display("%s: %0d releases, each with its first frame checked", BENCH, releases);
+        $display("%s summary: %0d checks, %0d failures, %0d unknowns", BENCH, checks, failures, unknowns);
         $finish;
     end
 

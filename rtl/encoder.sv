@@ -23,6 +23,8 @@ module encoder #(
     logic [SLOT_BITS-1:0] slot;
     logic [SLOT_BITS-1:0] launch;
     logic [WAYS-1:0] pwm_next;
+    logic [1:0] release_sync;
+    logic running;
 
     // Lowest level at which a way drives in a slot
     // A way's count is the quotient of the level by the ways, plus one while its rank for the remainder slots
@@ -44,6 +46,19 @@ module encoder #(
         end
     endfunction
 
+    // Synchronise the reset release to the falling edge
+    // rst_n clears both flops at once, and its release passes through both before it reaches the other flops, so a
+    // release at any phase of slot_clk starts them together at a falling edge. They stay cleared, and the outputs
+    // low, until the edge after that, which launches slot 0 of a whole frame.
+    always_ff @(negedge slot_clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= '0;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign running = release_sync[1];
+
     // Pick the slot launched at this falling edge
     assign launch = (slot == SLOT_BITS'(SLOTS - 1)) ? '0 : slot + 1'b1;
 
@@ -63,8 +78,8 @@ module encoder #(
         assign pwm_next[k] = test_en ? (int'(test_way) == k) : (launch == '0) ? pattern[0] : rest[0];
 
         // Shift the rest of the pattern out, a slot at each falling edge
-        always_ff @(negedge slot_clk or negedge rst_n) begin
-            if (!rst_n)
+        always_ff @(negedge slot_clk or negedge running) begin
+            if (!running)
                 rest <= '0;
             else
                 rest <= (launch == '0) ? pattern[SLOTS-1:1] : rest >> 1;
@@ -72,8 +87,8 @@ module encoder #(
     end
 
     // Launch on the falling edge, half a slot ahead of the boundary
-    always_ff @(negedge slot_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge slot_clk or negedge running) begin
+        if (!running) begin
             slot <= SLOT_BITS'(SLOTS - 1);
             pwm <= '0;
             frame <= 1'b0;
