@@ -20,9 +20,19 @@ module encoder_cosim (
     output logic frame
 );
 
+    logic power_on = 1'b1;
+
+    // Pulse the reset once at the start
+    // Icarus clears the registers only on a falling edge of rst_n, which a reset held low from time zero never makes,
+    // while silicon clears them for as long as rst_n is low.
+    initial begin
+        #1 power_on = 1'b0;
+        #1 power_on = 1'b1;
+    end
+
     encoder u_encoder (
         .slot_clk (slot_clk),
-        .rst_n    (rst_n),
+        .rst_n    (rst_n & power_on),
         .code     ({code4, code3, code2, code1, code0}),
         .test_en  (test_en),
         .test_way ({test_way1, test_way0}),
