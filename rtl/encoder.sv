@@ -47,9 +47,9 @@ module encoder #(
     endfunction
 
     // Synchronise the reset release to the falling edge
-    // rst_n clears both flops at once, and its release passes through both before it reaches the other flops, so a
-    // release at any phase of slot_clk starts them together at a falling edge. They stay cleared, and the outputs
-    // low, until the edge after that, which launches slot 0 of a whole frame.
+    // rst_n clears both flops at once, and the second clears every other flop. A release at any phase of slot_clk
+    // reaches the other flops just after the second falling edge, so they all leave reset together, and the next edge
+    // launches slot 0 of a whole frame with the outputs low until then.
     always_ff @(negedge slot_clk or negedge rst_n) begin
         if (!rst_n)
             release_sync <= '0;
