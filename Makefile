@@ -110,7 +110,8 @@ table:
 NUM_CORES ?= $(shell nproc)
 flow: build/flow/encoder_power.csv
 
-build/flow/encoder_power.csv: rtl/encoder.sv $(wildcard flow/*) benches/encoder_tb.sv tests/cases/encoder_slots.csv
+build/flow/encoder_power.csv: rtl/encoder.sv $(wildcard flow/*) benches/encoder_tb.sv benches/encoder_reset_tb.sv \
+  benches/encoder_table.svh benches/retime_flop.csv tests/cases/encoder_slots.csv
 	NUM_CORES=$(NUM_CORES) flow/run.sh
 
 # Redraw the datasheet plots in doc/ from the logs of the last make signoff

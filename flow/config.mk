@@ -13,6 +13,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 2000
 
 # The flow unsets SDC_FILE before the clock tree step, so the post-CTS script finds the SDC by this name.
 export ENCODER_SDC = $(SDC_FILE)
+export ENCODER_RETIME = $(abspath $(ENCODER_FLOW)/../benches/retime_flop.csv)
 
 # Liberty of the kit
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
@@ -25,9 +26,9 @@ export TYP_LIB_FILES = $(LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# Leave the outputs without port buffers: the launching flops drive the wire to the ways themselves, which
-# takes a buffer delay off the half-slot path to the retime flops in the gates
-export BUFFER_PORTS_ARGS = -inputs
+# Buffer every port, and give the outputs the kit buffers that spice/triad.spice drives the gates with
+export BUFFER_PORTS_ARGS = -inputs -outputs -buffer_cell sg13g2_buf_2
+export POST_GLOBAL_PLACE_TCL = $(ENCODER_FLOW)/output_buffers.tcl
 
 # Timing repair, after the tree with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -25,7 +25,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
 # Icarus answers the kit models' ifnone paths with a "sorry" and leaves them out, which a zero-delay run never uses.
 for bench in encoder_tb encoder_reset_tb; do
     echo "flow: $bench on the routed netlist"
-    iverilog -g2012 -o "$work/${bench}_routed.vvp" -s $bench benches/$bench.sv "$results/6_final.v" "${models[@]}"
+    iverilog -g2012 -I benches -o "$work/${bench}_routed.vvp" -s $bench benches/$bench.sv "$results/6_final.v" "${models[@]}"
     vvp -n "$work/${bench}_routed.vvp" +table=tests/cases/encoder_slots.csv | tee "$work/${bench}_routed.log"
     grep -q "summary: [0-9]* checks, 0 failures, 0 unknowns" "$work/${bench}_routed.log"
 done
@@ -42,7 +42,8 @@ for pair in typ:typ_1p20V_25C slow:slow_1p08V_125C fast:fast_1p32V_m40C; do
     liberty=sg13g2_stdcell_${pair#*:}.lib
     echo "flow: timing and power with $liberty"
     ENCODER_CORNER=$corner ENCODER_LIBERTY=$cells/lib/$liberty ENCODER_RESULTS=$results \
-        ENCODER_SDC=$root/flow/encoder.sdc ENCODER_VCD=$work/encoder_power.vcd ENCODER_VCD_SCOPE=power_tb/dut \
+        ENCODER_SDC=$root/flow/encoder.sdc ENCODER_RETIME=$root/benches/retime_flop.csv \
+        ENCODER_VCD=$work/encoder_power.vcd ENCODER_VCD_SCOPE=power_tb/dut \
         openroad -exit -no_init flow/report.tcl 2>&1 | tee "$work/encoder_$corner.rpt"
     power=$(awk '/^power mW / {print $3}' "$work/encoder_$corner.rpt")
     [ -n "$power" ] || { echo "flow: no power in $work/encoder_$corner.rpt" >&2; exit 1; }
