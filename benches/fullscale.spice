@@ -5,8 +5,8 @@ Triad full scale: l = 18 at the corner's supplies
 .include benches/harness.spice
 .include benches/pins_default.spice
 
-* reset until 1.5 ns, then code 18 throughout
-vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})
+* reset until 0.5 ns, ahead of the first slot_clk falling edge, then code 18 throughout
+vrst rst_n_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
 rrst rst_n_src rst_n 200
 vcode0 code0 0 0
 vcode1 code1 0 {vdd}

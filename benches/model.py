@@ -20,13 +20,13 @@ PERIOD = trim.PERIOD
 SLOT_S = coding.CYCLES_PER_SLOT * PERIOD
 LEVELS = (6, 12, 18)
 
-# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the code sweep), l = 6
+# Level schedule: each code is set 1 ns ahead of an encoder frame edge (5 ns + 12 ns k, as in the code sweep), l = 6
 # and 12 are held for two frames, and each level is read from SETTLE_NS after its first frame at the outputs.
 # The envelope is not constant within a frame: the first slot after a way change reads about 3% under the second
 # (l = 6 and 12), so those levels are read over a whole frame's worth of slots. In a run that held each level for two to
 # three frames (tt), frame means read from 8 ns after a level's first frame were within 0.03% of those read later,
 # and those read from its first frame 1 to 2% low.
-SCHEDULE = ((0.0, 6), (26.0, 12), (50.0, 18))
+SCHEDULE = ((0.0, 6), (28.0, 12), (52.0, 18))
 SETTLE_NS = 8.0
 
 # l = 18 drives every way in every slot, so one slot reads it, and the run stops 1.5 ns after that slot at ss_cold

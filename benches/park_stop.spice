@@ -12,7 +12,7 @@ vvpa_stop vpa_stop 0 {vpa}
 brf_p rf_p_stop 0 v = time < 12.125n ? 0.3 * sin(2 * pi * 2e9 * time) : 0.3
 brf_n rf_n_stop 0 v = time < 12.125n ? -0.3 * sin(2 * pi * 2e9 * time) : -0.3
 vslot slot_stop 0 pulse({vdd} 0 0.975n 50p 50p 950p 2n)
-vrst rst_stop 0 pwl(0 0 1.5n 0 1.55n {vdd} 16n {vdd} 16.05n 0)
+vrst rst_stop 0 pwl(0 0 0.5n 0 0.55n {vdd} 16n {vdd} 16.05n 0)
 vcode code_stop 0 {vdd}
 xstop vdd_stop vpa_stop rf_p_stop rf_n_stop slot_stop rst_stop code_stop code_stop
 + stop0_p stop0_n stop1_p stop1_n stop2_p stop2_n park_case

@@ -7,19 +7,20 @@ Triad stress: long park, l = 14, l = 18, park all, l = 18 and reset at four carr
 
 * codes 0, 14, 14, 18, 0 and 18 by frame, each set a nanosecond ahead of its launch
 vcode0 code0 0 0
-vcode1 code1 0 pwl(0 0 14n 0 14.05n {vdd} 50n {vdd} 50.05n 0 62n 0 62.05n {vdd})
-vcode2 code2 0 pwl(0 0 14n 0 14.05n {vdd} 38n {vdd} 38.05n 0)
-vcode3 code3 0 pwl(0 0 14n 0 14.05n {vdd} 38n {vdd} 38.05n 0)
-vcode4 code4 0 pwl(0 0 38n 0 38.05n {vdd} 50n {vdd} 50.05n 0 62n 0 62.05n {vdd})
+vcode1 code1 0 pwl(0 0 16n 0 16.05n {vdd} 52n {vdd} 52.05n 0 64n 0 64.05n {vdd})
+vcode2 code2 0 pwl(0 0 16n 0 16.05n {vdd} 40n {vdd} 40.05n 0)
+vcode3 code3 0 pwl(0 0 16n 0 16.05n {vdd} 40n {vdd} 40.05n 0)
+vcode4 code4 0 pwl(0 0 40n 0 40.05n {vdd} 52n {vdd} 52.05n 0 64n 0 64.05n {vdd})
 
 * reset pulses at l = 18, each falling 125 ps later in the carrier cycle than the one before
-* The gates act on rst_n 0.6 to 0.8 ns after its source falls. The co-simulated encoder relaunches l = 18 at
-* the second slot_clk falling edge after a release and the ways run 1.9 ns later, so the pulses are 6 ns apart.
-vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd}
+* The gates act on rst_n 0.6 to 0.8 ns after its source falls. The encoder relaunches l = 18 at the third
+* slot_clk falling edge after a release, through its reset synchroniser, and the ways run 1.2 ns later, so the
+* pulses are 8 ns apart. The first release comes ahead of the first falling edge.
+vrst rst_n_src 0 pwl(0 0 0.5n 0 0.55n {vdd}
 + 67.3n {vdd} 67.35n 0 67.8n 0 67.85n {vdd}
-+ 73.425n {vdd} 73.475n 0 73.925n 0 73.975n {vdd}
-+ 79.55n {vdd} 79.6n 0 80.05n 0 80.1n {vdd}
-+ 85.675n {vdd} 85.725n 0)
++ 75.425n {vdd} 75.475n 0 75.925n 0 75.975n {vdd}
++ 83.55n {vdd} 83.6n 0 84.05n 0 84.1n {vdd}
++ 91.675n {vdd} 91.725n 0)
 rrst rst_n_src rst_n 200
 
 * primary currents, and every terminal net of the output devices and of the last driver stage
@@ -70,7 +71,7 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xout.gsn2n0) v(xdut.xcore.xout.gsn2n1) v(xdut.xcore.xout.gsn2n2)
 + v(xdut.xcore.xout.sn2n0) v(xdut.xcore.xout.sn2n1) v(xdut.xcore.xout.sn2n2)
 + v(xdut.xcore.xout.sp2n0) v(xdut.xcore.xout.sp2n1) v(xdut.xcore.xout.sp2n2)
-.tran 10p 87.3n
+.tran 10p 93.3n
 
 .control
 run

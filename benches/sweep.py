@@ -18,9 +18,9 @@ SEGMENTS = (
     (12, (14, 17, 18)),
 )
 CODES = tuple(code for _, codes in SEGMENTS for code in codes)
-FIRST_STEP_NS = 14.0
+FIRST_STEP_NS = 16.0
 FRAME_NS = coding.SLOTS * coding.CYCLES_PER_SLOT * trim.PERIOD * 1e9
-TAIL_NS = 17.5
+TAIL_NS = 15.5
 VECTORS = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
            + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS))
            + " i(vvdd) i(vvpa) v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)")

@@ -23,13 +23,14 @@ PERIOD = 1.0 / FREQUENCY
 # with (test_way change, step to code 7, (code-0 reading, code-7 reading)) for ways 1 and 2.
 # A way first driven after reset drives from about 6.5 ns, and the vpa decoupling and the output network need about
 # 9 ns to settle, so the first code is read from 18 ns. After a way change the output network rings for about
-# 10 ns, so way 2 is read 10.75 ns after its change; the three ways' code-0 readings then agree within 0.06%
-# without mismatch (trim-table bench at tt, CI run of commit 45ef5da, with ways 1 and 2 both read after a change).
+# 10 ns, so way 2 is read 8.75 ns after its test_way change, which the outputs follow about 2.2 ns later; the three
+# ways' code-0 readings then agree within 0.06% without mismatch (trim-table bench at tt, CI run of commit 45ef5da,
+# with ways 1 and 2 both read after a change).
 TABLE_START_NS = 18.0
 TABLE_STEP_NS = 3.0
 TABLE_SETTLE_NS = 0.9
 TABLE_STOP_NS = 42.2
-OTHER_WAYS = {1: (0.0, 21.0, (18.9, 22.0)), 2: (24.0, 37.0, (34.75, 38.0))}
+OTHER_WAYS = {1: (0.0, 21.0, (18.9, 22.0)), 2: (26.0, 37.0, (34.75, 38.0))}
 OTHER_STOP_NS = 40.2
 TABLE_CYCLES = 4
 
@@ -74,7 +75,7 @@ def deck_header(title, root=ROOT):
         f".include {root}/benches/balun.spice",
         f".include {root}/benches/package.spice",
         ".include harness.spice",
-        "vrst rst_n_src 0 pwl(0 0 1.5n 0 1.55n {vdd})",
+        "vrst rst_n_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "rrst rst_n_src rst_n 200",
     ]
 

@@ -15,7 +15,7 @@ def test_the_segments_sweep_each_code_once_and_lead_in_with_the_code_before():
     order = list(sweep.CODES)
     for lead, codes in sweep.SEGMENTS[1:]:
         assert lead == order[order.index(codes[0]) - 1]
-    assert sweep.schedule(2, (6, 9, 12)) == [(0.0, 2), (14.0, 6), (26.0, 9), (38.0, 12)]
+    assert sweep.schedule(2, (6, 9, 12)) == [(0.0, 2), (16.0, 6), (28.0, 9), (40.0, 12)]
 
 
 def test_merge_leaves_out_the_lead_in_frames():
