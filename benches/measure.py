@@ -267,3 +267,41 @@ def cycle_errors(time, outputs, supply, frequency, windows, expected):
             errors += way_errors
             report.append((start, code, way, whole_p, whole_n, runts_p + runts_n, counts[way]))
     return errors, report
+
+
+def falling_edges(time, values, threshold):
+    """Times at which a waveform falls through `threshold`, linear between samples."""
+    return rising_edges(time, -values, -threshold)
+
+
+def retime_margins(time, data, clock, threshold, setup, hold):
+    """Least setup and hold margin of a flop that captures `data` on the rising edges of `clock`.
+
+    Each data edge is held against the first clock edge after it (setup) and the last one before it (hold), less
+    the flop's own setup and hold requirement. Data edges with no clock edge on a side count on the other side only.
+    """
+    check_time(time)
+    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(clock))):
+        raise MeasureError("waveform holds non-finite samples")
+    edges = np.sort(np.concatenate((rising_edges(time, data, threshold), falling_edges(time, data, threshold))))
+    captures = rising_edges(time, clock, threshold)
+    if len(edges) == 0:
+        raise MeasureError("the data never changes")
+    if len(captures) == 0:
+        raise MeasureError("the clock never rises")
+    setups = [captures[captures > edge][0] - edge - setup for edge in edges if np.any(captures > edge)]
+    holds = [edge - captures[captures <= edge][-1] - hold for edge in edges if np.any(captures <= edge)]
+    if not setups or not holds:
+        raise MeasureError("no data edge lies between two clock edges")
+    return min(setups), min(holds)
+
+
+def clock_delays(time, reference, delayed, threshold):
+    """Delay to each rising edge of `delayed` from the last rising edge of `reference` before it."""
+    check_time(time)
+    starts = rising_edges(time, reference, threshold)
+    ends = rising_edges(time, delayed, threshold)
+    delays = [end - starts[starts < end][-1] for end in ends if np.any(starts < end)]
+    if not delays:
+        raise MeasureError("the delayed clock never follows the reference")
+    return delays

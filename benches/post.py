@@ -1,6 +1,7 @@
 # Figures of the whole-circuit benches
 
 import argparse
+import csv
 import os
 import re
 import sys
@@ -18,6 +19,8 @@ FRAME_CYCLES = coding.SLOTS * coding.CYCLES_PER_SLOT
 LOAD_OHM = 25.0
 WAYS = range(coding.WAYS)
 CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "core.spice")
+RETIME = os.path.join(os.path.dirname(os.path.abspath(__file__)), "retime_flop.csv")
+RETIME_FIELDS = ("corner", "capture_min_ns", "capture_max_ns", "setup_ns", "hold_ns", "load_ff")
 
 
 def supply(name):
@@ -319,6 +322,48 @@ def function(args):
     print(f"widest_pulse_pct = {widest:.2f}")
     print(f"narrowest_pulse_pct = {narrowest:.2f}")
     print(f"lowest_peak_pct = {lowest:.2f}")
+
+    # Retime flops: pwm at each gate's input against the flop's capturing clock edge, less its setup and hold
+    (setup, hold), note = retime_requirement(os.environ.get("SIGNOFF_CORNER"))
+    if note:
+        print(f"note: {note}")
+    slot_clk = vector(waves, "v(slot_clk)")
+    margins, captures = [], []
+    for way in WAYS:
+        clock = vector(waves, f"v(xdut.xcore.xway{way}.xgate.flop_ck)")
+        margins.append(measure.retime_margins(time, vector(waves, f"v(xdut.pwm{way})"), clock, vdd / 2, setup, hold))
+        captures += measure.clock_delays(time, slot_clk, clock, vdd / 2)
+    print(f"retime flop: setup {setup * 1e9:.4f} ns, hold {hold * 1e9:.4f} ns against its clock")
+    print(f"retime_setup_ns = {min(margin for margin, _ in margins) * 1e9:.4f}")
+    print(f"retime_hold_ns = {min(margin for _, margin in margins) * 1e9:.4f}")
+    print(f"retime_capture_min_ns = {min(captures) * 1e9:.4f}")
+    print(f"retime_capture_max_ns = {max(captures) * 1e9:.4f}")
+
+
+def retime_requirement(corner, path=None):
+    """Setup and hold of the gates' retime flop at `corner` in seconds, from its table, and a note when the table
+    has no row for the corner and its largest values stand in."""
+    path = RETIME if path is None else path
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != RETIME_FIELDS:
+        raise MeasureError(f"{path}: unexpected header {reader.fieldnames}")
+    rows = {}
+    for row in reader:
+        try:
+            rows[row["corner"]] = (float(row["setup_ns"]) * 1e-9, float(row["hold_ns"]) * 1e-9)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: garbled row for corner {row['corner']}") from None
+    if not rows:
+        raise MeasureError(f"{path} has no corners")
+    if corner in rows:
+        return rows[corner], None
+    return ((max(setup for setup, _ in rows.values()), max(hold for _, hold in rows.values())),
+            f"the retime flop table has no row for corner {corner}, so its largest setup and hold stand in")
 
 
 def sweep_frames(time, waves, vdd, vpa):

@@ -1,11 +1,15 @@
 # Tests of the bench figures on synthetic runs
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import post
 from benches.tests.rawfile import write_raw
 from model import coding
+
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 PERIOD = post.PERIOD
 STEP = 2e-12
@@ -40,12 +44,29 @@ def synthetic_run(codes=CODES, drop=None):
                 outputs[f"v(out{way}_p)"][(time >= begin) & (time < begin + PERIOD / 2)] = SUPPLY
                 outputs[f"v(out{way}_n)"][(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = SUPPLY
     vectors.update(outputs)
+    vectors.update(retime_vectors(time))
     return time, vectors
+
+
+def retime_vectors(time):
+    """slot_clk rising at even nanoseconds, each flop clock 0.2 ns later, and pwm changing at every falling edge plus
+    0.5 ns on way 0, 0.6 ns on way 1 and 0.4 ns on way 2."""
+    def square(rises, width=1e-9):
+        return SUPPLY * ((time[:, None] >= rises) & (time[:, None] < rises + width)).any(axis=1)
+
+    even = np.arange(0, time[-1], 2e-9)
+    vectors = {"v(slot_clk)": square(even)}
+    for way, delay in enumerate((0.5e-9, 0.6e-9, 0.4e-9)):
+        vectors[f"v(xdut.xcore.xway{way}.xgate.flop_ck)"] = square(even + 0.2e-9)
+        vectors[f"v(xdut.pwm{way})"] = square(np.arange(1e-9, time[-1], 4e-9) + delay, 2e-9)
+    return vectors
 
 
 def run_function(tmp_path, monkeypatch, capsys, **kwargs):
     time, vectors = synthetic_run(**kwargs)
     write_raw(tmp_path / "function.raw", time, vectors)
+    monkeypatch.setattr(post, "RETIME", str(CASES / "retime_flop.csv"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
@@ -67,6 +88,17 @@ def test_function_prints_the_pulse_margins(tmp_path, monkeypatch, capsys):
     assert abs(float(figures["widest_pulse_pct"]) - 50.0) < 1.0
     assert abs(float(figures["narrowest_pulse_pct"]) - 50.0) < 1.0
     assert float(figures["lowest_peak_pct"]) == 100.0
+
+
+def test_function_prints_the_retime_margins(tmp_path, monkeypatch, capsys):
+    # Setup is tightest on way 1 (1.6 ns after the rise before), hold on way 2; ss_hot asks 80 ps and -50 ps
+    status, output = run_function(tmp_path, monkeypatch, capsys)
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert status == 0
+    assert float(figures["retime_setup_ns"]) == pytest.approx(2.2 - 1.6 - 0.08, abs=0.003)
+    assert float(figures["retime_hold_ns"]) == pytest.approx(1.4 - 0.2 + 0.05, abs=0.003)
+    assert float(figures["retime_capture_min_ns"]) == pytest.approx(0.2, abs=0.003)
+    assert float(figures["retime_capture_max_ns"]) == pytest.approx(0.2, abs=0.003)
 
 
 def test_function_counts_a_missing_cycle(tmp_path, monkeypatch, capsys):
