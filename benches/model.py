@@ -20,18 +20,22 @@ PERIOD = trim.PERIOD
 SLOT_S = coding.CYCLES_PER_SLOT * PERIOD
 LEVELS = (6, 12, 18)
 
-# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the code sweep), l = 6
-# and 12 are held for two frames, and each level is read from SETTLE_NS after its first frame at the outputs.
+# Level schedule: each code is set 1 ns ahead of an encoder frame edge (3 ns + 12 ns k, as in the code sweep), every
+# level is held for two frames, and each is read from SETTLE_NS after its first frame at the outputs.
 # The envelope is not constant within a frame: the first slot after a way change reads about 3% under the second
 # (l = 6 and 12), so those levels are read over a whole frame's worth of slots. In a run that held each level for two to
 # three frames (tt), frame means read from 8 ns after a level's first frame were within 0.03% of those read later,
 # and those read from its first frame 1 to 2% low.
-SCHEDULE = ((0.0, 6), (26.0, 12), (50.0, 18))
+# l = 15 comes first and is not compared: its slots hold two and three ways, and the model takes from them each
+# way's factor with two and three ways driving (supply droop and delay), so the levels it predicts are not the ones
+# it was given.
+STATES_LEVEL = 15
+SCHEDULE = ((0.0, STATES_LEVEL), (26.0, 6), (50.0, 12), (74.0, 18))
 SETTLE_NS = 8.0
 
 # l = 18 drives every way in every slot, so one slot reads it, and the run stops 1.5 ns after that slot at ss_cold
-READ_SLOTS = {6: coding.SLOTS, 12: coding.SLOTS, 18: 1}
-STOP_NS = 66.5
+READ_SLOTS = {STATES_LEVEL: coding.SLOTS, 6: coding.SLOTS, 12: coding.SLOTS, 18: 1}
+STOP_NS = 90.5
 ALONE_NS = trim.pass_schedule()[-1][1] + trim.MEASURE_CYCLES * PERIOD * 1e9 + 0.2
 
 
@@ -40,8 +44,8 @@ def levels_deck(schedule=SCHEDULE, stop=STOP_NS, root=trim.ROOT):
     lines = trim.deck_header("Triad model levels", root) + [f".include {root}/benches/pins_default.spice"]
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in schedule])}")
-    vectors = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
-               + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS)))
+    vectors = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) v(vpa) v(vss) "
+               + " ".join(f"v(out{way}_p) v(out{way}_n) l.xbalun.xt{way}.lpri#branch" for way in range(coding.WAYS)))
     return "\n".join(lines + trim.deck_footer(vectors, stop, "levels.raw")) + "\n"
 
 
@@ -57,36 +61,70 @@ def cells(netlist):
 
 
 def level_readings(time, waves, vdd, vpa):
-    """Load voltage phasor at each level, over READ_SLOTS slots from SETTLE_NS after its first frame.
-
-    Each slot read must hold the ways that the code drives there, so that the reading
-    is the frame's fundamental as the model has it.
-    """
+    """Load voltage phasor at each level, over READ_SLOTS slots from SETTLE_NS after its first frame."""
     windows = post.frame_windows(time, waves, vdd, vpa)
     output = waves["v(lp)"] - waves["v(ln)"]
-    rises = [measure.rising_edges(time, waves[f"v(out{way}_p)"], vpa / 2) for way in range(coding.WAYS)]
-    settle_slots = int(round(SETTLE_NS * 1e-9 / SLOT_S))
     readings = {}
     for level in LEVELS:
-        frames = [window for window in windows if window[2] == level]
-        if not frames:
-            raise MeasureError(f"the run has no frame at l = {level}")
-        start = frames[0][0] + settle_slots * SLOT_S
-        stop = start + READ_SLOTS[level] * SLOT_S
-        if stop > time[-1] or any(code != level for begin, end, code in windows if begin < stop and end > start):
-            raise MeasureError(f"l = {level} does not last until the end of its reading at {stop * 1e9:.2f} ns")
-        for index in range(READ_SLOTS[level]):
-            slot = (settle_slots + index) % coding.SLOTS
-            slot_start = start + index * SLOT_S
-            for way in range(coding.WAYS):
-                count = int(((rises[way] >= slot_start) & (rises[way] < slot_start + SLOT_S)).sum())
-                wanted = coding.CYCLES_PER_SLOT if coding.way_on(level, way, slot) else 0
-                if count != wanted:
-                    raise MeasureError(f"l = {level}, slot {slot}: way {way} drives {count} cycles, the code {wanted}")
-        phasor = measure.fundamental(time, output, FREQUENCY, start, READ_SLOTS[level] * coding.CYCLES_PER_SLOT)
-        readings[level] = trim.absolute(phasor, start)
-        print(f"level {level}: read {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {SETTLE_NS:.2f} ns after its first frame")
+        start, cycles = post.settled_window(time, waves, windows, level, SETTLE_NS * 1e-9, READ_SLOTS[level], vpa)
+        readings[level] = trim.absolute(measure.fundamental(time, output, FREQUENCY, start, cycles), start)
+        print(f"level {level}: read {start * 1e9:.2f} to {(start + cycles * PERIOD) * 1e9:.2f} ns, "
+              f"{SETTLE_NS:.2f} ns after its first frame")
     return readings
+
+
+def bridge(time, waves, way, start, cycles, ohms):
+    """Source phasor of a way's bridge against time zero, and the mean supply at the core.
+
+    The source is the bridge voltage (out_p less out_n) plus the primary current through the way's loop
+    resistance `ohms`, so that it is the open-circuit square wave behind that resistance, as the model has it.
+    """
+    across = waves[f"v(out{way}_p)"] - waves[f"v(out{way}_n)"]
+    voltage = trim.absolute(measure.fundamental(time, across, FREQUENCY, start, cycles), start)
+    primary = waves[f"i(l.xbalun.xt{way}.lpri)"]
+    current = trim.absolute(measure.fundamental(time, primary, FREQUENCY, start, cycles), start)
+    supply = measure.average(time, waves["v(vpa)"] - waves["v(vss)"], start, start + cycles * PERIOD)
+    return voltage + current * ohms, supply
+
+
+def alone_states(time, waves, ohms):
+    """Source phasor and core supply of each way alone, over the trim pass's readings."""
+    return [bridge(time, waves, way, read * 1e-9, trim.MEASURE_CYCLES, ohms[way])
+            for way, (_, read) in enumerate(trim.pass_schedule())]
+
+
+def state_factors(time, waves, vdd, vpa, alone, ohms, level=STATES_LEVEL):
+    """Each way's source factor by the number of ways driving, from the slots of `level` once it has settled.
+
+    The factor is the core supply in those slots over the supply with the way alone, turned by the way's source
+    phase in those slots against its phase alone. Slots with a single way driving take no factor.
+    """
+    windows = post.frame_windows(time, waves, vdd, vpa)
+    start, _ = post.settled_window(time, waves, windows, level, SETTLE_NS * 1e-9, READ_SLOTS[level], vpa)
+    # Read the last three cycles of each slot, clear of the slot's edges and of the first cycle after a way change
+    start += PERIOD
+    first_slot = int(round(SETTLE_NS * 1e-9 / SLOT_S))
+    found = [{} for _ in range(coding.WAYS)]
+    for index in range(READ_SLOTS[level]):
+        slot = (first_slot + index) % coding.SLOTS
+        active = [way for way in range(coding.WAYS) if coding.way_on(level, way, slot)]
+        if len(active) < 2:
+            continue
+        for way in active:
+            source, supply = bridge(time, waves, way, start + index * SLOT_S, coding.CYCLES_PER_SLOT - 1, ohms[way])
+            found[way].setdefault(len(active), []).append((source, supply))
+    factors = []
+    for way, ((alone_source, alone_supply), states) in enumerate(zip(alone, found)):
+        if not states:
+            raise MeasureError(f"way {way} drives in no slot with other ways at l = {level}")
+        factors.append({})
+        for count, entries in sorted(states.items()):
+            supply = sum(entry[1] for entry in entries) / len(entries)
+            turn = sum(entry[0] / abs(entry[0]) for entry in entries)
+            factors[way][count] = supply / alone_supply * turn / abs(turn) / (alone_source / abs(alone_source))
+            print(f"way {way} with {count} ways driving: supply {supply:.4f} V against {alone_supply:.4f} V alone, "
+                  f"source {math.degrees(cmath.phase(factors[way][count])):+.2f} deg against alone")
+    return factors
 
 
 def db(value):
@@ -114,6 +152,7 @@ def bench():
     alone_run, levels_run = trim.finish_all(runs)
     alone = trim.way_phasors(*alone_run)
     measured = level_readings(*levels_run, vdd, vpa)
+    states = state_factors(*levels_run, vdd, vpa, alone_states(*alone_run, active), active)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulated {ALONE_NS:.1f} ns alone and "
           f"{STOP_NS:.1f} ns of levels in {clock.time() - began:.0f} s, "
@@ -121,7 +160,7 @@ def bench():
 
     # Build the model from the way-alone readings and the DC states
     try:
-        stage = transfer.from_readings(alone, active, parked, transfer.read_balun())
+        stage = transfer.from_readings(alone, active, parked, transfer.read_balun(), states)
         for way, reading in enumerate(alone):
             print(f"way {way} alone: {abs(reading) * 1e3:.2f} mV at {math.degrees(cmath.phase(reading)):+.2f} deg")
         for line in transfer.describe(stage):
@@ -137,16 +176,18 @@ def bench():
     except transfer.ModelError as error:
         raise MeasureError(f"model: {error}") from error
 
-    errors = []
+    errors, turns = [], []
     for level in LEVELS:
         model_value, circuit = predicted[level], measured[level]
         error = db(model_value) - db(circuit)
         turn = math.degrees(cmath.phase(model_value / circuit))
         errors.append(abs(error))
+        turns.append(abs(turn))
         print(f"level {level}: model {abs(model_value) * 1e3:.2f} mV at {math.degrees(cmath.phase(model_value)):+.2f} deg, "
               f"transistors {abs(circuit) * 1e3:.2f} mV at {math.degrees(cmath.phase(circuit)):+.2f} deg, "
               f"{error:+.3f} dB, {turn:+.2f} deg")
     print(f"error_db = {max(errors):.4f}")
+    print(f"phase_error_deg = {max(turns):.3f}")
 
 
 def main(argv=None):

@@ -321,13 +321,46 @@ def function(args):
     print(f"lowest_peak_pct = {lowest:.2f}")
 
 
-def sweep_frames(time, waves, vdd, vpa):
-    """Every whole frame of a sweep run: (code, fundamental against time zero, pout, pvdd, pvpa, pin), powers in W."""
-    frames = []
-    for start, stop, code in complete(frame_windows(time, waves, vdd, vpa), time):
-        output, pout_w, pvdd_w, pvpa_w, pin_w = powers(time, waves, vdd, vpa, start, FRAME_CYCLES)
-        frames.append((code, output * np.exp(-2j * np.pi * FREQUENCY * start), pout_w, pvdd_w, pvpa_w, pin_w))
-    return frames
+def settled_window(time, waves, windows, level, settle_s, slots, vpa):
+    """Start and length in carrier cycles of the reading of `level`: `slots` slots from `settle_s` after the
+    level's first frame at the outputs.
+
+    The level must last until the reading ends, and every slot read must hold exactly the ways that the code
+    drives there, so that the reading is the frame's fundamental as the model has it.
+    """
+    slot_s = coding.CYCLES_PER_SLOT * PERIOD
+    frames = [window for window in windows if window[2] == level]
+    if not frames:
+        raise MeasureError(f"the run has no frame at l = {level}")
+    settle_slots = int(round(settle_s / slot_s))
+    start = frames[0][0] + settle_slots * slot_s
+    stop = start + slots * slot_s
+    if stop > time[-1] or any(code != level for begin, end, code in windows if begin < stop and end > start):
+        raise MeasureError(f"l = {level} does not last until the end of its reading at {stop * 1e9:.2f} ns")
+    rises = [measure.rising_edges(time, vector(waves, f"v(out{way}_p)"), vpa / 2) for way in WAYS]
+    for index in range(slots):
+        slot = (settle_slots + index) % coding.SLOTS
+        slot_start = start + index * slot_s
+        for way in WAYS:
+            count = int(((rises[way] >= slot_start) & (rises[way] < slot_start + slot_s)).sum())
+            wanted = coding.CYCLES_PER_SLOT if coding.way_on(level, way, slot) else 0
+            if count != wanted:
+                raise MeasureError(f"l = {level}, slot {slot}: way {way} drives {count} cycles, the code {wanted}")
+    return start, slots * coding.CYCLES_PER_SLOT
+
+
+def settled_levels(time, waves, vdd, vpa, levels, settle_s, slots):
+    """Each of `levels` read once it has settled: (code, fundamental against time zero, pout, pvdd, pvpa, pin),
+    powers in W, with `slots` giving the slots read at each level."""
+    windows = frame_windows(time, waves, vdd, vpa)
+    found = []
+    for level in levels:
+        start, cycles = settled_window(time, waves, windows, level, settle_s, slots[level], vpa)
+        output, pout_w, pvdd_w, pvpa_w, pin_w = powers(time, waves, vdd, vpa, start, cycles)
+        print(f"level {level}: read {start * 1e9:.2f} to {(start + cycles * PERIOD) * 1e9:.2f} ns, "
+              f"{settle_s * 1e9:.2f} ns after its first frame")
+        found.append((level, output * np.exp(-2j * np.pi * FREQUENCY * start), pout_w, pvdd_w, pvpa_w, pin_w))
+    return found
 
 
 def print_frame(code, output, pout_w, pvdd_w, pvpa_w, pin_w):

@@ -1,4 +1,4 @@
-# Code sweep: nine codes, one frame each, in three transients side by side
+# Code sweep: nine codes, each read once it has settled, in three transients side by side
 
 import argparse
 import os
@@ -8,55 +8,42 @@ from benches import measure, post, trim
 from benches.measure import MeasureError
 from model import coding
 
-# Each transient resets, runs its first code from the start and steps the code a nanosecond ahead of each later
-# frame's launch. The second and third start with a lead-in frame of the code that precedes their first swept
-# code in the whole sweep, so that every swept frame follows the same code as in one long run. The lead-in frame
-# also carries the start-up, which the output network has settled from by its end.
-SEGMENTS = (
-    (None, (0, 1, 2)),
-    (2, (6, 9, 12)),
-    (12, (14, 17, 18)),
-)
-CODES = tuple(code for _, codes in SEGMENTS for code in codes)
-FIRST_STEP_NS = 14.0
-FRAME_NS = coding.SLOTS * coding.CYCLES_PER_SLOT * trim.PERIOD * 1e9
-TAIL_NS = 17.5
+# Each transient resets, runs its first code from the start and steps the code a nanosecond ahead of every second
+# frame's launch (26, 50 ns), as the model bench does. Each code is read from SETTLE_NS after its first frame at the
+# outputs, over a frame's worth of slots, because the first slot after a way change reads about 3% under the next
+# and the output network takes about 8 ns to settle after a level change. l = 18 drives every way in every slot,
+# so one slot reads it.
+SEGMENTS = ((0, 1, 2), (6, 9, 12), (14, 17, 18))
+CODES = tuple(code for codes in SEGMENTS for code in codes)
+FIRST_STEP_NS = 26.0
+HOLD_NS = 2 * coding.SLOTS * coding.CYCLES_PER_SLOT * trim.PERIOD * 1e9
+SETTLE_NS = 8.0
+READ_SLOTS = {code: 1 if code == coding.LEVELS else coding.SLOTS for code in CODES}
+
+# The last reading ends about 4.5 ns plus its slots after the last change at ss_cold, which the tail covers
+TAIL_NS = 5.5
 VECTORS = ("v(frame) " + " ".join(f"v(code{bit})" for bit in range(5)) + " v(lp) v(ln) "
            + " ".join(f"v(out{way}_p)" for way in range(coding.WAYS))
            + " i(vvdd) i(vvpa) v(rf_p) v(rf_n) i(vrf_p) i(vrf_n)")
 
 
-def schedule(lead, codes):
-    """(time in ns, code) of a segment: its first code from the start, then one change a frame."""
-    order = ([lead] if lead is not None else []) + list(codes)
-    return [(0.0, order[0])] + [(FIRST_STEP_NS + FRAME_NS * index, code) for index, code in enumerate(order[1:])]
+def schedule(codes):
+    """(time in ns, code) of a segment: its first code from the start, then a change every two frames."""
+    return [(0.0, codes[0])] + [(FIRST_STEP_NS + HOLD_NS * index, code) for index, code in enumerate(codes[1:])]
 
 
-def segment_deck(lead, codes, raw, root=trim.ROOT):
-    steps = schedule(lead, codes)
+def stop_ns(codes):
+    slot_ns = coding.CYCLES_PER_SLOT * trim.PERIOD * 1e9
+    return schedule(codes)[-1][0] + 1.0 + SETTLE_NS + READ_SLOTS[codes[-1]] * slot_ns + TAIL_NS
+
+
+def segment_deck(codes, raw, root=trim.ROOT):
+    steps = schedule(codes)
     lines = trim.deck_header(f"Triad code sweep, codes {' '.join(str(code) for code in codes)}", root)
     lines.append(f".include {root}/benches/pins_default.spice")
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit} 0 {trim.pwl([(time, (code >> bit) & 1) for time, code in steps])}")
-    return "\n".join(lines + trim.deck_footer(VECTORS, steps[-1][0] + TAIL_NS, raw)) + "\n"
-
-
-def merge(segments):
-    """Frames of the swept codes from each segment's frames, leaving out the lead-in frames.
-
-    `segments` pairs each segment's (lead, codes) with the frames that its run read.
-    Each swept code must be read exactly once, in its own segment.
-    """
-    swept = {}
-    for (lead, codes), frames in segments:
-        read = [frame for frame in frames if frame[0] in codes]
-        if sorted(frame[0] for frame in read) != sorted(codes):
-            raise MeasureError(f"the segment of codes {list(codes)} read codes {[frame[0] for frame in frames]}")
-        for frame in read:
-            if frame[0] in swept:
-                raise MeasureError(f"code {frame[0]} is swept twice")
-            swept[frame[0]] = frame
-    return [swept[code] for code in sorted(swept)]
+    return "\n".join(lines + trim.deck_footer(VECTORS, stop_ns(codes), raw)) + "\n"
 
 
 def bench():
@@ -65,12 +52,13 @@ def bench():
     vdd, vpa = post.supply("vdd"), post.supply("vpa")
 
     # Start the three segments, then read each as it ends
-    runs = [(trim.start(segment_deck(lead, codes, f"segment{index}.raw"), f"segment{index}"), f"segment{index}",
-             f"segment{index}.raw") for index, (lead, codes) in enumerate(SEGMENTS)]
-    segments = [(segment, post.sweep_frames(time, waves, vdd, vpa))
-                for segment, (time, waves) in zip(SEGMENTS, trim.finish_all(runs))]
+    runs = [(trim.start(segment_deck(codes, f"segment{index}.raw"), f"segment{index}"), f"segment{index}",
+             f"segment{index}.raw") for index, codes in enumerate(SEGMENTS)]
+    frames = []
+    for codes, (time, waves) in zip(SEGMENTS, trim.finish_all(runs)):
+        frames += post.settled_levels(time, waves, vdd, vpa, codes, SETTLE_NS * 1e-9, READ_SLOTS)
 
-    frames = merge(segments)
+    frames.sort(key=lambda frame: frame[0])
     for frame in frames:
         post.print_frame(*frame)
     error, level = measure.level_error_lsb({frame[0]: abs(frame[1]) for frame in frames})

@@ -3,7 +3,7 @@
 import cmath
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -192,10 +192,15 @@ def split(branches, primary_nodes):
 
 @dataclass(frozen=True)
 class Way:
-    """Source phasor of a way's bridge (open-circuit fundamental across its primary) and its loop resistances."""
+    """Source phasor of a way's bridge (open-circuit fundamental across its primary) and its loop resistances.
+
+    `states` maps a number of active ways to the factor on the source in slots with that many ways driving: the
+    shared supply feed's droop and the level-dependent delay of the drivers. The source itself is the way alone.
+    """
     source: complex
     active_ohm: float
     parked_ohm: float
+    states: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("source", "active_ohm", "parked_ohm"):
@@ -206,6 +211,15 @@ class Way:
             raise ModelError("a way's active and parked resistances must be positive")
         if self.source == 0:
             raise ModelError("a way's source is zero")
+        for count, factor in self.states.items():
+            if factor is None or not cmath.isfinite(factor) or factor == 0:
+                raise ModelError(f"the way's factor with {count} ways driving is missing, zero or not finite")
+        if abs(self.states.get(1, 1) - 1) > 1e-12:
+            raise ModelError("a way's factor alone must be 1, because its source is read alone")
+
+    def drive(self, count):
+        """Source phasor with `count` ways driving."""
+        return self.source * self.states.get(count, 1)
 
 
 class Stage:
@@ -230,7 +244,7 @@ class Stage:
         count = len(self.ways)
         mutual = balun.mutual * balun.primary.sense * balun.secondary.sense
         if sources is None:
-            sources = [way.source for way in self.ways]
+            sources = [way.drive(len(active)) for way in self.ways]
         matrix = np.zeros((count + 1, count + 1), complex)
         drive = np.zeros(count + 1, complex)
         for index, way in enumerate(self.ways):
@@ -263,11 +277,12 @@ class Stage:
         return {code: self.fundamental(code) for code in codes}
 
 
-def from_readings(readings, active_ohms, parked_ohms, balun):
+def from_readings(readings, active_ohms, parked_ohms, balun, states=None):
     """The stage whose ways reproduce the way-alone readings.
 
     Each source is the way's reading (load voltage phasor with that way alone at full duty,
-    the others parked) over the network's transfer in that state.
+    the others parked) over the network's transfer in that state. `states`, where given, holds
+    each way's factors by the number of ways driving (see Way).
     """
     readings, active_ohms, parked_ohms = list(readings), list(active_ohms), list(parked_ohms)
     if not len(readings) == len(active_ohms) == len(parked_ohms) == balun.ways:
@@ -276,10 +291,14 @@ def from_readings(readings, active_ohms, parked_ohms, balun):
         for way, value in enumerate(values):
             if value is None or not cmath.isfinite(value):
                 raise ModelError(f"way {way} has no {name}")
+    states = [{} for _ in readings] if states is None else list(states)
+    if len(states) != balun.ways:
+        raise ModelError(f"the model needs the state factors of each of {balun.ways} ways")
     ways = [Way(1.0, active, parked) for active, parked in zip(active_ohms, parked_ohms)]
     probe = Stage(ways, balun)
     sources = [reading / probe.transfer(way, {way}) for way, reading in enumerate(readings)]
-    return Stage([Way(source, way.active_ohm, way.parked_ohm) for source, way in zip(sources, ways)], balun)
+    return Stage([Way(source, way.active_ohm, way.parked_ohm, factors)
+                  for source, way, factors in zip(sources, ways, states)], balun)
 
 
 def level_error_lsb(amplitudes):

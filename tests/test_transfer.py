@@ -211,3 +211,25 @@ def test_a_broken_or_missing_package_fails(tmp_path):
     with pytest.raises(transfer.ModelError):
         transfer.read_balun(package=tmp_path / "missing.spice")
     assert transfer.read_package() == pytest.approx(0.1 + 1j * OMEGA * 0.5e-9, abs=1e-12)
+
+
+def test_state_factors_move_only_the_slots_with_that_many_ways():
+    print("equal ways, a 2% droop and 5 deg of delay with three ways driving, 1% droop with two")
+    turn = cmath.exp(-1j * math.radians(5))
+    plain = equal_stage().levels()
+    ways = [transfer.Way(1.5, 4.5, 4.5, {2: 0.99, 3: 0.98 * turn}) for _ in range(3)]
+    stage = transfer.Stage(ways, BALUN)
+    levels = stage.levels()
+    # l = 6 has one way in every slot, l = 12 two and l = 18 three
+    assert levels[6] == pytest.approx(plain[6], rel=1e-12)
+    assert levels[12] == pytest.approx(0.99 * plain[12], rel=1e-12)
+    assert levels[18] == pytest.approx(0.98 * turn * plain[18], rel=1e-12)
+    assert math.degrees(cmath.phase(levels[18] / plain[18])) == pytest.approx(-5, abs=1e-9)
+
+
+def test_state_factors_must_leave_the_way_alone_and_be_finite():
+    for states in ({1: 0.98}, {3: math.nan}, {2: 0}, {3: None}):
+        with pytest.raises(transfer.ModelError):
+            transfer.Way(1.5, 4.5, 4.5, states)
+    with pytest.raises(transfer.ModelError):
+        transfer.from_readings([0.6] * 3, [4.5] * 3, [4.5] * 3, BALUN, states=[{}, {}])

@@ -164,3 +164,98 @@ def test_the_bench_exits_non_zero_outside_a_signoff_run(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "error_db" not in capsys.readouterr().out
+
+
+def trapezoids(time, edges, rise=20e-12):
+    """Half-cycle pulses of the supply with linear edges, one starting at each of `edges`."""
+    values = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / rise, 0, 1)
+        down = np.clip((time - edge - PERIOD / 2) / rise, 0, 1)
+        values += SUPPLY * (up - down)
+    return values
+
+
+def states_run(delay_s, supply_of, codes=(15, 15), drop=None):
+    """Frames of `codes` whose bridges switch `delay_s[n]` late in slots with n ways driving, on a core supply of
+    `supply_of(n)` volts, with 20 ps edges on a 1 ps grid.
+
+    With `drop` = (ohms, amplitude, phase), every way carries that primary current in slots with three ways
+    driving, and its bridge voltage sags by the current through `ohms` there, as a loaded bridge's does.
+    """
+    time, vectors = synthetic_run(codes=list(codes))
+    fine = np.arange(time[0], time[-1], 1e-12)
+    vectors = {name: np.interp(fine, time, values) for name, values in vectors.items()}
+    time = fine
+    frame_cycles = coding.SLOTS * coding.CYCLES_PER_SLOT
+    vpa = np.full_like(time, supply_of(0))
+    edges = {(way, side): [] for way in range(coding.WAYS) for side in "pn"}
+    for index, code in enumerate(codes):
+        start = FIRST_FRAME + LATENCY + index * frame_cycles * PERIOD
+        for cycle in range(frame_cycles):
+            slot = cycle // coding.CYCLES_PER_SLOT
+            active = [way for way in range(coding.WAYS) if coding.way_on(code, way, slot)]
+            begin = start + cycle * PERIOD
+            vpa[(time >= begin) & (time < begin + PERIOD)] = supply_of(len(active))
+            for way in active:
+                edge = begin + delay_s.get(len(active), 0.0)
+                edges[way, "p"].append(edge)
+                edges[way, "n"].append(edge + PERIOD / 2)
+    for (way, side), times in edges.items():
+        vectors[f"v(out{way}_{side})"] = trapezoids(time, times)
+    for way in range(coding.WAYS):
+        vectors[f"i(l.xbalun.xt{way}.lpri)"] = np.zeros_like(time)
+    if drop is not None:
+        ohms, amplitude, phase = drop
+        current = amplitude * np.cos(OMEGA * time + phase)
+        for index, code in enumerate(codes):
+            start = FIRST_FRAME + LATENCY + index * frame_cycles * PERIOD
+            for slot in range(coding.SLOTS):
+                if sum(coding.way_on(code, way, slot) for way in range(coding.WAYS)) != 3:
+                    continue
+                begin = start + slot * coding.CYCLES_PER_SLOT * PERIOD
+                inside = (time >= begin) & (time < begin + coding.CYCLES_PER_SLOT * PERIOD)
+                for way in range(coding.WAYS):
+                    vectors[f"i(l.xbalun.xt{way}.lpri)"][inside] = current[inside]
+                    vectors[f"v(out{way}_p)"][inside] -= current[inside] * ohms
+    vectors["v(vpa)"], vectors["v(vss)"] = vpa, np.zeros_like(time)
+    return time, vectors
+
+
+def test_state_factors_take_the_droop_and_delay_of_each_state(capsys):
+    print("l = 15: 4 ps late and 2% low with three ways driving, 2 ps late and 1% low with two")
+    delay = {1: 0.0, 2: 2e-12, 3: 4e-12}
+    time, vectors = states_run(delay, lambda count: 1.2 * (1 - 0.01 * max(count - 1, 0)))
+    # the way alone switches on time, on 1.2 V: the same frames without delay, read over the last three cycles of slot 0 of the second frame, where every way drives
+    on_time, on_time_vectors = states_run({}, lambda count: 1.2)
+    slot_start = FIRST_FRAME + LATENCY + coding.SLOTS * coding.CYCLES_PER_SLOT * PERIOD
+    alone = [(model.bridge(on_time, on_time_vectors, way, slot_start + PERIOD, 3, 4.5)[0], 1.2)
+             for way in range(coding.WAYS)]
+    factors = model.state_factors(time, vectors, SUPPLY, SUPPLY, alone, [4.5] * 3)
+    for way in range(coding.WAYS):
+        assert set(factors[way]) == {2, 3}
+        for count in (2, 3):
+            assert abs(factors[way][count]) == pytest.approx(1 - 0.01 * (count - 1), rel=1e-3)
+            turn = math.degrees(cmath.phase(factors[way][count]))
+            assert turn == pytest.approx(-360 * trim.FREQUENCY * delay[count], abs=0.05)
+    assert "with 3 ways driving" in capsys.readouterr().out
+
+
+def test_state_factors_take_the_source_behind_the_loop_resistance():
+    print("three ways driving carry 80 mA at 40 deg through 4.5 ohm, which the source must not see")
+    time, vectors = states_run({}, lambda count: 1.2, drop=(4.5, 0.08, math.radians(40)))
+    on_time, on_time_vectors = states_run({}, lambda count: 1.2)
+    slot_start = FIRST_FRAME + LATENCY + coding.SLOTS * coding.CYCLES_PER_SLOT * PERIOD
+    alone = [(model.bridge(on_time, on_time_vectors, way, slot_start + PERIOD, 3, 4.5)[0], 1.2)
+             for way in range(coding.WAYS)]
+    for way, factors in enumerate(model.state_factors(time, vectors, SUPPLY, SUPPLY, alone, [4.5] * 3)):
+        assert factors[3] == pytest.approx(1.0, abs=2e-4)
+    # the same run read with the loop resistance left out turns the source with the current
+    wrong = model.state_factors(time, vectors, SUPPLY, SUPPLY, alone, [0.0] * 3)
+    assert abs(cmath.phase(wrong[0][3])) > math.radians(0.5)
+
+
+def test_state_factors_fail_without_a_settled_states_level():
+    time, vectors = states_run({}, lambda count: 1.2, codes=(15, 6))
+    with pytest.raises(MeasureError, match="l = 15 does not last"):
+        model.state_factors(time, vectors, SUPPLY, SUPPLY, [(1.0, 1.2)] * 3, [4.5] * 3)

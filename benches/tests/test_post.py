@@ -253,8 +253,9 @@ def sweep_run(amplitude_of, codes=(0, 9, 18)):
     return time, vectors
 
 
-def test_sweep_frames_read_each_frame_and_its_powers(capsys):
-    frames = post.sweep_frames(*sweep_run(lambda code: 0.1 * code), SUPPLY, SUPPLY)
+def test_settled_levels_read_each_level_and_its_powers(capsys):
+    frames = post.settled_levels(*sweep_run(lambda code: 0.1 * code, codes=(0, 0, 9, 9, 18, 18)), SUPPLY, SUPPLY,
+                                 (0, 9, 18), 8e-9, {0: 6, 9: 6, 18: 6})
     assert [frame[0] for frame in frames] == [0, 9, 18]
     code, output, pout_w, pvdd_w, pvpa_w, pin_w = frames[2]
     assert abs(output) == pytest.approx(1.8, rel=1e-3)
@@ -265,9 +266,9 @@ def test_sweep_frames_read_each_frame_and_its_powers(capsys):
     assert "pae 28.42%" in capsys.readouterr().out
 
 
-def test_sweep_frames_fail_without_the_supply_currents():
-    time, vectors = sweep_run(lambda code: 0.1 * code)
+def test_settled_levels_fail_without_the_supply_currents():
+    time, vectors = sweep_run(lambda code: 0.1 * code, codes=(0, 0, 9, 9, 18, 18))
     del vectors["i(vvpa)"]
     with pytest.raises(post.MeasureError):
-        post.sweep_frames(time, vectors, SUPPLY, SUPPLY)
+        post.settled_levels(time, vectors, SUPPLY, SUPPLY, (0, 9, 18), 8e-9, {0: 6, 9: 6, 18: 6})
 

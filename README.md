@@ -3,15 +3,19 @@
 Triad is a three-way series-combined voltage-mode class-D digital power amplifier for a 2.0 GHz transmitter on IHP SG13G2, delivered as a hard macro. A 5-bit level code l from 0 to 18 sets the output. The encoder splits l into three PWM streams by interleaved decomposition (frames of six slots of four carrier cycles, way offsets of two slots), and each way drives its own primary of an off-chip balun whose secondaries are in series into 25 ohm differential. Each way has a 3-bit amplitude trim, set by the production procedure in `model/trim.py`.
 
 ```
- rf_p/rf_n ──► squarer ──► clk_p/clk_n ──────────┬───────────┬───────────┐
- slot_clk ──► encoder ──► pwm0..2 ──► way 0      way 1       way 2   (gate + predriver)
- code[4:0]    (SystemVerilog)          │           │           │
- rst_n ─────── asynchronous park ──────┤           │           │
- trim0..2[2:0] ────────────────────────┼───────────┼───────────┤
-                                       ▼           ▼           ▼
-             output_stage: last driver stage, bridge, trim and park segments (vpa)
-                                  out0_p/n     out1_p/n     out2_p/n
-                                       └──── balun (off chip) ────┘──► 25 ohm
+ rf_p/rf_n ───────────► squarer ──► clk_p/clk_n ──┬───────────┬───────────┐
+ slot_clk ──┬─────────────────────────────────────┼───────────┼───────────┤
+            ▼                                     ▼           ▼           ▼
+ code[4:0] ──────► encoder ──► pwm0..2 ──────► way 0       way 1       way 2   (gate + predriver)
+ test_en ────────► (SystemVerilog)                │           │           │
+ test_way[1:0] ──►    │                           │           │           │
+ frame ◄──────────────┘                           │           │           │
+ rst_n ──────────────────── asynchronous park ────┤           │           │
+ trim0..2[2:0] ───────────────────────────────────┼───────────┼───────────┤
+                                                  ▼           ▼           ▼
+                 output_stage: last driver stages, bridge, trim and park segments (vpa)
+                                            out0_p/n     out1_p/n     out2_p/n
+                                                  └── package, balun (off chip) ──► 25 ohm
 ```
 
 The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, output_stage), the levels above them are SPICE in `spice/` (way, core, and the macro `triad` with the co-simulated encoder and its kit standard-cell buffers), and the encoder is `rtl/encoder.sv`. The output stage is also drawn, by the Magic script `layout/output_stage.tcl`, and every whole-circuit bench runs on its extracted netlist. The squarer, gates, predrivers and decoupling are not drawn yet and run as schematics with estimated wire loads. The encoder is placed and routed on its own by the kit's stock OpenROAD flow (`flow/`), while the whole-circuit benches run its RTL in co-simulation. The Python model of the stage is `model/transfer.py`, and `doc/datasheet.md` is the user guide.

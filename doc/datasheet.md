@@ -38,18 +38,31 @@ The sign-off corners are tt (vdd 1.2 V, vpa 1.2 V, 27 C), ss_hot (1.08 V, 1.1 V,
 
 ## Application circuit
 
-Each way's outputs drive one primary of a 1:0.55 transformer. The secondaries are in series into the load, 12.5 ohm from each side to ground. These are the values of `benches/balun.spice`, which every bench and the model use.
+Each way's outputs reach the board through the package and drive one primary of a 1:0.55 transformer. The secondaries are in series into the load, 12.5 ohm from each side to ground. These are the values of `benches/package.spice` and `benches/balun.spice`, which every bench and the model use.
+
+| part, each output pin | value |
+|---|---|
+| pad | 0.2 pF to ground on the die side |
+| bond wire | 0.5 nH with 0.1 ohm |
 
 | part, each way | value |
 |---|---|
-| series capacitor in each primary lead | 7.036 pF with 0.226 ohm (Q = 50), two per way |
+| series capacitor in each primary lead | 4.523 pF with 0.352 ohm (Q = 50), two per way |
 | primary winding | 3.0 nH with 3.77 ohm (Q = 10 at 2.0 GHz) |
 | secondary winding | 0.9075 nH with 1.140 ohm (Q = 10) |
 | coupling | k = 0.8 |
 | secondary series capacitor | 11.63 pF with 0.137 ohm (Q = 50) |
 | load | 25 ohm differential across the chain of three secondaries |
 
-The capacitors cancel 60% of each winding's reactance. Each series capacitor has 100 kohm across it, which gives the loops a DC path and changes its Q by less than 1%. With this network a parked way's primary carries about half of its peak current when the way un-parks, which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
+The two primary capacitors of a way cancel the reactance of both bond wires and 60% of the primary winding's, so the bridge sees the same loop as it would with no package. The secondary capacitor cancels 60% of the secondary winding's reactance. Each series capacitor has 100 kohm across it, which gives the loops a DC path and changes its Q by less than 1%.
+
+To retune for your own package, keep that rule. With a bond wire of L_pin on each output pin and a primary of L_1, each of the two primary capacitors is
+
+C_lead = 2 / (omega^2 (0.6 L_1 + 2 L_pin)), with omega = 2 pi 2.0 GHz,
+
+which gives 4.523 pF for 0.5 nH pins and 7.036 pF for none. `benches/balun_design.py` computes the network's figures for a candidate (its constants PIN_HENRY and PIN_OHM hold the package). The pad capacitance is not tuned out. It is charged by the bridge at every edge, and the full-scale figures below include it.
+
+With this network a parked way's primary carries about half of its peak current when the way un-parks, which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
 
 ## Level code
 
@@ -143,7 +156,14 @@ The range is -2.7% to +1.7% around code 4, and the largest step is 1.06% (code 1
 
 ### Production procedure
 
-The tester sets test_en, reads each way's fundamental at full duty with the other two parked (test_way 0, 1 and 2 in turn, trim code 4), predicts each code's fundamental from the trim table, and sets each way to the code nearest the mean of the three readings. It then reads again each way whose code moved. A parked way's trim segments are off, so a way that kept its code reads nearly as before (within 0.013% in the one sample where this was compared). The procedure is `choose_codes` in `model/trim.py`, and the trim bench runs it on transistors.
+The tester sets test_en, reads each way's fundamental at full duty with the other two parked (test_way 0, 1 and 2 in turn, trim code 4), predicts each code's fundamental from the trim table, and sets each way to the code nearest the mean of the three readings. It then reads again each way whose code moved and keeps the first reading of the others. The procedure is `trim_part` in `model/trim.py`, and the trim bench runs it on transistors.
+
+A part is rejected when
+
+- any reading, first or second, lies more than 10% from the expected way-alone fundamental (a dead, shorted or wrongly fed way), or
+- the spread that the table predicts for the chosen codes, or the spread of the readings after trim, is over 2% (largest over smallest, less one).
+
+The expected way-alone fundamental is the trim table's reading at code 4 (its column fundamental_v, measured at tt with vpa at 1.2 V). If you test at another supply or temperature, scale it to your conditions before you apply the window. A part whose readings are 1.00, 1.00 and 0.95 is rejected: the nearest codes (2, 2 and 7) would leave 2.16%. A reading that is missing or garbled stops the procedure with an error, which is not a pass.
 
 Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.07 to 0.61% before trim and 0.07 to 0.51% after it. The specification allows 2% after trim. Two samples moved way 0 to code 5 (0.61% to 0.30% and 0.55% to 0.20%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own readings and resistances, was 0.048 to 0.049 LSB against the 0.5 LSB allowed.
 
