@@ -1,9 +1,9 @@
 * Triad macro: encoder, encoder buffers and core
 
-* Encoder's routed arrival at its output buffers' inputs after the slot_clk falling edge at its pin, by Liberty corner
-* The slow Liberty (1.08 V) serves vdd 1.08 V, the fast one (1.32 V) vdd 1.32 V and the typical one the rest. They
-* are the latest arrival over pwm[*] at the slow and typical Liberty and the earliest at the fast one, without derate
-* (make flow, build/flow/encoder_*.rpt).
+* Encoder's routed arrival at its output buffers' inputs after the slot_clk falling edge at its pin
+* ss_hot and ss_cold (vdd 1.08 V) take it from the slow Liberty (1.08 V, 125 C), ff_cold (1.32 V) from the fast one
+* (1.32 V, -40 C) and tt from the typical one. Each is the latest pwm arrival at the slow and typical Liberty and the
+* earliest at the fast one, without derate (make flow), and the flow bench fails when the routed encoder drifts from them.
 .param encoder_arrival_slow=0.371n encoder_arrival_typ=0.236n encoder_arrival_fast=0.151n
 .param encoder_arrival={vdd < 1.14 ? encoder_arrival_slow : vdd > 1.26 ? encoder_arrival_fast : encoder_arrival_typ}
 
