@@ -130,7 +130,8 @@ def arrivals(path):
     """Arrival at each output buffer's input after the slot_clk falling edge, by (port, edge), in ns."""
     found = {}
     for port, edge, value in re.findall(r"^arrival (\S+) (rise|fall) ns (\S+)\s*$", read_text(path), re.MULTILINE):
-        found[(port, edge)] = number(path, value)
+        if value != "none":
+            found[(port, edge)] = number(path, value)
     missing = [port for port in PWM for edge in ("rise", "fall") if (port, edge) not in found]
     if missing:
         raise FlowError(f"{path}: no arrival at the buffer of {', '.join(sorted(set(missing)))}")

@@ -55,6 +55,10 @@ foreach port {pwm[0] pwm[1] pwm[2] frame} {
     foreach edge {rise fall} {
         set ends [find_timing_paths -${edge}_through $buffer_input -path_delay max]
         set arrival none
+        if {[llength $ends] == 0} {
+            lappend arrivals "arrival $port $edge ns none"
+            continue
+        }
         foreach point [get_property [lindex $ends 0] points] {
             if {[get_full_name [get_property $point pin]] eq [get_full_name $buffer_input]} {
                 set arrival [format "%.4f" [expr {[get_property $point arrival] - $fall_edge}]]

@@ -65,15 +65,16 @@ def test_other_groups_leave_the_clock_group_alone_in_either_order(tmp_path):
     assert figures(folder, TRIAD)["setup_slack_ns"] == pytest.approx(0.0365)
 
 
-def test_an_unconstrained_clock_fails(tmp_path):
-    # Without create_clock the report holds only the groups that need no clock, and every flop is unconstrained
+def test_a_clock_on_no_port_fails(tmp_path):
+    # flow/report.tcl on the routed encoder with slot_clk made a virtual clock: every flop is unconstrained
+    with pytest.raises(FlowError, match="27 unconstrained endpoints"):
+        figures(flow_folder(tmp_path, slow="encoder_flow_unconstrained.rpt"), TRIAD)
+
+
+def test_a_report_without_the_clock_group_fails(tmp_path):
     folder = flow_folder(tmp_path)
-    report = folder / "encoder_slow.rpt"
-    edit(report, "group slot_clk setup 0.0365 hold 0.2319\n", "")
+    edit(folder / "encoder_slow.rpt", "group slot_clk setup 0.0365 hold 0.2319\n", "")
     with pytest.raises(FlowError, match="no slack for the slot_clk group"):
-        figures(folder, TRIAD)
-    edit(report, "unconstrained endpoints 0", "unconstrained endpoints 26")
-    with pytest.raises(FlowError, match="26 unconstrained endpoints"):
         figures(folder, TRIAD)
 
 
@@ -85,13 +86,22 @@ def test_unconstrained_endpoints_fail_even_with_a_slack(tmp_path):
 
 
 def test_a_slack_of_a_period_or_more_fails(tmp_path):
-    folder = flow_folder(tmp_path)
+    with pytest.raises(FlowError, match="setup slack of 2.412 ns is not below the 2.0 ns period"):
+        figures(flow_folder(tmp_path, slow="encoder_flow_slack_period.rpt"), TRIAD)
+    folder = flow_folder(tmp_path / "exact")
     report = folder / "encoder_slow.rpt"
     edit(report, "group slot_clk setup 0.0365", "group slot_clk setup 2.0000")
     with pytest.raises(FlowError, match="setup slack of 2.0 ns is not below the 2.0 ns period"):
         figures(folder, TRIAD)
     edit(report, "group slot_clk setup 2.0000", "group slot_clk setup inf")
     with pytest.raises(FlowError, match="setup slack of inf"):
+        figures(folder, TRIAD)
+
+
+def test_an_infinite_hold_fails(tmp_path):
+    folder = flow_folder(tmp_path)
+    edit(folder / "encoder_fast.rpt", "hold 0.0692", "hold 1e+30")
+    with pytest.raises(FlowError, match="hold slack of 1e\\+30"):
         figures(folder, TRIAD)
 
 
