@@ -33,12 +33,12 @@ xdut rf_p rf_n slot_clk rst_n code0 code1 code2 code3 code4 test_en test_way0 te
 cframe frame vss 20f
 
 * package of each output pin
-xpkg0_p out0_p pin0_p package
-xpkg0_n out0_n pin0_n package
-xpkg1_p out1_p pin1_p package
-xpkg1_n out1_n pin1_n package
-xpkg2_p out2_p pin2_p package
-xpkg2_n out2_n pin2_n package
+xpkg0_p out0_p pin0_p vss package
+xpkg0_n out0_n pin0_n vss package
+xpkg1_p out1_p pin1_p vss package
+xpkg1_n out1_n pin1_n vss package
+xpkg2_p out2_p pin2_p vss package
+xpkg2_n out2_n pin2_n vss package
 
 * balun and 25 ohm differential load
 xbalun pin0_p pin0_n pin1_p pin1_n pin2_p pin2_n lp ln balun

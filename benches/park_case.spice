@@ -16,12 +16,12 @@ xdut rf_p rf_n slot_clk rst_n 0 code1 0 0 code4 0 0 0
 + frame out0_p out0_n out1_p out1_n out2_p out2_n vdd vpa vss triad
 rtrim trim_high vdd 1k
 cframe frame vss 20f
-xpkg0_p out0_p pin0_p package
-xpkg0_n out0_n pin0_n package
-xpkg1_p out1_p pin1_p package
-xpkg1_n out1_n pin1_n package
-xpkg2_p out2_p pin2_p package
-xpkg2_n out2_n pin2_n package
+xpkg0_p out0_p pin0_p vss package
+xpkg0_n out0_n pin0_n vss package
+xpkg1_p out1_p pin1_p vss package
+xpkg1_n out1_n pin1_n vss package
+xpkg2_p out2_p pin2_p vss package
+xpkg2_n out2_n pin2_n vss package
 xbalun pin0_p pin0_n pin1_p pin1_n pin2_p pin2_n lp ln balun
 rload_p lp 0 12.5
 rload_n ln 0 12.5

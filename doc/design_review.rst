@@ -262,3 +262,83 @@ them.
        already simulates. CI took 2,299 s.
      - CI wall and CPU time in the README.
 
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (every binding row met in the CI run of commit 497e7b5)
+was read as a tape-out review reads it, from that run's waveforms, reports and
+netlists, and the architecture was revised. The findings R24 to R39 follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R28
+     - The harness connected the outputs straight to the balun. With 0.5 nH
+       per pin and the capacitors unchanged, full scale at ss_hot fell by
+       0.79 dB to 15.84 dBm.
+     - Serious
+     - benches/package.spice puts 0.2 pF of pad, 0.1 ohm and 0.5 nH of bond
+       wire on every output pin in every whole-circuit bench, and the model
+       adds the bond wires to each primary loop. Each primary's two series
+       capacitors now cancel both bond wires as well as 60% of the winding
+       (4.523 pF each), and the datasheet gives that rule for a user's own
+       package. 5.276 pF and 4.0 pF each read lower at ss_hot (fullscale
+       bench, build/work/c5276_ss_hot and c4000_ss_hot). Most of the loss
+       that remains is the pad capacitance at the slow corner: without it
+       the package cost 0.10 dB at ss_hot, with it 0.43 dB
+       (build/work/nopad_ss_hot, nopkg_ss_hot and pkg_full_ss_hot).
+     - Row pout_full_scale at ss_hot, and tests/test_transfer.py.
+   * - R33
+     - The production trim accepted every part: readings 1.00, 1.00 and
+       0.95 gave codes 2, 2 and 7 and 2.16% predicted spread, and a way at
+       1e-4 got code 7 without an error.
+     - Serious
+     - ``trim_part`` in model/trim.py keeps each way nearest the mean, reads
+       again the ways whose code moved, and rejects a part with a reading
+       more than 10% from the trim table's way-alone fundamental or a
+       predicted or measured spread over 2%. A missing or garbled reading
+       stops it with an error. The datasheet states the rule.
+     - tests/test_trim.py (both readings of the failing case, a dead way,
+       a misread on a moved way, unequal ways in both orders, a missing
+       reading), and row trim_spread_after.
+   * - R34
+     - With step_errors returning nothing, or the trim read 3 ns after a
+       test_way change, every unit test passed, and a missing trim table
+       printed a note and skipped its comparison.
+     - Serious
+     - Known-answer tests of step_errors: bits 0 and 1 swapped, bits 0 and 2
+       swapped, bit 1 or bit 2 doubled, either way's range 40% high or low,
+       and a committed table 0.2% off at three codes. A ringing trim pass
+       reads within 0.05% on the bench's schedule and about 0.4% off when
+       read 3 ns after each change. The trim-table bench writes its new
+       table and then fails when the committed one is missing.
+     - benches/tests/test_trim_bench.py, row trim_steps.
+   * - R35
+     - The model read 0.1 to 0.3 dB high at every level and turned its phase
+       2.7 to 5.1 degrees from l = 6 to 18 against 6.5 to 18.5 on the
+       transistors, because it left out the shared supply feed and the
+       level-dependent delay.
+     - Serious
+     - The model bench's levels run starts with l = 15, whose slots hold two
+       and three ways. From them each way gets a factor for two and for
+       three ways driving: the core supply (vpa against vss) over its supply
+       alone, and the phase of its source (bridge voltage plus primary
+       current through its loop resistance) against its phase alone. The
+       compared levels are not the ones the factors come from. The phase
+       error at l = 6, 12 and 18 is printed and held to 5 degrees.
+     - Rows model_agreement and model_phase at every corner.
+   * - R36
+     - The sweep read each code in its first frame, 1.8%, 0.9% and 0.1% below
+       the settled readings at l = 6, 12 and 18.
+     - Minor
+     - Each code is held for two frames and read over six slots from 8 ns
+       after its first frame at the outputs (l = 18 over one slot), as the
+       model bench reads its levels.
+     - Row level_sweep_typical.

@@ -104,23 +104,25 @@ def walk(start, stop, branches, omega):
 def read_package(path=PACKAGE, frequency=FREQUENCY):
     """Series impedance of one output pin's package from its die port to its board port.
 
-    The pad capacitance to ground sits across a bridge, which drives it as a voltage source, so it is left out.
+    The pad capacitance to the die's ground sits across a bridge, which drives it as a voltage source, so it is
+    left out.
     """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"cannot read the package {path}: {error}") from error
     ports, lines = subckt(text, "package")
-    if len(ports) != 2:
-        raise ModelError("package needs the ports pin board")
+    if len(ports) != 3:
+        raise ModelError("package needs the ports pin board die")
+    pin, board, die = ports
     branches = []
     for parts in lines:
         kind = parts[0][0].lower()
         if kind not in "rcl" or len(parts) < 4:
             raise ModelError(f"package holds an element the model does not take: {' '.join(parts)}")
-        if "0" not in parts[1:3]:
+        if die not in parts[1:3]:
             branches.append((parts[0].lower(), kind, parts[1], parts[2], spice_number(parts[3])))
-    return walk(ports[0], ports[1], branches, 2 * math.pi * frequency).impedance
+    return walk(pin, board, branches, 2 * math.pi * frequency).impedance
 
 
 def read_balun(path=BALUN, frequency=FREQUENCY, load_ohm=LOAD_OHM, package=PACKAGE):

@@ -42,7 +42,7 @@ Each way's outputs reach the board through the package and drive one primary of 
 
 | part, each output pin | value |
 |---|---|
-| pad | 0.2 pF to ground on the die side |
+| pad | 0.2 pF to the die's ground (vss) |
 | bond wire | 0.5 nH with 0.1 ohm |
 
 | part, each way | value |
