@@ -122,6 +122,52 @@ def device_peak(waves, devices):
     return best
 
 
+# Terminal pairs of a MOS device, as indices into (drain, gate, source, bulk)
+TERMINAL_PAIRS = {"vds": (0, 2), "vgs": (1, 2), "vgd": (1, 0), "vbs": (3, 2), "vbd": (3, 0), "vbg": (3, 1)}
+
+
+def terminal_peak(waves, nets):
+    """Largest voltage across any pair of terminals of one device, its nets given as (drain, gate, source, bulk).
+
+    Returns the peak in volts and the pair that sets it.
+    """
+    best = (-1.0, None)
+    for pair, (first, second) in TERMINAL_PAIRS.items():
+        try:
+            values = waves[nets[first]] - waves[nets[second]]
+        except KeyError as error:
+            raise MeasureError(f"no waveform for net {error}") from error
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"non-finite {pair}")
+        peak = float(np.max(np.abs(values)))
+        if peak > best[0]:
+            best = (peak, pair)
+    return best
+
+
+def device_stress(waves, devices, limit):
+    """Each group's devices over `limit` volts across any pair of terminals, and its worst device.
+
+    `devices` lists (group, name, drain, gate, source, bulk). Returns a dict by group, in the order in which the
+    groups first appear, of (count over the limit, device count, peak, name, pair).
+    """
+    if not devices:
+        raise MeasureError("no devices to check")
+    groups = {}
+    for group, name, *nets in devices:
+        if len(nets) != 4:
+            raise MeasureError(f"{name} does not have four terminals")
+        try:
+            peak, pair = terminal_peak(waves, nets)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        over, total, worst, worst_name, worst_pair = groups.get(group, (0, 0, -1.0, None, None))
+        if peak > worst:
+            worst, worst_name, worst_pair = peak, name, pair
+        groups[group] = (over + (peak > limit), total + 1, worst, worst_name, worst_pair)
+    return groups
+
+
 def level_error_lsb(amplitudes):
     """Peak deviation from the endpoint line, in LSB of that line.
 

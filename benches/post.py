@@ -170,20 +170,119 @@ def wiring_ohms(text, name, temp=27.0):
     return ohms * (1 + slope * (temp - 27.0))
 
 
-def driver_devices(netlist, devices, subckt="output_stage"):
-    """Last driver stage: devices that drive a gate of `devices`, with the devices stacked under them."""
-    ports, lines = subckt_lines(netlist, subckt)
-    names = {device[0] for device in devices}
-    gates = {device[2] for device in devices}
-    mos = [(parts[0], *parts[1:4]) for parts in lines
-           if parts[0][0].lower() == "x" and len(parts) > 5 and parts[5] in ("sg13_lv_nmos", "sg13_lv_pmos")]
-    first = [device for device in mos if device[0] not in names and {device[1], device[3]} & gates]
-    inner = {net for device in first for net in (device[1], device[3])} - gates - set(ports)
-    chosen = {device[0] for device in first} | {device[0] for device in mos if {device[1], device[3]} & inner}
-    drivers = [device for device in mos if device[0] in chosen]
-    if not drivers:
-        raise MeasureError(f"no devices drive the output devices' gates in {subckt}")
-    return drivers
+# Device groups of the macro by the cell that holds the device; the output stage's devices with a drain or source
+# on an output are the output devices and the rest its last driver stages
+CELL_GROUPS = {"predriver": "predriver", "gate": "gate", "squarer": "squarer", "core": "decoupling",
+               "sg13g2_buf_2": "buffer", "sg13g2_buf_4": "buffer"}
+GROUP_NAMES = {"output": "output devices", "driver": "last driver stages", "predriver": "predrivers",
+               "gate": "gates", "squarer": "squarer", "decoupling": "decoupling", "buffer": "encoder buffers"}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = ("rsil", "rhigh", "rppd", "cap_cmim")
+DEVICE_LIMIT_V = 1.4
+SPICE_LEVELS = ("triad", "core", "way")
+
+
+def subckt_table(text):
+    """Every subcircuit of a netlist, by lower-case name: (ports, element lines split into words)."""
+    text = re.sub(r"\n\+", " ", text)
+    table = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I):
+        lines = [line.split() for line in match.group(3).splitlines()
+                 if line.strip() and not line.lstrip().startswith("*")]
+        name = match.group(1).lower()
+        if name in table:
+            raise MeasureError(f"subcircuit {name} is defined twice")
+        table[name] = ([port.lower() for port in match.group(2).split()], lines)
+    return table
+
+
+def instance_parts(parts):
+    """Nodes and cell of an X instance: the words before the first parameter, the last of them naming the cell."""
+    words = parts[1:]
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if end < 2:
+        raise MeasureError(f"unparsed instance: {' '.join(parts)}")
+    return [node.lower() for node in words[:end - 1]], words[end - 1].lower()
+
+
+def flatten(table, cell, prefix, nets, group, devices):
+    ports, lines = table[cell]
+    local = dict(zip(ports, nets))
+
+    def probe(node):
+        if node == "0":
+            return "0"
+        return local.get(node, prefix + node)
+
+    for parts in lines:
+        if parts[0][0].lower() != "x":
+            continue
+        nodes, model = instance_parts(parts)
+        name = prefix + parts[0].lower()
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise MeasureError(f"{name} does not have four terminals")
+            terminals = [probe(node) for node in nodes]
+            if cell == "output_stage":
+                kind = "output" if {nodes[0], nodes[2]} & {port for port in ports if port.startswith("out")} else "driver"
+            else:
+                kind = group
+            if kind is None:
+                raise MeasureError(f"{name} is in {cell}, which belongs to no device group")
+            devices.append((kind, name, *terminals))
+        elif model in table:
+            if len(nodes) != len(table[model][0]):
+                raise MeasureError(f"{name} connects {len(nodes)} nets to the {len(table[model][0])} ports of {model}")
+            flatten(table, model, name + ".", [probe(node) for node in nodes], CELL_GROUPS.get(model), devices)
+        elif model not in PASSIVE_MODELS:
+            raise MeasureError(f"{name} is an instance of {model}, which no netlist defines")
+
+
+def macro_devices(netlist, levels=None, harness=None, instance="xdut"):
+    """Every MOS device of the macro as (group, name, drain, gate, source, bulk), each net as the bench saves it.
+
+    The leaf cells come from `netlist` (the cells.spice that signoff writes into the run folder) and the levels
+    above them from spice/; the macro's instance `instance` in the bench harness names the nets at its ports.
+    """
+    root = os.path.join(os.path.dirname(CORE), "..")
+    if levels is None:
+        levels = [os.path.join(root, "spice", f"{level}.spice") for level in SPICE_LEVELS]
+    try:
+        texts = [open(path).read() for path in [netlist, *levels]]
+        bench = open(harness or os.path.join(root, "benches", "harness.spice")).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read a netlist: {error}") from error
+    table = {}
+    for text in texts:
+        for name, cell in subckt_table(text).items():
+            if name in table:
+                raise MeasureError(f"subcircuit {name} is defined twice")
+            table[name] = cell
+    outside = re.sub(r"^\.subckt.*?^\.ends", "", re.sub(r"\n\+", " ", bench), flags=re.M | re.S | re.I)
+    top = [line.split() for line in outside.splitlines() if line.split()[:1] == [instance]]
+    if len(top) != 1:
+        raise MeasureError(f"the harness holds no single instance {instance}")
+    nodes, cell = instance_parts(top[0])
+    if cell not in table or len(nodes) != len(table[cell][0]):
+        raise MeasureError(f"instance {instance} does not match a subcircuit {cell}")
+    devices = []
+    flatten(table, cell, instance + ".", nodes, None, devices)
+    if not devices:
+        raise MeasureError(f"no MOS devices under {instance}")
+    return devices
+
+
+def save_lines(devices, width=100):
+    """.save lines for every net of `devices`."""
+    nets = sorted({net for _, _, *terminals in devices for net in terminals} - {"0"})
+    lines, line = [], ".save"
+    for net in nets:
+        word = f" v({net})"
+        if len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += word
+    return lines + [line]
 
 
 def unpark_edges(time, gate, threshold, period=PERIOD):
@@ -226,14 +325,13 @@ def stress(args):
     time, waves = read_raw("stress.raw")
     vdd, vpa = supply("vdd"), supply("vpa")
     ports, devices = output_devices(args.netlist)
-    drivers = driver_devices(args.netlist, devices)
     probes = stage_probes(ports, core_text())
     print(f"judging {len(devices)} output devices")
 
     def probe(net):
         return vector(waves, f"v({probes.get(net, 'xdut.xcore.xout.' + net)})")
 
-    nets = {net: probe(net) for _, drain, gate, source in devices + drivers for net in (drain, gate, source)}
+    nets = {net: probe(net) for _, drain, gate, source in devices for net in (drain, gate, source)}
 
     # Sort every stretch of the run by what the outputs do there
     classes = {"l18": [], "l14": [], "unpark": []}
@@ -291,10 +389,29 @@ def stress(args):
     print(f"excursion_above_vpa_v = {above:.4f}")
     print(f"worst above vpa: {high_name} at {high_time * 1e9:.3f} ns")
 
-    # Last driver stage, on the record only
-    peak, device, term = measure.device_peak(nets, drivers)
-    print(f"vpeak_driver_v = {peak:.4f}")
-    print(f"worst driver: {term} of {device}")
+    # Every device of the macro over the whole run
+    macro = macro_devices(args.netlist)
+    print(f"judging {len(macro)} devices of the macro across every pair of terminals")
+    terminals = {net: np.zeros_like(time) if net == "0" else vector(waves, f"v({net})")
+                 for _, _, *names in macro for net in names}
+    groups = measure.device_stress(terminals, macro, DEVICE_LIMIT_V)
+    missing = set(GROUP_NAMES) - set(groups)
+    if missing:
+        raise MeasureError(f"no devices in group {', '.join(sorted(missing))}")
+    terminal_of = {name: names for _, name, *names in macro}
+    for key, title in GROUP_NAMES.items():
+        over, total, peak, name, pair = groups[key]
+        drain, gate, source, bulk = terminal_of[name]
+        print(f"{title}: {over} of {total} over {DEVICE_LIMIT_V} V, worst {peak:.4f} V, {pair} of {name} "
+              f"(d {drain}, g {gate}, s {source}, b {bulk})")
+        print(f"devices_over_{key} = {over}")
+        print(f"vpeak_{key}_v = {peak:.4f}")
+    print(f"devices_over = {sum(group[0] for group in groups.values())}")
+    print(f"vpeak_devices_v = {max(group[2] for group in groups.values()):.4f}")
+
+
+def saves(args):
+    print("\n".join(save_lines(macro_devices(args.netlist))))
 
 
 def function(args):
@@ -371,6 +488,8 @@ def main(argv=None):
     command.add_argument("--cycles", type=int, default=24)
     command = commands.add_parser("stress")
     command.add_argument("--netlist", default="cells.spice")
+    command = commands.add_parser("saves", help="print the .save lines of every device net of the macro")
+    command.add_argument("--netlist", default="cells.spice")
     command = commands.add_parser("function")
     command.add_argument("--frames", type=int, default=3)
     command = commands.add_parser("park")
@@ -379,7 +498,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-        {"fullscale": fullscale, "stress": stress, "function": function, "park": park}[args.bench](args)
+        {"fullscale": fullscale, "stress": stress, "function": function, "park": park, "saves": saves}[args.bench](args)
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

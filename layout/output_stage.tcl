@@ -7,8 +7,8 @@ file mkdir $out_dir
 # Every way is drawn as two halves in columns ordered 0 1 2 2 1 0. The P side lies above the centre line
 # and the N side is its mirror image below it.
 set rows {
-    C2 nmos {{bn 17 17 4} {pk 17 17 4} {tn1 5 5 3.5} {tn0 3 2 3.5}}
-    C1 nmos {{bn 18 18 4} {pk 18 18 4} {tn2 10 10 3.5}}
+    C2 nmos {{bn 17 17 4} {tn1 5 5 3.5} {tn0 3 2 3.5}}
+    C1 nmos {{bn 18 18 4} {pk 3 2 4} {tn2 10 10 3.5}}
     E  mixed {{dp 48 48 5} {dn 19 19 4}}
     A2 pmos {{bp 45 45 5} {tp1 11 11 5} {tp0 6 5 5}}
     A1 pmos {{bp 44 44 5} {tp2 22 22 5}}
@@ -20,13 +20,18 @@ set nand_p_nf {5 10 19}; set nand_p_w {5 5 5}
 set nand_n_nf {4 8 16};  set nand_n_w {3.75 3.75 3.75}
 set nor_p_nf  {4 8 16};  set nor_p_w  {3.75 3.75 3.75}
 set nor_n_nf  {1 1 2};   set nor_n_w  {2.5 5 5}
+set hold_n_nf {1 2 4};   set hold_n_w {5 5 5}
+set eb_p_nf   {1 2 4};   set eb_p_w   {4 4 4}
+set eb_n_nf   {1 1 2};   set eb_n_w   {2 4 4}
+set ea_p_nf   {2 3 6};   set ea_p_w   {3 4 4}
+set ea_n_nf   {1 2 3};   set ea_n_w   {3 3 4}
 
 # Floorplan (um)
 set fp 0.51
 set col_w 40.0
-set lane_w 8.0
+set lane_w 12.0
 set edge_w 14.0
-set slot_pitch 0.7
+set slot_pitch 0.62
 set track_w 0.5
 set g_track_w 1.0
 set band_lo 0.82
@@ -42,6 +47,7 @@ set u_min_w 4.0
 set tm1_space 1.64
 set tm2_space 5.0
 set logic_gap 1.7
+set logic_pitch 1.5
 set rail_x {vpa 1.0 vdd 4.0 vss 8.5}
 set rail_w 2.0
 set edge_tm2 {vss 0.5 vpa 7.4}
@@ -136,7 +142,9 @@ proc cx {c x} { return [expr {[col_left $c] + $x}] }
 proc way_of {c} { return [expr {min($c, 5 - $c)}] }
 proc vert_x {c net} { global tm2_x tm2_w; return [cx $c [expr {[dict get $tm2_x $net] + $tm2_w / 2.0}]] }
 # Give each net of way w a riser slot in the lane left of its left and of its right column
-set slots {g d gk gsp0 gsp1 gsp2 gsn0 gsn1 gsn2}
+# A vss shield riser (s0 to s7) stands beside every riser of a held gate
+set slots {g d s0 gk s1 gsp0 s2 gsp1 s3 gsp2 s4 gsn0 s5 gsn1 s6 gsn2 s7}
+set shield_slots {s0 s1 s2 s3 s4 s5 s6 s7}
 proc slot_x {w side net} {
     global slots slot_pitch
     set k [lsearch $slots $net]
@@ -180,26 +188,33 @@ foreach b $bus_order {
 set mid_top [expr {$mid_half + 1.0}]
 
 # List the gate logic of one slice: name, type, fingers, finger width, drain, gate, source, well
+# Each trim unit is placed with its P and N devices side by side, so that its local nets stay short and share
+# tracks. The order P0 park N0 N1 P1 P2 N2 needs four wells.
 proc logic_devices {} {
-    global nand_p_nf nand_p_w nand_n_nf nand_n_w nor_p_nf nor_p_w nor_n_nf nor_n_w
-    set devs {{kbp pmos 2 4 kb k vdd vdd}}
-    foreach b {0 1 2} { lappend devs [list ep$b pmos 1 2 eb$b e$b vdd vdd] }
-    lappend devs {kdp pmos 10 4 gk kb vpa vpa}
+    global nand_p_nf nand_p_w nand_n_nf nand_n_w nor_p_nf nor_p_w nor_n_nf nor_n_w hold_n_nf hold_n_w
+    global eb_p_nf eb_p_w eb_n_nf eb_n_w ea_p_nf ea_p_w ea_n_nf ea_n_w
     foreach b {0 1 2} {
         set np [lindex $nand_p_nf $b]; set wp [lindex $nand_p_w $b]
         set rp [lindex $nor_p_nf $b]; set wr [lindex $nor_p_w $b]
-        lappend devs [list nap$b pmos $np $wp gsp$b d vpa vpa] [list nbp$b pmos $np $wp gsp$b e$b vpa vpa]
-        lappend devs [list rap$b pmos $rp $wr gsn$b d sp$b vpa] [list rbp$b pmos $rp $wr sp$b eb$b vpa vpa]
-    }
-    lappend devs {kbn nmos 1 3 kb k vss vss} {kdn nmos 4 4 gk kb vss vss}
-    foreach b {0 1 2} { lappend devs [list en$b nmos 1 1 eb$b e$b vss vss] }
-    foreach b {0 1 2} {
+        set pside($b) [list \
+            [list ep$b pmos [lindex $eb_p_nf $b] [lindex $eb_p_w $b] eb$b e$b vpa vpa] \
+            [list eap$b pmos [lindex $ea_p_nf $b] [lindex $ea_p_w $b] ea$b eb$b vpa vpa] \
+            [list ncp$b pmos 1 1 sn$b ea$b vpa vpa] \
+            [list nap$b pmos $np $wp gsp$b d vpa vpa] [list nbp$b pmos $np $wp gsp$b ea$b vpa vpa] \
+            [list rap$b pmos $rp $wr gsn$b d sp$b vpa] [list rbp$b pmos $rp $wr sp$b eb$b vpa vpa]]
         set nn [lindex $nand_n_nf $b]; set wn [lindex $nand_n_w $b]
         set rn [lindex $nor_n_nf $b]; set wr [lindex $nor_n_w $b]
-        lappend devs [list nan$b nmos $nn $wn gsp$b d sn$b vss] [list nbn$b nmos $nn $wn sn$b e$b vss vss]
-        lappend devs [list ran$b nmos $rn $wr gsn$b d vss vss] [list rbn$b nmos $rn $wr gsn$b eb$b vss vss]
+        set hn [lindex $hold_n_nf $b]; set wh [lindex $hold_n_w $b]
+        set nside($b) [list \
+            [list en$b nmos [lindex $eb_n_nf $b] [lindex $eb_n_w $b] eb$b e$b vss vss] \
+            [list ean$b nmos [lindex $ea_n_nf $b] [lindex $ea_n_w $b] ea$b eb$b vss vss] \
+            [list rcn$b nmos 1 1 sp$b eb$b vss vss] \
+            [list nan$b nmos $nn $wn gsp$b d sn$b vss] [list nbn$b nmos $nn $wn sn$b ea$b vss vss] \
+            [list ran$b nmos $rn $wr gsn$b d vss vss] [list rbn$b nmos $hn $wh gsn$b eb$b vss vss]]
     }
-    return $devs
+    set park_p {{kbp pmos 1 4 kb k vpa vpa} {kdp pmos 1 4 gk kb vpa vpa}}
+    set park_n {{kbn nmos 1 2 kb k vss vss} {kdn nmos 2 4 gk kb vss vss}}
+    return [concat $pside(0) $park_p $park_n $nside(0) $nside(1) $pside(1) $pside(2) $nside(2)]
 }
 
 # Move x past any riser lane that [x, x + len] would overlap
@@ -215,7 +230,7 @@ proc clear_lanes {x len} {
 # Draw one slice of gate logic with its bottom edge at yb; return the band's top
 # Each terminal gets its own Metal4 connector to a Metal5 track of its net.
 proc logic_slice {w s yb} {
-    global fp logic_gap lane_w
+    global fp logic_gap lane_w logic_pitch
     upvar #0 ltrack ltrack
     set devs [logic_devices]
     set wmax [tcl::mathfunc::max {*}[lmap d $devs {lindex $d 3}]]
@@ -264,7 +279,7 @@ proc logic_slice {w s yb} {
         set x [expr {$xr + $logic_gap}]
     }
     lappend groups [list $group $gx0 [expr {$x - $logic_gap + 0.6}]]
-    if {$x > [lane_left 6]} { error "gate logic of way $w runs into the right-hand lane" }
+    if {$x > [lane_left 6]} { error "gate logic of way $w runs into the right-hand lane at $x, [lane_left 6]" }
 
     # draw wells and taps, each tap with a connector to its supply
     foreach g $groups {
@@ -285,11 +300,13 @@ proc logic_slice {w s yb} {
     foreach net {d gk gsp0 gsp1 gsp2 gsn0 gsn1 gsn2} {
         lappend span($net) [slot_x $w left $net] [slot_x $w right $net]
     }
-    foreach net {vpa vdd vss} {
+    foreach net {vpa vss} {
         lappend span($net) [rail_mid $net left] [rail_mid $net right]
     }
 
-    # pack the nets onto Metal5 tracks, left edge first
+    # pack the nets onto Metal5 tracks, left edge first, with a vss shield below and above every row
+    # Every gate net of the slice stays at vpa or vss for a whole park or trim setting, so the shields keep the
+    # switching d and the enabled units' gates from coupling into the held ones.
     set order {}
     foreach net [array names span] {
         lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
@@ -300,10 +317,18 @@ proc logic_slice {w s yb} {
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} { incr t }
         if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-        set ty [expr {$yb + 0.3 + $t * 0.8}]
+        set ty [expr {$yb + 1.05 + $t * $logic_pitch}]
         rect m5 {$lo - 0.25} {$ty - 0.25} {$hi + 0.25} {$ty + 0.25}
         set ltrack($w$s,$net) $ty
         set lspan($net) [list $lo $hi]
+    }
+    lassign [rail_span vss left] s0 s1
+    lassign [rail_span vss right] s2 s3
+    for {set t 0} {$t <= [llength $ends]} {incr t} {
+        set ty [expr {$yb + 0.3 + $t * $logic_pitch}]
+        rect m5 $s0 {$ty - 0.2} $s3 {$ty + 0.2}
+        via via4 $s0 {$ty - 0.15} $s1 {$ty + 0.15} none
+        via via4 $s2 {$ty - 0.15} $s3 {$ty + 0.15} none
     }
 
     # connect every terminal to its track
@@ -315,7 +340,7 @@ proc logic_slice {w s yb} {
     }
 
     # join the supplies to the edge rails
-    foreach net {vpa vdd vss} {
+    foreach net {vpa vss} {
         set ty $ltrack($w$s,$net)
         foreach side {left right} {
             lassign [rail_span $net $side] r0 r1
@@ -324,23 +349,23 @@ proc logic_slice {w s yb} {
     }
 
     # label ports and probed nets as in the schematic (d0p, e0p2, gsp0p2, ...)
-    foreach net {d k e0 e1 e2 gk kb gsp0 gsp1 gsp2 gsn0 gsn1 gsn2 eb0 eb1 eb2 sn0 sn1 sn2 sp0 sp1 sp2} {
+    foreach net {d k e0 e1 e2 gk kb gsp0 gsp1 gsp2 gsn0 gsn1 gsn2 eb0 eb1 eb2 ea0 ea1 ea2 sn0 sn1 sn2 sp0 sp1 sp2} {
         set ty $ltrack($w$s,$net)
         set lo [lindex $lspan($net) 0]
         regsub {(\d?)$} $net "$w$s\\1" name
         tag $name m5 {$lo - 0.2} {$ty - 0.2} {$lo + 0.2} {$ty + 0.2}
     }
-    return [expr {max($yr + $wmax / 2.0 + 0.9, $yb + 0.3 + ([llength $ends] - 1) * 0.8 + 0.6)}]
+    return [expr {max($yr + $wmax / 2.0 + 0.9, $yb + 0.3 + [llength $ends] * $logic_pitch + 0.5)}]
 }
 
 # Gate channel above each power row: its tracks bottom to top, and the tap near the next row
-set channel_nets {C2 {gsn0 gsn1 gk g} C1 {gsn2 gk g} E {g d} A2 {gsp0 gsp1 g} A1 {gsp2 g}}
+set channel_nets {C2 {gsn0 gsn1 g} C1 {gsn2 gk g} E {g d} A2 {gsp0 gsp1 g} A1 {gsp2 g}}
 set tap_kind {C2 ptap C1 ptap E ntap A2 ntap}
 
 # Draw the power rows of one side in every column; fill row_y, row_w, ctrack and seg
 proc power_side {s y0} {
     global rows gate_of channel_nets tap_kind fp col_w band_lo band_hi tm1_space width
-    upvar #0 row_y row_y row_w row_w ctrack ctrack seg seg
+    upvar #0 row_y row_y row_w row_w ctrack ctrack seg seg cshield cshield
     set names {}
     foreach {r type devs} $rows {
         set fws [lmap d $devs {lindex $d 3}]
@@ -358,9 +383,16 @@ proc power_side {s y0} {
         }
         set row_y($r) $y
         set ty [expr {$y + $wmax / 2.0 + 0.25}]
+        set held 0
         foreach net [dict get $channel_nets $r] {
             set tw [track_w $net]
             foreach w {0 1 2} {
+                # a supply shield on each side of every park and trim gate track
+                if {$net ni {g d} || $held} {
+                    lappend cshield($s,$r) [expr {$ty + 0.2}]
+                    set ty [expr {$ty + 0.7}]
+                }
+                set held [expr {$net ni {g d}}]
                 set ctrack($s,$r,$net,$w) [expr {$ty + $tw / 2.0}]
                 set ty [expr {$ty + $tw + 0.3}]
             }
@@ -459,6 +491,19 @@ proc power_side {s y0} {
     }
     rect nwell 0.3 {$row_y(E) + 2.35} {$width - 0.3} {$row_y(A1) + 3.2}
 
+    # draw the shields between the rails: vss beside the NMOS rows' gates, vpa beside the PMOS rows'
+    foreach r $names {
+        if {![info exists cshield($s,$r)]} continue
+        set net [expr {[string index $r 0] eq "C" ? "vss" : "vpa"}]
+        lassign [rail_span $net left] r0 r1
+        lassign [rail_span $net right] r2 r3
+        foreach ty $cshield($s,$r) {
+            rect m3 $r0 {$ty - 0.2} $r3 {$ty + 0.2}
+            via via3 $r0 {$ty - 0.15} $r1 {$ty + 0.15} none
+            via via3 $r2 {$ty - 0.15} $r3 {$ty + 0.15} none
+        }
+    }
+
     # draw the gate tracks, from the way's left lane across its right column
     foreach {r nets} $channel_nets {
         foreach net $nets {
@@ -489,7 +534,7 @@ foreach s {p n} {
 }
 
 # Run the Metal4 risers in the lanes, with Via3 onto gate tracks and Via4 onto logic tracks
-set riser_rows {g {C2 C1 E A2 A1} d {E} gk {C2 C1} gsn0 {C2} gsn1 {C2} gsn2 {C1} gsp0 {A2} gsp1 {A2} gsp2 {A1}}
+set riser_rows {g {C2 C1 E A2 A1} d {E} gk {C1} gsn0 {C2} gsn1 {C2} gsn2 {C1} gsp0 {A2} gsp1 {A2} gsp2 {A1}}
 foreach s {p n} {
     set ysign [expr {$s eq "p" ? 1 : -1}]
     foreach w {0 1 2} {
@@ -516,6 +561,26 @@ foreach s {p n} {
         set ty $ctrack($s,A1,g,$w)
         set x [expr {[slot_x $w left g] + 1.0}]
         tag g$w$s m3 $x {$ty - 0.3} {$x + 0.6} {$ty + 0.3}
+
+        # run the shield risers over the risers' whole height, tied to every vss shield of the channels
+        set ys {}
+        foreach {net targets} $riser_rows {
+            foreach r $targets { lappend ys $ctrack($s,$r,$net,$w) }
+            if {$net ne "g"} { lappend ys $ltrack($w$s,$net) }
+        }
+        set y0 [expr {min([tcl::mathfunc::min {*}$ys], [lindex $cshield($s,C2) 0]) - 0.5}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        foreach side {left right} {
+            foreach net $shield_slots {
+                set x [slot_x $w $side $net]
+                rect m4 {$x - 0.2} $y0 {$x + 0.2} $y1
+                foreach r {C2 C1} {
+                    foreach ty $cshield($s,$r) {
+                        via via3 {$x - 0.15} {$ty - 0.15} {$x + 0.15} {$ty + 0.15} none
+                    }
+                }
+            }
+        }
     }
 }
 
@@ -588,7 +653,8 @@ set y_max [expr {max($y_top + $u_rise(0) + $u_w(0) / 2.0 + 1.0, $logic_top + 0.5
 
 # Join the edge rails and supply verticals through the drivers' supply bands
 foreach side {left right} {
-    foreach net {vpa vdd vss} {
+    # No device of the stage runs on vdd, so its rail is drawn on the left edge only, to carry the port.
+    foreach net [expr {$side eq "left" ? {vpa vdd vss} : {vpa vss}}] {
         rect m4 [lindex [rail_span $net $side] 0] -$y_max [lindex [rail_span $net $side] 1] $y_max
     }
     foreach {net x} $edge_tm2 {

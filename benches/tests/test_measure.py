@@ -217,3 +217,41 @@ def test_rising_edges_interpolate_between_samples():
     edges = measure.rising_edges(time, values, 0.6)
     assert edges == pytest.approx([0.6e-9, 3.1e-9])
     assert len(measure.rising_edges(time, -values, 0.6)) == 0
+
+
+def test_terminal_peak_reads_every_pair():
+    print("reading each terminal pair of a device whose bulk is not on its source")
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"d": np.full_like(time, 1.0), "g": np.zeros_like(time), "s": np.full_like(time, 0.2),
+             "b": np.full_like(time, -0.5)}
+    assert measure.terminal_peak(waves, ("d", "g", "s", "b")) == (pytest.approx(1.5), "vbd")
+    # with the bulk on the source, gate to drain sets it
+    assert measure.terminal_peak(waves, ("d", "g", "s", "s")) == (pytest.approx(1.0), "vgd")
+    # a step below ground counts by its magnitude
+    waves["g"] = -0.7 * (time > 0.5e-9)
+    assert measure.terminal_peak(waves, ("d", "g", "s", "s")) == (pytest.approx(1.7), "vgd")
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_peak(waves, ("d", "missing", "s", "b"))
+    waves["b"] = np.full_like(time, np.nan)
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_peak(waves, ("d", "g", "s", "b"))
+
+
+def test_device_stress_counts_and_picks_worst_in_either_order():
+    print("judging two groups of devices against 1.4 V")
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"vpa": np.full_like(time, 1.2), "vss": np.zeros_like(time), "vdd": np.full_like(time, 1.32),
+             "kb": 1.32 + 0.2 * (time > 0.5e-9), "gk": -0.1 * (time > 0.5e-9), "x": np.full_like(time, 0.6)}
+    driver_high = ("driver", "mkd", "gk", "kb", "vpa", "vpa")
+    driver_low = ("driver", "mkb", "kb", "vdd", "vss", "vss")
+    gate = ("gate", "mg", "x", "vdd", "vss", "vss")
+    for devices in ([driver_high, driver_low, gate], [gate, driver_low, driver_high]):
+        groups = measure.device_stress(waves, devices, 1.4)
+        assert groups["driver"] == (2, 2, pytest.approx(1.62), "mkd", "vgd")
+        assert groups["gate"] == (0, 1, pytest.approx(1.32), "mg", "vgs")
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(waves, [("gate", "mx", "x", "nothing", "vss", "vss")], 1.4)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(waves, [("gate", "mx", "x", "vdd", "vss")], 1.4)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(waves, [], 1.4)

@@ -118,31 +118,74 @@ def test_output_devices_from_a_netlist(tmp_path):
 
 
 
-STAGE = (".subckt output_stage d0p e0p0 k0p out0_p vdd vpa vss vpa0 vss0\n"
-         "XMbp out0_p g0p vpa0 vpa sg13_lv_pmos w=740u l=0.13u\n"
-         "XMbn out0_p g0p vss0 vss sg13_lv_nmos w=232u l=0.13u\n"
-         "XMk out0_p gk0p vss0 vss sg13_lv_nmos w=232u l=0.13u\n"
-         "XMlp g0p d0p vpa vpa sg13_lv_pmos w=400u l=0.13u\n"
-         "XMln g0p d0p vss vss sg13_lv_nmos w=128u l=0.13u\n"
-         "XMkb kb0p k0p vdd vdd sg13_lv_pmos w=8u l=0.13u\n"
-         "XMkd gk0p kb0p vpa vpa sg13_lv_pmos w=32u l=0.13u\n"
-         "XMna gsp0p0 d0p sn0p0 vss sg13_lv_nmos w=12u l=0.13u\n"
-         "XMnb sn0p0 e0p0 vss vss sg13_lv_nmos w=12u l=0.13u\n"
-         "XMt out0_p gsp0p0 vpa0 vpa sg13_lv_pmos w=45u l=0.13u\n"
+CELLS = (".subckt output_stage d0p k0p out0_p vdd vpa vss vss0\n"
+         "XMbn out0_p g0p vss0 vss sg13_lv_nmos w=280u l=0.13u\n"
+         "XMkd gk0p kb0p vpa vpa sg13_lv_pmos w=8u l=0.13u\n"
+         "XMk out0_p gk0p vss0 vss sg13_lv_nmos w=20u l=0.13u\n"
+         "C1 gk0p vss 1f\n"
+         ".ends\n"
+         ".subckt gate pwm ap vdd vss\n"
+         "XMa ap pwm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1\n"
+         ".ends\n"
+         ".subckt sg13g2_buf_2 X A VDD VSS\n"
+         "XN0 net1 A VSS VSS sg13_lv_nmos w=640.00n l=130.00n\n"
          ".ends\n")
+LEVELS = (".subckt triad pwm_in out0_p vdd vpa vss\n"
+          "xbuf pwm pwm_in vdd vss sg13g2_buf_2\n"
+          "xcore pwm out0_p vdd vpa vss core\n"
+          ".ends triad\n"
+          ".subckt core pwm out0_p vdd vpa vss\n"
+          "xgate pwm ap vdd vss gate\n"
+          "xout ap k0p sw0p vdd vpa vss vss0 output_stage\n"
+          "rwire sw0p out0_p 0.2\n"
+          "xcvdd vss vdd vss vss sg13_lv_nmos w=7700u l=2u ng=770\n"
+          "xrvdd vdd vdd_bulk vss rsil w=25u l=0.5u m=1 b=0\n"
+          ".ends core\n")
+HARNESS = ("vvdd vdd 0 1.2\n"
+           "xdut pwm_pin out0_p vdd vpa vss triad\n"
+           "+ \n")
 
 
-def test_driver_devices_include_stacks_and_skip_the_vdd_buffer(tmp_path):
-    print("finding the last driver stage of a small output stage")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(STAGE)
-    _, devices = post.output_devices(netlist)
-    names = [device[0] for device in post.driver_devices(netlist, devices)]
-    assert names == ["XMlp", "XMln", "XMkd", "XMna", "XMnb"]
+def macro(tmp_path, cells=CELLS, levels=LEVELS, harness=HARNESS):
+    for name, text in (("cells.spice", cells), ("levels.spice", levels), ("harness.spice", harness)):
+        (tmp_path / name).write_text(text)
+    return post.macro_devices(tmp_path / "cells.spice", [tmp_path / "levels.spice"], tmp_path / "harness.spice")
+
+
+def test_macro_devices_flatten_the_hierarchy_into_groups(tmp_path):
+    print("flattening a small macro into its device groups")
+    devices = macro(tmp_path)
+    assert sorted(devices) == sorted([
+        ("buffer", "xdut.xbuf.xn0", "xdut.xbuf.net1", "pwm_pin", "vss", "vss"),
+        ("gate", "xdut.xcore.xgate.xma", "xdut.xcore.ap", "xdut.pwm", "vdd", "vdd"),
+        ("output", "xdut.xcore.xout.xmbn", "xdut.xcore.sw0p", "xdut.xcore.xout.g0p", "xdut.xcore.vss0", "vss"),
+        ("driver", "xdut.xcore.xout.xmkd", "xdut.xcore.xout.gk0p", "xdut.xcore.xout.kb0p", "vpa", "vpa"),
+        ("output", "xdut.xcore.xout.xmk", "xdut.xcore.sw0p", "xdut.xcore.xout.gk0p", "xdut.xcore.vss0", "vss"),
+        ("decoupling", "xdut.xcore.xcvdd", "vss", "vdd", "vss", "vss"),
+    ])
+    lines = post.save_lines(devices, width=40)
+    assert lines[0].startswith(".save v(")
+    assert all(line.startswith("+ v(") for line in lines[1:])
+    saved = " ".join(lines)
+    for net in ("xdut.xcore.xout.gk0p", "pwm_pin", "xdut.xbuf.net1", "vss"):
+        assert f"v({net})" in saved
+    assert saved.count("v(vss)") == 1
+
+
+def test_macro_devices_fail_on_what_they_cannot_place(tmp_path):
+    print("refusing a device outside the groups, an unknown cell, a wrong port count and a missing file")
     with pytest.raises(post.MeasureError):
-        post.driver_devices(netlist, [("XMx", "out0_p", "gnone", "vss0")])
+        macro(tmp_path, levels=LEVELS.replace("xcore pwm", "XMstray pwm_in vdd vss vss sg13_lv_nmos w=1u\nxcore pwm"))
     with pytest.raises(post.MeasureError):
-        post.driver_devices(tmp_path / "missing.spice", devices)
+        macro(tmp_path, levels=LEVELS.replace("sg13g2_buf_2", "sg13g2_buf_8"))
+    with pytest.raises(post.MeasureError):
+        macro(tmp_path, levels=LEVELS.replace("xgate pwm ap vdd vss gate", "xgate pwm ap vdd gate"))
+    with pytest.raises(post.MeasureError):
+        macro(tmp_path, harness="xother pwm_pin out0_p vdd vpa vss triad\n")
+    with pytest.raises(post.MeasureError):
+        macro(tmp_path, cells=CELLS + CELLS)
+    with pytest.raises(post.MeasureError):
+        post.macro_devices(tmp_path / "missing.spice", [tmp_path / "levels.spice"], tmp_path / "harness.spice")
 
 
 def gate_wave(time, starts):
