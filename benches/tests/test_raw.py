@@ -55,3 +55,15 @@ def test_missing_short_or_garbled_files_fail(tmp_path, sine_raw):
     (tmp_path / "garbled.raw").write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + content[-64:])
     with pytest.raises(MeasureError):
         read_raw(tmp_path / "garbled.raw")
+
+
+def test_many_vectors_read_back_in_their_own_columns(tmp_path):
+    print("reading a raw file with more vectors than one group")
+    time = np.linspace(0, 1e-9, 51)
+    vectors = {f"v(n{index})": index * 1e9 * time for index in range(2 * 40 + 15)}
+    write_raw(tmp_path / "many.raw", time, vectors)
+    read_time, waves = read_raw(tmp_path / "many.raw")
+    assert np.array_equal(read_time, time)
+    assert set(waves) == set(vectors)
+    for name in ("v(n0)", "v(n39)", "v(n40)", "v(n41)", "v(n94)"):
+        assert np.array_equal(waves[name], vectors[name])
