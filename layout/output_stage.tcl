@@ -29,7 +29,7 @@ set ea_n_nf   {1 2 3};   set ea_n_w   {3 3 4}
 # Floorplan (um)
 set fp 0.51
 set col_w 40.0
-set lane_w 12.0
+set lane_w 10.0
 set edge_w 14.0
 set slot_pitch 0.62
 set track_w 0.5
@@ -142,9 +142,10 @@ proc cx {c x} { return [expr {[col_left $c] + $x}] }
 proc way_of {c} { return [expr {min($c, 5 - $c)}] }
 proc vert_x {c net} { global tm2_x tm2_w; return [cx $c [expr {[dict get $tm2_x $net] + $tm2_w / 2.0}]] }
 # Give each net of way w a riser slot in the lane left of its left and of its right column
-# A vss shield riser (s0 to s7) stands beside every riser of a held gate
-set slots {g d s0 gk s1 gsp0 s2 gsp1 s3 gsp2 s4 gsn0 s5 gsn1 s6 gsn2 s7}
-set shield_slots {s0 s1 s2 s3 s4 s5 s6 s7}
+# A vss shield riser (s0 to s4) stands between the park gate and each trim unit's pair of gates, whose two gates
+# switch together or are held together
+set slots {g d s0 gk s1 gsp0 gsn0 s2 gsp1 gsn1 s3 gsp2 gsn2 s4}
+set shield_slots {s0 s1 s2 s3 s4}
 proc slot_x {w side net} {
     global slots slot_pitch
     set k [lsearch $slots $net]
@@ -306,18 +307,23 @@ proc logic_slice {w s yb} {
 
     # pack the nets onto Metal5 tracks, left edge first, with a vss shield below and above every row
     # Every gate net of the slice stays at vpa or vss for a whole park or trim setting, so the shields keep the
-    # switching d and the enabled units' gates from coupling into the held ones.
+    # switching d and the enabled units' gates from coupling into the held ones. d has the first row to itself,
+    # with wider gaps, because its shields load the predriver.
     set order {}
     foreach net [array names span] {
         lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
     }
-    set ends {}
+    set ends {1e9}
     foreach item [lsort -real -index 1 $order] {
         lassign $item net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} { incr t }
-        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-        set ty [expr {$yb + 1.05 + $t * $logic_pitch}]
+        set t 1
+        if {$net eq "d"} {
+            set t 0
+        } else {
+            while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} { incr t }
+            if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+        }
+        set ty [expr {$t == 0 ? $yb + 1.55 : $yb + 2.05 + $t * $logic_pitch}]
         rect m5 {$lo - 0.25} {$ty - 0.25} {$hi + 0.25} {$ty + 0.25}
         set ltrack($w$s,$net) $ty
         set lspan($net) [list $lo $hi]
@@ -325,7 +331,7 @@ proc logic_slice {w s yb} {
     lassign [rail_span vss left] s0 s1
     lassign [rail_span vss right] s2 s3
     for {set t 0} {$t <= [llength $ends]} {incr t} {
-        set ty [expr {$yb + 0.3 + $t * $logic_pitch}]
+        set ty [expr {$t == 0 ? $yb + 0.3 : $yb + 1.3 + $t * $logic_pitch}]
         rect m5 $s0 {$ty - 0.2} $s3 {$ty + 0.2}
         via via4 $s0 {$ty - 0.15} $s1 {$ty + 0.15} none
         via via4 $s2 {$ty - 0.15} $s3 {$ty + 0.15} none
@@ -355,7 +361,7 @@ proc logic_slice {w s yb} {
         regsub {(\d?)$} $net "$w$s\\1" name
         tag $name m5 {$lo - 0.2} {$ty - 0.2} {$lo + 0.2} {$ty + 0.2}
     }
-    return [expr {max($yr + $wmax / 2.0 + 0.9, $yb + 0.3 + [llength $ends] * $logic_pitch + 0.5)}]
+    return [expr {max($yr + $wmax / 2.0 + 0.9, $yb + 1.3 + [llength $ends] * $logic_pitch + 0.5)}]
 }
 
 # Gate channel above each power row: its tracks bottom to top, and the tap near the next row
@@ -392,6 +398,8 @@ proc power_side {s y0} {
                     lappend cshield($s,$r) [expr {$ty + 0.2}]
                     set ty [expr {$ty + 0.7}]
                 }
+                # keep the main gates further from the last shield, whose capacitance they would drive
+                if {$held && $net in {g d}} { set ty [expr {$ty + 0.6}] }
                 set held [expr {$net ni {g d}}]
                 set ctrack($s,$r,$net,$w) [expr {$ty + $tw / 2.0}]
                 set ty [expr {$ty + $tw + 0.3}]

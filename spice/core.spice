@@ -20,9 +20,9 @@ xout d0p d0n e0p0 e0p1 e0p2 e0n0 e0n1 e0n2 k0p k0n sw0p sw0n
 
 * wiring of each way's current loop, calculated from the drawn stage by layout/wiring.py: one output branch, vpa and vss feeds
 * The drawn stage is extracted for capacitance only, so its path resistance is placed here, with the metals' temperature coefficient.
-.param rwire_out0=0.176 rwire_out1=0.176 rwire_out2=0.176
-.param rwire_vpa0=0.198 rwire_vpa1=0.198 rwire_vpa2=0.198
-.param rwire_vss0=0.266 rwire_vss1=0.266 rwire_vss2=0.266
+.param rwire_out0=0.175 rwire_out1=0.175 rwire_out2=0.175
+.param rwire_vpa0=0.197 rwire_vpa1=0.197 rwire_vpa2=0.197
+.param rwire_vss0=0.265 rwire_vss1=0.265 rwire_vss2=0.265
 rwire_out0_p sw0p out0_p {rwire_out0} tc1=3.7e-3
 rwire_out0_n sw0n out0_n {rwire_out0} tc1=3.7e-3
 rwire_out1_p sw1p out1_p {rwire_out1} tc1=3.7e-3
