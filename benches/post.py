@@ -170,8 +170,8 @@ def wiring_ohms(text, name, temp=27.0):
     return ohms * (1 + slope * (temp - 27.0))
 
 
-# Device groups of the macro by the cell that holds the device; the output stage's devices with a drain or source
-# on an output are the output devices and the rest its last driver stages
+# Device groups of the macro, by the cell that holds the device. In the output stage a device with its drain or
+# source on an output is an output device, and the rest are its last driver stages.
 CELL_GROUPS = {"predriver": "predriver", "gate": "gate", "squarer": "squarer", "core": "decoupling",
                "sg13g2_buf_2": "buffer", "sg13g2_buf_4": "buffer"}
 GROUP_NAMES = {"output": "output devices", "driver": "last driver stages", "predriver": "predrivers",
