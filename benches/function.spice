@@ -16,12 +16,16 @@ vcode4 code4 0 pwl(0 0 26n 0 26.05n {vdd})
 
 .save v(frame) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(out2_p) v(out2_n)
++ v(xdut.xcore.clk_p) v(xdut.xcore.clk_n)
++ v(xdut.xcore.xway0.ap) v(xdut.xcore.xway0.an) v(xdut.xcore.d0p) v(xdut.xcore.d0n) v(xdut.xcore.xout.g0p) v(xdut.xcore.xout.g0n)
++ v(xdut.xcore.xway1.ap) v(xdut.xcore.xway1.an) v(xdut.xcore.d1p) v(xdut.xcore.d1n) v(xdut.xcore.xout.g1p) v(xdut.xcore.xout.g1n)
++ v(xdut.xcore.xway2.ap) v(xdut.xcore.xway2.an) v(xdut.xcore.d2p) v(xdut.xcore.d2n) v(xdut.xcore.xout.g2p) v(xdut.xcore.xout.g2n)
++ v(vdd) v(vpa) v(vss) l.xbalun.xt0.lpri#branch l.xbalun.xt1.lpri#branch l.xbalun.xt2.lpri#branch
 .tran 10p 43.5n
 
 .control
 run
 set filetype=binary
-write function.raw v(frame) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(out0_p) v(out0_n) v(out1_p) v(out1_n) v(out2_p) v(out2_n)
+write function.raw
 .endc
 .end

@@ -198,6 +198,7 @@ def excursions(time, values, low, high, mid, until=math.inf):
 PULSE_LEVEL = 0.5
 WHOLE_PEAK = 0.9
 WHOLE_WIDTH = (0.3, 0.7)
+FIRST_GAP = 1.25
 
 
 def pulses(time, values, supply, start, stop):
@@ -241,6 +242,55 @@ def pulse_margins(time, outputs, supply, frequency, windows):
     if not widths:
         raise MeasureError("no pulse inside the frame windows")
     return 100.0 * max(widths) / period, 100.0 * min(widths) / period, 100.0 * min(peaks) / supply
+
+
+def classify_pulses(time, values, supply, period, stop):
+    """Pulses of one output that begin before `stop`, each (start, width, peak, first).
+
+    A pulse is first when no pulse of the same output ended within 1.25 carrier
+    periods before it began, which marks the first half-cycle after a park or a
+    reset release. In steady switching the gap is about half a period, after a
+    runt about one period, and after a park of one cycle one and a half.
+    """
+    level = PULSE_LEVEL * supply
+    found = []
+    previous_end = -math.inf
+    for start, width, peak in excursions(time, values, level, WHOLE_PEAK * supply, level, stop):
+        found.append((start, width, peak, start - previous_end > FIRST_GAP * period))
+        # A runt has no width at half the supply, so its start stands in for its end
+        previous_end = start + width
+    return found
+
+
+def pulse_widths(time, outputs, supply, frequency, windows, exclude=()):
+    """Widths of the steady and of the first pulses, in percent of the carrier period.
+
+    Pulses are judged when they begin inside one of the frame windows, on every
+    output of every way. A pulse that overlaps one of the `exclude` spans (start,
+    stop) is left out, such as one cut short by an asynchronous reset. Returns
+    two lists, steady widths and first widths; a runt counts with a width of zero.
+    """
+    if not windows:
+        raise MeasureError("no frame windows to judge")
+    period = 1.0 / frequency
+    stop = max(window[1] for window in windows)
+    steady, first = [], []
+    for out_p, out_n in outputs.values():
+        for values in (out_p, out_n):
+            if not np.all(np.isfinite(values)):
+                raise MeasureError("an output holds non-finite samples")
+            for start, width, _, is_first in classify_pulses(time, values, supply, period, stop):
+                if not any(low <= start < high for low, high, _ in windows):
+                    continue
+                end = start + max(width, period / 2)
+                if any(start < high and end > low for low, high in exclude):
+                    continue
+                (first if is_first else steady).append(100.0 * width / period)
+    if not steady:
+        raise MeasureError("no steady pulse inside the frame windows")
+    if not first:
+        raise MeasureError("no first pulse after a park inside the frame windows")
+    return steady, first
 
 
 def cycle_errors(time, outputs, supply, frequency, windows, expected):

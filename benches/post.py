@@ -296,6 +296,17 @@ def stress(args):
     print(f"vpeak_driver_v = {peak:.4f}")
     print(f"worst driver: {term} of {device}")
 
+    print_pulse_widths(stress_pulse_widths(time, waves, vdd, vpa, windows))
+
+
+def stress_pulse_widths(time, waves, vdd, vpa, windows):
+    """Steady and first pulse widths of the stress run, leaving out the pulses that rst_n cuts short."""
+    outputs = {way: (vector(waves, f"v(out{way}_p)"), vector(waves, f"v(out{way}_n)")) for way in WAYS}
+    # The gates act on rst_n 0.6 to 0.8 ns after it falls, so a pulse in the next nanosecond may be cut
+    falls = measure.rising_edges(time, -vector(waves, "v(rst_n)"), -vdd / 2)
+    cut = [(fall, fall + 1e-9) for fall in falls]
+    return measure.pulse_widths(time, outputs, vpa, FREQUENCY, complete(windows, time), exclude=cut)
+
 
 def function(args):
     time, waves = read_raw("function.raw")
@@ -314,11 +325,20 @@ def function(args):
               f"{whole_p} P and {whole_n} N cycles of {wanted}, {runts} runts")
     print(f"cycle_errors = {errors}")
 
-    # Margins to the bounds of a whole half-cycle, which show how near the count is to changing
-    widest, narrowest, lowest = measure.pulse_margins(time, outputs, vpa, FREQUENCY, windows)
-    print(f"widest_pulse_pct = {widest:.2f}")
-    print(f"narrowest_pulse_pct = {narrowest:.2f}")
+    print_pulse_widths(measure.pulse_widths(time, outputs, vpa, FREQUENCY, windows))
+
+    # Lowest pulse peak, which shows how near the count is to a runt
+    _, _, lowest = measure.pulse_margins(time, outputs, vpa, FREQUENCY, windows)
     print(f"lowest_peak_pct = {lowest:.2f}")
+
+
+def print_pulse_widths(widths):
+    steady, first = widths
+    print(f"judging {len(steady)} steady pulses and {len(first)} first pulses after a park")
+    print(f"steady_widest_pct = {max(steady):.2f}")
+    print(f"steady_narrowest_pct = {min(steady):.2f}")
+    print(f"first_widest_pct = {max(first):.2f}")
+    print(f"first_narrowest_pct = {min(first):.2f}")
 
 
 def sweep_frames(time, waves, vdd, vpa):

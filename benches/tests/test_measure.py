@@ -217,3 +217,66 @@ def test_rising_edges_interpolate_between_samples():
     edges = measure.rising_edges(time, values, 0.6)
     assert edges == pytest.approx([0.6e-9, 3.1e-9])
     assert len(measure.rising_edges(time, -values, 0.6)) == 0
+
+
+def shaped_output(cycles, widths, supply=1.2, step=1e-12):
+    """One bridge output with a pulse of widths[k] periods starting at each listed cycle k."""
+    time = np.arange(0, (max(cycles) + 3) * PERIOD, step)
+    values = np.zeros_like(time)
+    for cycle, width in zip(cycles, widths):
+        begin = (cycle + 0.1) * PERIOD
+        values[(time >= begin) & (time < begin + width * PERIOD)] = supply
+    return time, values
+
+
+def test_first_pulse_after_a_park_is_told_apart():
+    # Cycles 0 to 3 active, a park of three cycles, then 7 to 9 active
+    cycles = [0, 1, 2, 3, 7, 8, 9]
+    widths = [0.62, 0.48, 0.50, 0.52, 0.40, 0.55, 0.47]
+    time, values = shaped_output(cycles, widths)
+    found = measure.classify_pulses(time, values, 1.2, PERIOD, time[-1])
+    assert [entry[3] for entry in found] == [True, False, False, False, True, False, False]
+    assert [entry[1] / PERIOD for entry in found] == pytest.approx(widths, abs=0.01)
+
+
+def test_pulse_widths_pick_the_extremes_in_either_order():
+    window = [(0.0, 10 * PERIOD, 14)]
+    for widths in ([0.62, 0.48, 0.50, 0.52, 0.40, 0.55, 0.47], [0.40, 0.55, 0.47, 0.52, 0.62, 0.48, 0.50]):
+        time, values = shaped_output([0, 1, 2, 3, 7, 8, 9], widths)
+        steady, first = measure.pulse_widths(time, {0: (values, np.zeros_like(values))}, 1.2, FREQUENCY, window)
+        assert sorted(first) == pytest.approx(sorted(100 * w for w in (widths[0], widths[4])), abs=0.5)
+        assert max(steady) == pytest.approx(100 * max(widths[1:4] + widths[5:]), abs=0.5)
+        assert min(steady) == pytest.approx(100 * min(widths[1:4] + widths[5:]), abs=0.5)
+
+
+def test_pulse_widths_leave_out_excluded_spans_and_count_runts():
+    time, values = shaped_output([0, 1, 2, 3, 7, 8, 9], [0.5, 0.5, 0.2, 0.5, 0.5, 0.5, 0.5])
+    outputs = {0: (values, np.zeros_like(values))}
+    window = [(0.0, 10 * PERIOD, 14)]
+    steady, _ = measure.pulse_widths(time, outputs, 1.2, FREQUENCY, window)
+    assert min(steady) == pytest.approx(20.0, abs=0.5)
+    steady, _ = measure.pulse_widths(time, outputs, 1.2, FREQUENCY, window, exclude=[(2.0 * PERIOD, 2.5 * PERIOD)])
+    assert min(steady) == pytest.approx(50.0, abs=0.5)
+    # A pulse that never reaches 90% of the supply is a runt of zero width
+    runt = np.where(values > 0, 1.0, 0.0)
+    runt[time > 5 * PERIOD] = values[time > 5 * PERIOD]
+    steady, first = measure.pulse_widths(time, {0: (runt, np.zeros_like(runt))}, 1.2, FREQUENCY, window)
+    assert min(steady) == 0.0 and min(first) == 0.0
+
+
+def test_pulse_widths_fail_without_pulses_or_on_bad_data():
+    time, values = shaped_output([0, 1, 2], [0.5, 0.5, 0.5])
+    window = [(0.0, 4 * PERIOD, 14)]
+    flat = np.zeros_like(values)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(time, {0: (flat, flat)}, 1.2, FREQUENCY, window)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(time, {0: (values, flat)}, 1.2, FREQUENCY, [])
+    garbled = values.copy()
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(time, {0: (garbled, flat)}, 1.2, FREQUENCY, window)
+    # One output that never parks has no first pulse inside a window after its start
+    steady_only = [(2 * PERIOD, 4 * PERIOD, 14)]
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(time, {0: (values, flat)}, 1.2, FREQUENCY, steady_only)

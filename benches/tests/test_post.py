@@ -64,9 +64,26 @@ def test_function_prints_the_pulse_margins(tmp_path, monkeypatch, capsys):
     status, output = run_function(tmp_path, monkeypatch, capsys)
     figures = dict(line.split(" = ") for line in output.splitlines() if line.endswith(tuple("0123456789")) and " = " in line)
     assert status == 0
-    assert abs(float(figures["widest_pulse_pct"]) - 50.0) < 1.0
-    assert abs(float(figures["narrowest_pulse_pct"]) - 50.0) < 1.0
+    for name in ("steady_widest_pct", "steady_narrowest_pct", "first_widest_pct", "first_narrowest_pct"):
+        assert abs(float(figures[name]) - 50.0) < 1.0
     assert float(figures["lowest_peak_pct"]) == 100.0
+
+
+def test_function_tells_a_wide_first_pulse_from_steady_ones(tmp_path, monkeypatch, capsys):
+    # Way 2 starts at code 14 after a park, so its first P half-cycle is stretched here to 64% of the period
+    time, vectors = synthetic_run()
+    out = vectors["v(out2_p)"]
+    first = np.flatnonzero(out > 0)[0]
+    out[first:first + int(0.64 * PERIOD / STEP)] = SUPPLY
+    write_raw(tmp_path / "function.raw", time, vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VPA", str(SUPPLY))
+    assert post.main(["function"]) == 0
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert float(figures["first_widest_pct"]) == pytest.approx(64.0, abs=1.0)
+    assert float(figures["steady_widest_pct"]) == pytest.approx(50.0, abs=1.0)
 
 
 def test_function_counts_a_missing_cycle(tmp_path, monkeypatch, capsys):
@@ -271,3 +288,25 @@ def test_sweep_frames_fail_without_the_supply_currents():
     with pytest.raises(post.MeasureError):
         post.sweep_frames(time, vectors, SUPPLY, SUPPLY)
 
+
+
+def test_stress_pulse_widths_leave_out_pulses_cut_by_reset():
+    time, vectors = synthetic_run()
+    waves = {name.lower(): values for name, values in vectors.items()}
+    windows = post.frame_windows(time, waves, SUPPLY, SUPPLY)
+    # rst_n falls in the code 17 frame and cuts way 0's P half-cycle 0.7 ns later to a fifth of a period
+    out = waves["v(out0_p)"]
+    cut = np.flatnonzero((time[1:] > windows[2][0] + 6 * PERIOD) & (out[1:] > 0) & (out[:-1] == 0))[0] + 1
+    fall = time[cut] - 0.7e-9
+    waves["v(rst_n)"] = np.where((time > fall) & (time < fall + 0.5e-9), 0.0, SUPPLY)
+    out[cut + int(0.2 * PERIOD / STEP):cut + int(0.5 * PERIOD / STEP)] = 0.0
+    steady, first = post.stress_pulse_widths(time, waves, SUPPLY, SUPPLY, windows)
+    assert min(steady) == pytest.approx(50.0, abs=1.0)
+    assert min(first) == pytest.approx(50.0, abs=1.0)
+    # Without the exclusion the cut pulse would set the narrowest
+    outputs = {way: (waves[f"v(out{way}_p)"], waves[f"v(out{way}_n)"]) for way in range(3)}
+    steady, _ = post.measure.pulse_widths(time, outputs, SUPPLY, post.FREQUENCY, post.complete(windows, time))
+    assert min(steady) == pytest.approx(20.0, abs=1.0)
+    del waves["v(rst_n)"]
+    with pytest.raises(post.MeasureError):
+        post.stress_pulse_widths(time, waves, SUPPLY, SUPPLY, windows)
