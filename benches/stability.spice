@@ -11,21 +11,15 @@ rsrcn rf_n 0 50
 
 xdut rf_p rf_n clk_p clk_n vdd 0 squarer
 
-* Load per output: clock inputs of three way gates, modelled as three
-* Wn = 2 um / Wp = 5 um inverters plus 30 fF of wire estimate
+* Load: the clock inputs of the three way gates, parked as during start-up, and the clock wiring across them
+* The load runs from its own supply, so power_mw counts the squarer alone.
+.include benches/clock_load.spice
 vload vload 0 {vdd}
-.subckt load_inverter a y vp vn
-xn y a vn vn sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xp y a vp vp sg13_lv_pmos w=5u l=0.13u ng=2 m=1
-.ends
-xlp1 clk_p lp1 vload 0 load_inverter
-xlp2 clk_p lp2 vload 0 load_inverter
-xlp3 clk_p lp3 vload 0 load_inverter
-cwp clk_p 0 30f
-xln1 clk_n ln1 vload 0 load_inverter
-xln2 clk_n ln2 vload 0 load_inverter
-xln3 clk_n ln3 vload 0 load_inverter
-cwn clk_n 0 30f
+xload0 clk_p clk_n vload 0 clock_load
+xload1 clk_p clk_n vload 0 clock_load
+xload2 clk_p clk_n vload 0 clock_load
+cwp clk_p 0 60f
+cwn clk_n 0 60f
 
 * Loop break at the inverter end of each feedback resistor
 * The testbench cannot open the loop inside the cell, so Middlebrook's series

@@ -50,13 +50,13 @@ C {lab_pin.sym} 1320 -70 0 1 {name=l21 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1280 -100 0 0 {name=l22 sig_type=std_logic lab=buf_p}
 C {lab_pin.sym} 1320 -130 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {44 um, rise delay equal to fall} 1390 -110 0 0 0.2 0.2 {}
+T {P/N 1.83, equal edges into the load} 1390 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M16 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l25 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1280 100 0 0 {name=l26 sig_type=std_logic lab=buf_p}
 C {lab_pin.sym} 1320 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {24 um, 30 ps edges into the load} 1390 90 0 0 0.2 0.2 {}
+T {three gates, 58 um and 60 fF} 1390 90 0 0 0.2 0.2 {}
 T {Carrier side rf_n squared onto clk_p} -400 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l29 sig_type=std_logic lab=rf_n}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 1320 630 0 1 {name=l49 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 1280 600 0 0 {name=l50 sig_type=std_logic lab=buf_n}
 C {lab_pin.sym} 1320 570 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {44 um, rise delay equal to fall} 1390 590 0 0 0.2 0.2 {}
+T {P/N 1.83, equal edges into the load} 1390 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M26 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l53 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 1280 800 0 0 {name=l54 sig_type=std_logic lab=buf_n}
 C {lab_pin.sym} 1320 830 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {24 um, 30 ps edges into the load} 1390 790 0 0 0.2 0.2 {}
+T {three gates, 58 um and 60 fF} 1390 790 0 0 0.2 0.2 {}
 T {Cross coupling between the clocks} -400 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M31 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 1 {name=l57 sig_type=std_logic lab=clk_n}
@@ -129,3 +129,26 @@ C {lab_pin.sym} 880 1400 0 0 {name=l70 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 920 1430 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {holds the clocks complementary} 990 1390 0 0 0.2 0.2 {}
+T {Cross coupling between the buffers} 1100 1060 0 0 0.2 0.2 {}
+T {Three quarters of the buffer, so the buffers switch on the difference of the two sides} 1100 1090 0 0 0.2 0.2 {}
+T {and a supply step that moves both sides alike leaves the clocks' duty alone} 1100 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=M41 l=0.13u w=13.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1230 0 1 {name=l73 sig_type=std_logic lab=buf_n}
+C {lab_pin.sym} 1280 1200 0 0 {name=l74 sig_type=std_logic lab=buf_p}
+C {lab_pin.sym} 1320 1170 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1200 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=M42 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 1 {name=l77 sig_type=std_logic lab=buf_n}
+C {lab_pin.sym} 1280 1400 0 0 {name=l78 sig_type=std_logic lab=buf_p}
+C {lab_pin.sym} 1320 1430 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1400 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=M43 l=0.13u w=13.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1230 0 1 {name=l81 sig_type=std_logic lab=buf_p}
+C {lab_pin.sym} 1680 1200 0 0 {name=l82 sig_type=std_logic lab=buf_n}
+C {lab_pin.sym} 1720 1170 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 1200 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1400 0 0 {name=M44 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 1 {name=l85 sig_type=std_logic lab=buf_p}
+C {lab_pin.sym} 1680 1400 0 0 {name=l86 sig_type=std_logic lab=buf_n}
+C {lab_pin.sym} 1720 1430 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1400 0 1 {name=l88 sig_type=std_logic lab=vss}
