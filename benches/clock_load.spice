@@ -14,7 +14,7 @@ XMplatch_in_nd platch_in_nbottom vss vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=
 XMplatch_keep_pc vdd clk_p_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMplatch_keep_nc vdd clk_p platch_keep_nbottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMplatch_keep_nd platch_keep_nbottom vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMgate_p_pa vdd clk_p vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3 m=1
+XMgate_p_pa vdd clk_p vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=3 m=1
 XMgate_p_na vdd clk_p gate_p_stack vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMgate_p_nb gate_p_stack vss vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 
@@ -27,7 +27,7 @@ XMnlatch_in_nd nlatch_in_nbottom vss vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=
 XMnlatch_keep_pc vdd clk_n_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMnlatch_keep_nc vdd clk_n nlatch_keep_nbottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMnlatch_keep_nd nlatch_keep_nbottom vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMgate_n_pa vdd clk_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3 m=1
+XMgate_n_pa vdd clk_n vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=3 m=1
 XMgate_n_na vdd clk_n gate_n_stack vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMgate_n_nb gate_n_stack vss vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 .ends clock_load

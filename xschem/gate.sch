@@ -348,7 +348,7 @@ C {lab_pin.sym} 2720 1950 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 2720 1920 0 0 {name=l216 lab=vss}
 T {fanout 1.5 into five gates} 2820 1760 0 0 0.25 0.25 {}
 T {fanout 1.5 into five gates} 2820 1890 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1800 0 0 {name=Mgate_p_pa l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1800 0 0 {name=Mgate_p_pa l=0.13u w=6.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 1770 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 3580 1800 0 0 {name=l218 lab=clk_p}
 C {lab_pin.sym} 3620 1830 0 0 {name=l219 lab=ap}
@@ -368,11 +368,11 @@ C {lab_pin.sym} 3620 2010 0 0 {name=l229 lab=gate_p_stack}
 C {lab_pin.sym} 3580 2040 0 0 {name=l230 lab=enp}
 C {lab_pin.sym} 3620 2070 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 3620 2040 0 0 {name=l232 lab=vss}
-T {rise matched to the stacked fall at ss_cold} 3720 1760 0 0 0.25 0.25 {}
+T {sets the chain's rise against fall} 3720 1760 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 4020 1760 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 3720 1890 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 3720 2010 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1800 0 0 {name=Mgate_n_pa l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1800 0 0 {name=Mgate_n_pa l=0.13u w=6.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 1770 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 4480 1800 0 0 {name=l234 lab=clk_n}
 C {lab_pin.sym} 4520 1830 0 0 {name=l235 lab=an}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 4520 2010 0 0 {name=l245 lab=gate_n_stack}
 C {lab_pin.sym} 4480 2040 0 0 {name=l246 lab=enn}
 C {lab_pin.sym} 4520 2070 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 4520 2040 0 0 {name=l248 lab=vss}
-T {rise matched to the stacked fall at ss_cold} 4620 1760 0 0 0.25 0.25 {}
+T {sets the chain's rise against fall} 4620 1760 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 4920 1760 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 4620 1890 0 0 0.25 0.25 {}
 T {drives 32 um of taper} 4620 2010 0 0 0.25 0.25 {}

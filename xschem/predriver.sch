@@ -31,13 +31,16 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ap}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=taper_p1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mtaper_p1_n l=0.13u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mtaper_p1_n l=0.13u w=9.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=taper_p1}
 C {lab_pin.sym} -20 120 0 0 {name=l6 lab=ap}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
-T {fanout 3.7, fall matched to rise} 120 -40 0 0 0.25 0.25 {}
-T {fanout 3.7, fall matched to rise} 120 90 0 0 0.25 0.25 {}
+T {fanout 3.6} 120 -40 0 0 0.25 0.25 {}
+T {With the gate's NAND this stage sets the chain's rise against fall. The two are sized so that the bridge} 120 -100 0 0 0.25 0.25 {}
+T {output lasts half a period at ss_cold, which takes up the last driver stage's and the bridge's own narrowing} 120 -80 0 0 0.25 0.25 {}
+T {there (about 2% of the period), and the chain alone is within 1% of balanced at ff_cold.} 120 -60 0 0 0.25 0.25 {}
+T {fanout 3.6} 120 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mtaper_p2_p l=0.13u w=80u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=taper_p1}
@@ -67,13 +70,13 @@ C {lab_pin.sym} 2720 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 2680 0 0 0 {name=l26 lab=an}
 C {lab_pin.sym} 2720 30 0 0 {name=l27 lab=taper_n1}
 C {lab_pin.sym} 2720 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=Mtaper_n1_n l=0.13u w=10.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=Mtaper_n1_n l=0.13u w=9.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 90 0 0 {name=l29 lab=taper_n1}
 C {lab_pin.sym} 2680 120 0 0 {name=l30 lab=an}
 C {lab_pin.sym} 2720 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2720 120 0 0 {name=l32 lab=vss}
-T {fanout 3.7, fall matched to rise} 2820 -40 0 0 0.25 0.25 {}
-T {fanout 3.7, fall matched to rise} 2820 90 0 0 0.25 0.25 {}
+T {fanout 3.6} 2820 -40 0 0 0.25 0.25 {}
+T {fanout 3.6} 2820 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=Mtaper_n2_p l=0.13u w=80u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 3580 0 0 0 {name=l34 lab=taper_n1}
