@@ -506,12 +506,12 @@ T {drives a small buffer} 4620 2360 0 0 0.25 0.25 {}
 T {drives a small buffer} 4620 2490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=Mpark_p_p l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l321 lab=vdd}
-C {lab_pin.sym} -20 3000 0 0 {name=l322 lab=seg_on}
+C {lab_pin.sym} -20 3000 0 0 {name=l322 lab=enp}
 C {lab_pin.sym} 20 3030 0 0 {name=l323 lab=kp}
 C {lab_pin.sym} 20 3000 0 0 {name=l324 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=Mpark_p_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l325 lab=kp}
-C {lab_pin.sym} -20 3120 0 0 {name=l326 lab=seg_on}
+C {lab_pin.sym} -20 3120 0 0 {name=l326 lab=enp}
 C {lab_pin.sym} 20 3150 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 20 3120 0 0 {name=l328 lab=vss}
 T {drives a small buffer} 120 2960 0 0 0.25 0.25 {}
@@ -640,21 +640,32 @@ C {capa.sym} 4500 3600 0 0 {name=Cwire_an m=1 value=10f footprint=1206 device=ca
 C {lab_pin.sym} 4500 3570 0 0 {name=l415 lab=an}
 C {lab_pin.sym} 4500 3630 0 0 {name=l416 lab=vss}
 T {wire estimate} 4540 3590 0 0 0.25 0.25 {}
-T {Parks: released and engaged with the trim enable, because the park gate falls about 650 ps after its input at ss_cold} 900 3480 0 0 0.3 0.3 {}
-T {and would still hold the output low on the first P half-cycle if it followed enP} 900 3510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=Mpark_n_p l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {N park: released with enP, because the park gate falls about 650 ps after enP at ss_cold} 900 3480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=Mpark_n_pa l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3570 0 0 {name=l1000 lab=vdd}
-C {lab_pin.sym} 880 3600 0 0 {name=l1001 lab=seg_on}
-C {lab_pin.sym} 920 3630 0 0 {name=l1002 lab=kn}
+C {lab_pin.sym} 880 3600 0 0 {name=l1001 lab=enp}
+C {lab_pin.sym} 920 3630 0 0 {name=l1002 lab=park_n_stack}
 C {lab_pin.sym} 920 3600 0 0 {name=l1003 lab=vdd}
-T {drives a small buffer} 1020 3560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3720 0 0 {name=Mpark_n_n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked pair, twice the inverter it replaces} 1020 3560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=Mpark_n_pb l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=l1004 lab=park_n_stack}
+C {lab_pin.sym} 1180 3600 0 0 {name=l1005 lab=enn}
+C {lab_pin.sym} 1220 3630 0 0 {name=l1006 lab=kn}
+C {lab_pin.sym} 1220 3600 0 0 {name=l1007 lab=vdd}
+T {stacked pair, twice the inverter it replaces} 1320 3560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3720 0 0 {name=Mpark_n_na l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3690 0 0 {name=l1008 lab=kn}
-C {lab_pin.sym} 880 3720 0 0 {name=l1009 lab=seg_on}
+C {lab_pin.sym} 880 3720 0 0 {name=l1009 lab=enp}
 C {lab_pin.sym} 920 3750 0 0 {name=l1010 lab=vss}
 C {lab_pin.sym} 920 3720 0 0 {name=l1011 lab=vss}
-T {drives a small buffer} 1020 3680 0 0 0.25 0.25 {}
-T {Trim enable: on from the PWM bit until enN falls, so the segments drive the first cycle and the parks are off} 0 3900 0 0 0.3 0.3 {}
+T {releases the N park with enP, half a cycle early} 1020 3680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3720 0 0 {name=Mpark_n_nb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3690 0 0 {name=l1012 lab=kn}
+C {lab_pin.sym} 1180 3720 0 0 {name=l1013 lab=enn}
+C {lab_pin.sym} 1220 3750 0 0 {name=l1014 lab=vss}
+C {lab_pin.sym} 1220 3720 0 0 {name=l1015 lab=vss}
+T {holds it until enN falls} 1320 3680 0 0 0.25 0.25 {}
+T {Trim enable: on from the PWM bit until enN falls, so the segments drive the first cycle} 0 3900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4020 0 0 {name=Msegon_pa l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3990 0 0 {name=l1016 lab=vdd}
 C {lab_pin.sym} -20 4020 0 0 {name=l1017 lab=pwm}
@@ -696,10 +707,10 @@ C {lab_pin.sym} 920 3990 0 0 {name=l1040 lab=vdd}
 C {lab_pin.sym} 880 4020 0 0 {name=l1041 lab=seg_on_b}
 C {lab_pin.sym} 920 4050 0 0 {name=l1042 lab=seg_on}
 C {lab_pin.sym} 920 4020 0 0 {name=l1043 lab=vdd}
-T {drives the six segment NAND gates and the parks} 1020 3980 0 0 0.25 0.25 {}
+T {drives the six segment NAND gates} 1020 3980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 4140 0 0 {name=Msegon_in l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 4110 0 0 {name=l1044 lab=seg_on}
 C {lab_pin.sym} 880 4140 0 0 {name=l1045 lab=seg_on_b}
 C {lab_pin.sym} 920 4170 0 0 {name=l1046 lab=vss}
 C {lab_pin.sym} 920 4140 0 0 {name=l1047 lab=vss}
-T {drives the six segment NAND gates and the parks} 1020 4100 0 0 0.25 0.25 {}
+T {drives the six segment NAND gates} 1020 4100 0 0 0.25 0.25 {}
