@@ -8,21 +8,24 @@ The function bench saves the clocks, the gate outputs (ap, an), the predriver ou
 
 | term | steady, before | steady, after | first, before | first, after |
 |---|---|---|---|---|
-| clock high time under the real load (mean, widest) | 51.2, 56.5 | 50.4, 51.9 | 50.0, 51.3 | 50.1, 50.9 |
-| gate NAND (clk to ap) | +4.6 | -0.1 | +3.0 | -0.3 |
+| clock high time under the real load (mean, widest) | 51.2, 56.5 | 50.4, 52.0 | 50.0, 51.3 | 50.1, 50.9 |
+| gate NAND (clk to ap) | +4.6 | -0.1 | +3.0 | -0.1 |
 | predriver taper (ap to d) | +4.1 | +1.0 | +2.6 | +0.2 |
-| last driver stage (d to g, output stage) | -1.7 | -2.3 | -2.4 | -1.7 |
-| bridge, park segment and output network (g to out) | +2.9 | +0.5 | -4.0 | -0.9 |
-| output pulse (mean, narrowest to widest) | 61.1, 55.3 to 73.4 | 49.5, 46.8 to 51.8 | 49.2, 42.3 to 56.8 | 47.4, 45.6 to 50.5 |
+| last driver stage (d to g, output stage) | -1.7 | -2.3 | -2.4 | -2.1 |
+| bridge, park segment and output network (g to out) | +2.9 | +0.5 | -4.0 | -5.9 |
+| output pulse (mean, narrowest to widest) | 61.1, 55.3 to 73.4 | 49.5, 46.8 to 52.0 | 49.2, 42.3 to 56.8 | 42.3, 35.7 to 48.1 |
 
-"Before" is the design of commit 1cee49f (run build/work/base_function_ss_cold, 12 cycle errors), "after" is the design of this change (run build/work/fn4_ss_cold, 0 cycle errors).
+"Before" is the design of commit 1cee49f (run build/work/base_function_ss_cold, 12 cycle errors), "after" is the design of this change (run build/work/fn3_ss_cold, 0 cycle errors).
 
-Three terms were found and removed where they arise:
+Two terms were found and removed where they arise:
 
 - The clocks stretched together after every un-park, both to 56% at ss_cold. A replay of that run's supplies into the squarer with its real load (build/work/sq_replay_ss_cold) shows why: the chip's rails move together against the board ground by up to 70 mV, ringing on the package, and sag at the un-park, while the AC-coupled inputs hold their bias against the board ground, so both inverters' trip points move against their inputs alike. A vss and vdd shift of the same sign alone stretched both clocks to 58% (build/work/sq_bounce). Cross-coupled inverters of three quarters of the buffer between the two buffer outputs make the buffers switch on the difference of the two sides, which a shift of both leaves alone. The replay then reads at most 51.4% (build/work/sq_xbuf3q), against 54.2% with a quarter-size cross-coupling at the outputs and 55.2% with a bias loop three times faster.
 - The gate's NAND rose 11 ps slower than its stacked pull-down fell, and the predriver's first stage fell 14 ps slower than it rose, which widened every pulse by about 6% at ss_cold in the block bench of the chain. With the NAND's clock PMOS at 7 um and the first taper stage's NMOS at 10 um the chain is balanced within 0.5% at ss_cold and ff_cold (block bench, build/work/chain_C_ss_cold and chain_C_ff_cold). They are 6.8 um and 9.8 um, so that the bridge output, not the chain alone, lasts half a period at ss_cold, which takes up the 2% by which the last driver stage and the bridge narrow the pulse there.
-- The park segment was released from enP, and its gate falls about 650 ps after enP at ss_cold (build/work/chain_dev_ss_cold), while the first P half-cycle reaches the bridge about 500 ps after enP. The park NMOS therefore still held out_p low through the first P half-cycle, which lost 9 to 12% of the period at ss_cold even after an un-park with no primary current (build/work/fn3_ss_cold). Both parks are now released with the trim enable, which follows the PWM bit about a slot ahead, and engaged when enN falls, so the park and the trim segments swap together.
 
 The enable drivers, which ran at a fanout of about 24 into the segment gates, now run at 4.5. The block bench `benches/dev/pulse_chain.spice` (run by hand with `signoff sim benches/dev/chain.toml pulse_chain --corner ss_cold`) prints the same terms for way 0's P side at full duty on ideal supplies.
 
-What remains of the first pulse's error is the primary current that a way un-parks against, a term of the output network and the output stage. At ss_cold it moves the first P half-cycle by -1.5 to +2.2% of the period and the first N half-cycle by -2.8 to -3.5% against the steady pulses (build/work/fn4_ss_cold).
+## The first P half-cycle
+
+The first P half-cycle after a park is still narrow at the slow corners: 35.7% of the period at ss_cold and 36.5% at ss_hot, and 34.3% in one of the mismatch samples at ss_cold. Two effects meet at its rising edge, and they cannot be told apart in the function bench. The park segment is released from enP, and its gate falls about 650 ps after enP at ss_cold (build/work/chain_dev_ss_cold), while the first P half-cycle reaches the bridge about 500 ps after enP, so the park NMOS still pulls out_p down through that half-cycle. It cost 9% of the period even on the first un-park after reset, where no primary current flows (build/work/fn3_ss_cold, way 0 at 7.2 ns). The same park NMOS carries the primary current that the way un-parks against through the P edge.
+
+Releasing both parks with the trim enable, which follows the PWM bit about a slot ahead, was tried. It lifted the first pulses at ss_cold to 45.6 to 50.5% (build/work/fn4_ss_cold), but without the park NMOS the un-park current pulled the outputs 0.25 V below vss instead of 0.17 V, and the stress bench's vpeak_l18 rose from 1.286 V to 1.353 V at ss_cold (build/work/base_stress_ss_cold against build/work/stress_ss_cold, set by a trim-segment PMOS at an un-park). That trade was not kept. The first pulse's remaining error therefore belongs to the un-park current of the output network, and to the park gate's delay in the output stage.
