@@ -26,6 +26,20 @@ The enable drivers, which ran at a fanout of about 24 into the segment gates, no
 
 ## The first P half-cycle
 
-The first P half-cycle after a park is still narrow at the slow corners: 35.7% of the period at ss_cold and 36.5% at ss_hot, and 34.3% in one of the mismatch samples at ss_cold. Two effects meet at its rising edge, and they cannot be told apart in the function bench. The park segment is released from enP, and its gate falls about 650 ps after enP at ss_cold (build/work/chain_dev_ss_cold), while the first P half-cycle reaches the bridge about 500 ps after enP, so the park NMOS still pulls out_p down through that half-cycle. It cost 9% of the period even on the first un-park after reset, where no primary current flows (build/work/fn3_ss_cold, way 0 at 7.2 ns). The same park NMOS carries the primary current that the way un-parks against through the P edge.
+The first P half-cycle after a park is still narrow at the slow corners: 35.7% of the period at ss_cold and 36.5% at ss_hot, 31.9 to 36.2% over the mismatch samples at ss_cold (doc/function_mismatch.md), and 34.0% after an un-park in the stress bench at ss_cold (build/work/stress2_ss_cold). Two effects meet at its rising edge, and they cannot be told apart in the function bench. The park segment is released from enP, and its gate falls about 650 ps after enP at ss_cold (build/work/chain_dev_ss_cold), while the first P half-cycle reaches the bridge about 500 ps after enP, so the park NMOS still pulls out_p down through that half-cycle. It cost 9% of the period even on the first un-park after reset, where no primary current flows (build/work/fn3_ss_cold, way 0 at 7.2 ns). The same park NMOS carries the primary current that the way un-parks against through the P edge.
 
 Releasing both parks with the trim enable, which follows the PWM bit about a slot ahead, was tried. It lifted the first pulses at ss_cold to 45.6 to 50.5% (build/work/fn4_ss_cold), but without the park NMOS the un-park current pulled the outputs 0.25 V below vss instead of 0.17 V, and the stress bench's vpeak_l18 rose from 1.286 V to 1.353 V at ss_cold (build/work/base_stress_ss_cold against build/work/stress_ss_cold, set by a trim-segment PMOS at an un-park). That trade was not kept. The first pulse's remaining error therefore belongs to the un-park current of the output network, and to the park gate's delay in the output stage.
+
+## Attempts
+
+The chain's balance was set in these steps, each run as the function bench at ss_cold without mismatch on the schematic with the extracted output stage (widths in percent of the period):
+
+| gate NAND clock PMOS, first taper NMOS | run | steady | first |
+|---|---|---|---|
+| 6 um, 9 um (commit 1cee49f, old squarer) | build/work/base_function_ss_cold | 55.3 to 73.4 | 42.3 to 56.8 |
+| 9 um, 12 um (block bench only) | build/work/chain_A_ss_cold | chain -7.4 | |
+| 7.5 um, 10.5 um | build/work/fn1_ss_cold | 42.3 to 47.8 | 32.6 to 44.1 |
+| 7 um, 10 um | build/work/fn2_ss_cold | 45.4 to 50.9 | 34.4 to 46.8 |
+| 6.8 um, 9.8 um (kept) | build/work/fn3_ss_cold | 46.8 to 52.0 | 35.7 to 48.1 |
+| 6.8 um, 9.8 um, parks from the trim enable (not kept) | build/work/fn4_ss_cold | 46.8 to 51.8 | 45.6 to 50.5 |
+
