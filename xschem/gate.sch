@@ -369,9 +369,9 @@ C {lab_pin.sym} 3580 2040 0 0 {name=l230 lab=enp}
 C {lab_pin.sym} 3620 2070 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 3620 2040 0 0 {name=l232 lab=vss}
 T {sets the chain's rise against fall} 3720 1760 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 4020 1760 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 3720 1890 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 3720 2010 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 4020 1760 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 3720 1890 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 3720 2010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1800 0 0 {name=Mgate_n_pa l=0.13u w=6.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 1770 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 4480 1800 0 0 {name=l234 lab=clk_n}
@@ -393,9 +393,9 @@ C {lab_pin.sym} 4480 2040 0 0 {name=l246 lab=enn}
 C {lab_pin.sym} 4520 2070 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 4520 2040 0 0 {name=l248 lab=vss}
 T {sets the chain's rise against fall} 4620 1760 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 4920 1760 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 4620 1890 0 0 0.25 0.25 {}
-T {drives 32 um of taper} 4620 2010 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 4920 1760 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 4620 1890 0 0 0.25 0.25 {}
+T {drives 31 um of taper} 4620 2010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mseg_p0_pa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l250 lab=t0}
