@@ -30,6 +30,10 @@ The first P half-cycle after a park is still narrow at the slow corners: 35.7% o
 
 Releasing both parks with the trim enable, which follows the PWM bit about a slot ahead, was tried. It lifted the first pulses at ss_cold to 45.6 to 50.5% (build/work/fn4_ss_cold), but without the park NMOS the un-park current pulled the outputs 0.25 V below vss instead of 0.17 V, and the stress bench's vpeak_l18 rose from 1.286 V to 1.353 V at ss_cold (build/work/base_stress_ss_cold against build/work/stress_ss_cold, set by a trim-segment PMOS at an un-park). That trade was not kept. The first pulse's remaining error therefore belongs to the un-park current of the output network, and to the park gate's delay in the output stage.
 
+## With the shielded output stage
+
+The output stage that runs its gate drivers on vpa and has a park segment sized for the parked current (56 um) came in with the merge of main, together with the pads' capacitance returned to the die's ground. On that stage the function bench at ss_cold reads steady pulses of 46.5 to 51.7% and first pulses of 45.9 to 49.5%, with 0 cycle errors (build/work/fnm_ss_cold). The smaller park NMOS no longer holds the first P half-cycle back, and the clocks stay within 48.1 to 51.7%. The mismatch run and the stress bench's first pulses above were made before that merge.
+
 ## Attempts
 
 The chain's balance was set in these steps, each run as the function bench at ss_cold without mismatch on the schematic with the extracted output stage (widths in percent of the period):
