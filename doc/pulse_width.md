@@ -32,7 +32,7 @@ Releasing both parks with the trim enable, which follows the PWM bit about a slo
 
 ## With the shielded output stage
 
-The output stage that runs its gate drivers on vpa and has a park segment sized for equal loop resistances (20 um) came in with the merge of main, together with the pads' capacitance returned to the die's ground. On that stage the function bench at ss_cold reads steady pulses of 46.5 to 51.7% and first pulses of 45.9 to 49.5%, with 0 cycle errors (build/work/fnm_ss_cold). The smaller park NMOS no longer holds the first P half-cycle back, and the clocks stay within 48.1 to 51.7%. The mismatch run and the stress bench's first pulses above were made before that merge.
+The output stage that runs its gate drivers on vpa and has a park segment sized for equal loop resistances (20 um) came in with the merge of main, together with the pads' capacitance returned to the die's ground. On that stage the function bench at ss_cold reads steady pulses of 46.5 to 51.7% and first pulses of 45.9 to 49.5%, with 0 cycle errors (build/work/fnm_ss_cold). The smaller park NMOS no longer holds the first P half-cycle back, and the clocks stay within 48.1 to 51.7%. The stress bench at ss_cold on the same tree reads steady pulses of 45.9 to 52.0% and first pulses of 44.4 to 50.4% (build/work/stressm_ss_cold). The mismatch run and the stress bench's first pulses above were made before that merge.
 
 ## Attempts
 
