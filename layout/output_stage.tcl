@@ -19,7 +19,7 @@ array set gate_of {bp g bn g pk gk dp d dn d tp0 gsp0 tp1 gsp1 tp2 gsp2 tn0 gsn0
 set nand_p_nf {5 10 19}; set nand_p_w {5 5 5}
 set nand_n_nf {4 8 16};  set nand_n_w {3.75 3.75 3.75}
 set nor_p_nf  {4 8 16};  set nor_p_w  {3.75 3.75 3.75}
-set nor_n_nf  {1 1 2};   set nor_n_w  {2.5 5 5}
+set nor_n_nf  {1 2 4};   set nor_n_w  {5 5 5}
 set hold_n_nf {1 2 4};   set hold_n_w {5 5 5}
 set eb_p_nf   {1 2 4};   set eb_p_w   {4 4 4}
 set eb_n_nf   {1 1 2};   set eb_n_w   {2 4 4}

@@ -8,17 +8,27 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Duty skewed by trip-point mismatch.** The first two stages used different finger widths, so their trip points differed by 45 mV at ss_cold. Both stages now use the same finger width.
 
-**Skew of -5.4 ps at tt.** A P/N ratio of 2.5 in every stage made clk_p and clk_n cross unevenly. The ratio is 2.2 and the output PMOS is 44 um.
+**Skew of -5.4 ps at tt.** A P/N ratio of 2.5 in every stage made clk_p and clk_n cross unevenly. The ratio was set to 2.2 in the first two stages; the output stage is 44 um against 24 um, a ratio of 1.83.
 
 **Optimistic phase margin.** A two-node ratio method read 91 deg where the loop has 82 deg. The stability bench now uses Middlebrook's double injection in its Norton form, which agreed with a series-source reference to 0.1 deg.
 
 **Start-up edges paired wrongly.** The 20-80% edge measure searched both crossings from the same time and paired unrelated edges. The 80% crossing is now searched from the 20% one.
+
+**Clocks stretched together after every un-park.** At ss_cold both clocks reached 56% after an un-park, because the die's rails rang against the board ground on the package and sagged, while the AC-coupled inputs hold their bias against the board ground (supply replay into the squarer with its real load, build/work/sq_replay_ss_cold in the pulses worktree). Cross-coupled inverters of three quarters of the buffer between the two buffer outputs make the buffers switch on the difference of the sides, and the replay then reads at most 51.4% (doc/pulse_width.md).
+
+**Start-up bench too slow with whole gates as the load.** Three gate instances on each clock took about 8 minutes a corner. The benches now load each clock with the gates' exact clock-input devices (benches/clock_load.spice) and 60 fF, and a test holds those devices to the gate netlist.
 
 ## Gate and predriver
 
 **P latch metastable at ss_cold.** A 0.8 um latch NAND drove the heavily loaded enP, which then took over 500 ps to settle, and ap produced runt pulses. The latch now uses a larger clocked-inverter input with a PMOS clear on its inverted node.
 
 **Retime output 250 ps after clk_p failed at ss_cold.** The delay chain, the flop and the P latch all slow down about 1.7 times at ss_cold while the carrier half-period stays 250 ps, so the bit reached the P latch about 445 ps after clk_p and missed the closing edge (37 cycle errors). The chain is tuned so that the retime output moves about 155 ps after clk_p at tt, 260 to 275 ps at ss_cold and about 105 ps at ff_cold, and the flop's rise and fall were evened to within 6 ps.
+
+**Steady pulses at 57 to 61% at the slow corners.** The gate's NAND rose 11 ps slower than its stacked pull-down fell, and the predriver's first stage fell 14 ps slower than it rose, which widened every pulse by about 6% at ss_cold. A NAND clock PMOS of 9 um with a first taper NMOS of 12 um overcorrected the chain to -7.4%, so the sizes were interpolated to 6.8 um and 9.8 um, which centre the bridge output rather than the chain alone at ss_cold (doc/pulse_width.md).
+
+**First P half-cycle held back by the park segment.** With the 280 um park segment the park gate fell about 650 ps after enP at ss_cold while the first P half-cycle reached the bridge about 500 ps after it, which cost about 9% of the period. Releasing the parks with the trim enable lifted the first pulses to 45.6% but pulled the outputs 0.25 V below vss and raised vpeak_l18 to 1.353 V, so it was reverted. The 20 um park segment of the output stage then removed the term.
+
+**Retime margins could not be seen in the benches.** The co-simulation's default 1 ns bridge and d_cosim delays put pwm at the retime flop about 0.93 ns ahead of its capture. The bridges are now 1 ps and the d_cosim delay is the routed arrival at the output buffer's input at each corner, and the function bench prints the retime flop's setup and hold margins, at least 0.5 ns at every corner.
 
 **RC delay stage dropped.** An rppd and cmim delay was tried to reduce the corner spread of the retime delay, but the inverter that senses the slow ramp slowed 2.2 times at ss_cold, so the spread grew.
 
@@ -32,7 +42,19 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Full scale short at ss_hot after the balun change.** With a balun of the kind chosen against the un-park dip (see Whole circuit), full scale read 16.53 dBm at ss_hot on the first-cut bridge, against the 16.5 dBm that the schematic must hold before the stage is drawn (fullscale bench, schematic, build/work/network/r7_full_F1_pk_ss_hot). The bridge, the trim and park segments, the last driver stage and the segment NAND and NOR drivers are now 20% wider (bridge PMOS 890 um, bridge NMOS and park segment 280 um, trim units 55 and 17.5 um). This gives 16.87 dBm at ss_hot and 241.4 mW at tt (build/work/network/final_full_ss_hot and final_full_tt), and the predriver now drives about 1030 um of gate on each d input.
 
-**Park gate pulled below ground at a park.** When a way parks, its output falls while the park gate driver is still switching, and the falling output pulls the park gate 0.26 to 0.29 V below ground through the park NMOS's gate-drain capacitance. The last driver stage's peak, which the stress bench prints for the record, reads 1.45 V at tt and 1.46 V at ff_cold across the park gate driver's PMOS (build/work/network/final_stress_tt and final_stress_ff_cold), and 1.45 V at tt and 1.57 V at ff_cold on the final design with the extracted stage (build/work/integ/first_stress_tt and first_stress_ff_cold). The rows judge only devices with a terminal on an output, so no row fails, but the device is stressed past the 1.4 V that the outputs are held to. This is not fixed yet. A clamp of the park gate to vss while its driver switches, or a park gate that rises before the output's last fall, could remove it.
+**Park gate pulled below ground at a park.** When a way parks, its output falls while the park gate driver is still switching, and the falling output pulls the park gate 0.26 to 0.29 V below ground through the park NMOS's gate-drain capacitance. The last driver stage's peak, which the stress bench prints for the record, reads 1.45 V at tt and 1.46 V at ff_cold across the park gate driver's PMOS (build/work/network/final_stress_tt and final_stress_ff_cold), and 1.45 V at tt and 1.57 V at ff_cold on the final design with the extracted stage (build/work/integ/first_stress_tt and first_stress_ff_cold). The rows judge only devices with a terminal on an output, so no row fails, but the device is stressed past the 1.4 V that the outputs are held to. It was fixed by the park gate driver on vpa, a 20 um park segment and a hold device sized against the coupling (see Driver devices over 1.4 V at ff_cold).
+
+**Driver devices over 1.4 V at ff_cold.** In the ff_cold stress run 63 devices of the last driver stages passed 1.4 V, up to 1.56 V across the park gate driver, in ordinary switching as well as at parks. Their inputs came from vdd (1.32 V), the drawn park and trim gate tracks coupled to switching neighbours, and the park gate was held low by a 16 um device against a 280 um park NMOS. The kb and eb inverters and a new enable buffer now run on vpa, the park and trim gate tracks have supply shields, the park segment is 20 um (which also makes its parked loop resistance equal to the active one), the NOR holds are twice as wide, and two 1 um keepers give the NOR stack nodes a DC path in a disabled unit. No device of the output stage or its drivers passes 1.4 V at any corner (stress bench, extracted stage).
+
+**Full shielding cost full scale.** A shield beside every gate track added 164 fF to each main bridge gate and 60 to 90 fF to each trim gate, and full scale at ss_hot fell to 15.99 dBm. Shields are now shared by each trim unit's pair of risers, lanes are 10 um instead of 12 um, and the main gate and d tracks keep 0.6 to 0.8 um more from their shields.
+
+**LVS short and DRC errors of the first shields.** At a 9 um lane the last shield riser touched the logic drain connectors and shorted vss to the trim gates, and risers that started above the lowest channel shields left 192 Metal4 minimum-area and 96 spacing errors. Lanes are 10 um and the risers start at the lowest shield.
+
+**Extraction stopped on a floating rail.** Once no device used vdd, the right-hand vdd rail floated and the finger merge stopped on its floating-net line. vdd is drawn on the left edge only.
+
+**Stress post killed at tt.** With every device of the macro judged, spicelib read the stress bench's 400 traces at once in 19 GB. benches/raw.py now reads 40 traces at a time, in 0.6 GB.
+
+**Un-park excursion grew with the small park segment.** The 280 um park NMOS let go about 0.2 ns after the main gate at ss_hot and clamped the un-park current. Without it the outputs pass vss by up to 0.25 V at the slow corners. The device rows hold; the rule stays listed in signoff/pending.
 
 ## Whole circuit
 
@@ -40,9 +62,9 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Standard cells defined twice.** The kit's standard-cell library was included in every deck while the sign-off tool already adds the cells that a deck uses. The library include was removed.
 
-**Encoder never reset.** The encoder's asynchronous reset acts on a falling edge of rst_n, and rst_n started low with no edge, so the registers stayed unknown and the ways never ran. The bench slot clock now starts high, so its first falling edge arrives while rst_n is still low and the co-simulated registers are cleared as in silicon.
+**Encoder never reset.** The encoder's asynchronous reset acts on a falling edge of rst_n, and rst_n started low with no edge, so the registers stayed unknown and the ways never ran. The bench slot clock then started high, so that its first falling edge arrived while rst_n was still low. The encoder's co-simulation wrapper now gives a 1 ps power-on reset pulse, so its registers clear with rst_n low from time zero.
 
-**Encoder outputs one slot_clk period late in co-simulation.** The co-simulated encoder's registered outputs reached the gates at the slot_clk falling edge after the one that launched them. The cause is two delays of 1 ns that ngspice gives by default and that `spice/triad.spice` does not set: the adc_bridge's rise_delay and fall_delay, which hold slot_clk and every other input back by 1 ns before Icarus sees them, and the d_cosim model's delay parameter, which schedules every output 1 ns after the event that made it. Together they make 2 ns, one slot_clk period. The deck `tests/cases/cosim_delay.cir`, a falling-edge flop (`tests/cases/cosim_flop.sv`) through the same bridges and written after ngspice's own Icarus examples, reads 2.025 ns from the falling clock to the output with the defaults and 0.027 ns with both delays at 1 ps (ngspice 45, `tests/test_cosim_delay.py`, run in `make test`). This is ngspice's documented behaviour, not an ngspice fault. In the benches each PWM bit therefore changes at a slot_clk falling edge, half a period from the retime flop's capturing edge, and the latency from code to output is one slot_clk period longer than the real encoder's, whose clock-to-output is 0.13 to 0.45 ns. The co-simulation thus gives the retime flop more setup time than the real encoder will, so the encoder-to-retime margin must be shown with the encoder's routed netlist. The delays are left as they are for now, because the stress, function and trim benches place their code and reset steps against this latency.
+**Encoder outputs one slot_clk period late in co-simulation.** The co-simulated encoder's registered outputs reached the gates at the slot_clk falling edge after the one that launched them. The cause is two delays of 1 ns that ngspice gives by default and that `spice/triad.spice` does not set: the adc_bridge's rise_delay and fall_delay, which hold slot_clk and every other input back by 1 ns before Icarus sees them, and the d_cosim model's delay parameter, which schedules every output 1 ns after the event that made it. Together they make 2 ns, one slot_clk period. The deck `tests/cases/cosim_delay.cir`, a falling-edge flop (`tests/cases/cosim_flop.sv`) through the same bridges and written after ngspice's own Icarus examples, reads 2.025 ns from the falling clock to the output with the defaults and 0.027 ns with both delays at 1 ps (ngspice 45, `tests/test_cosim_delay.py`, run in `make test`). This is ngspice's documented behaviour, not an ngspice fault. In the benches each PWM bit therefore changes at a slot_clk falling edge, half a period from the retime flop's capturing edge, and the latency from code to output is one slot_clk period longer than the real encoder's, whose clock-to-output is 0.13 to 0.45 ns. The co-simulation thus gives the retime flop more setup time than the real encoder will, so the encoder-to-retime margin must be shown with the encoder's routed netlist. The bridges are now 1 ps and the d_cosim delay is the routed arrival at the output buffer's input at each corner, and the benches' code and reset steps were moved to that latency.
 
 **Double clock edges in the encoder.** An adc_bridge with separate low and high thresholds passes an unknown state between them, and Icarus counts 1 to X and X to 0 as two falling edges. Both thresholds are set to half the supply.
 
@@ -100,11 +122,29 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 
 **Whole-circuit runs slower than budgeted.** The extracted stage costs no more per nanosecond than its schematic (49 and 48 s of ngspice for the first 6 ns of the full-scale deck at tt), but the whole circuit now costs about 8 to 10 CPU-seconds per simulated nanosecond against 5.4 for commit e54e905, and the CI run of commit 9ba2931 took 2,558 s, over the 40 minutes allowed. Most of the rise is in the trim bench: its readings came before the ways had settled (next entry), so every sample moved its codes and ran its second pass. KLU, which ngspice 45 has but does not use by default, gave the same full-scale figures at tt in about 20% less time on a quiet machine (build/work/speed) and 22% less on the stress deck with six runs side by side (build/work/klufix), and the CI run of commit dc0f72e on the default solver ran each trim sample at 10 to 15 CPU-seconds per nanosecond against 7.8 with KLU. In the CI run of commit 45ef5da the stress bench at tt stopped with "Timestep too small" on vdd at 67.3 ns, where rst_n falls, and the same deck with KLU stopped there again outside CI, while it ran through with rshunt = 1e12 (1 pS from every node to ground), with gmin = 1e-11 or with abstol = 1e-11, each within 0.1 mV of the others on every stress figure (build/work/klufix). The benches use KLU with rshunt = 1e12, the only one of the three that leaves every tolerance as it was. CI now runs the output stage's sign-off beside the whole-circuit one, where it fills cores that the whole-circuit run leaves idle, and judges the planted circuit fault on a row at tt alone (function_typical), because the fault's run of all four corners took 470 s while it shows at tt. The cause of the higher cost per nanosecond since e54e905 was not traced.
 
+**The die rang against the board at 14 GHz.** The first package model put each output pad's 0.2 pF to the board's ground. With the die joined to the board only through the 0.25 nH supply feeds, those pads and the feeds formed a resonance near 14 GHz, and at ff_cold and tt the die's rails rang by up to 0.5 V against the board ground. The bench's ground-referenced sources then stressed the gates and the encoder's buffers (stress bench at ff_cold, outstage worktree) and both clocks stretched after every un-park. A pad's capacitance is to the die's own substrate, so it now returns to vss.
+
+**Full scale at ss_hot lost 0.43 dB to the package.** Without the pads the package cost 0.10 dB (16.41 against 16.51 dBm at ss_hot), with them 0.43 dB (16.09 dBm), with the primary capacitors retuned to cancel the bond wires (fullscale bench, build/work/nopkg_ss_hot, nopad_ss_hot and pkg_full_ss_hot). Cancelling 60% of winding and pins together (5.276 pF a lead) read 15.96 dBm and 4.0 pF read 16.06 dBm.
+
+**Model phase read from the bridge terminals.** Taking each way's phase with two and three ways driving from its bridge voltage turned the sources by 14 to 15 degrees at l = 18 and left the model 9.7 degrees behind the transistors at tt, because the terminal voltage carries the drop of the larger primary current across the bridge (model bench, build/work/model_tt1). The source is now the bridge voltage plus the primary current through the way's loop resistance, and the phase error at tt fell to 1.75 degrees (build/work/model_tt2).
+
 ## Encoder and flow
 
-**Setup missed at the slow corner.** The first encoder passed its testbenches, but routed by the stock flow it missed setup by 0.77 ns at the slow corner with the 5% derate. Its slot-0 path ran from the code pins through the division of the level into way counts. Each way now compares the code with a fixed threshold once a slot, and a shift register plays out slots 1 to 5, so slot 0 is a few gates deep. Setup slack is now 0.06 ns at the slow corner (flow bench, routed). The outputs have no port buffers, because a buffer in that path cost about 0.1 ns.
+**Setup missed at the slow corner.** The first encoder passed its testbenches, but routed by the stock flow it missed setup by 0.77 ns at the slow corner with the 5% derate. Its slot-0 path ran from the code pins through the division of the level into way counts. Each way now compares the code with a fixed threshold once a slot, and a shift register plays out slots 1 to 5, so slot 0 is a few gates deep. Setup slack was then 0.06 ns at the slow corner without output buffers. The routed encoder now ends in the buffers that the benches drive the gates with, its output flops take their clock from the tree's root, and the slot_clk group's setup slack is 0.037 ns at the slow corner with slot_clk 52% high.
 
 **ORFS stopped at the floorplan under a parallel make.** With `make -j4 all` in CI, the flow's own make inherited the outer make's jobserver flags and stopped with "No rule to make target 2_1_floorplan.sdc". `flow/run.sh` now clears MAKEFLAGS before it calls the flow.
+
+**Repair timing stopped after the clock inverters moved.** Moving the output flops' clock inverters to the slot_clk root left their nets without parasitic estimates, and repair timing stopped with EST-0104. The post-CTS script estimates parasitics from placement before it repairs.
+
+**Every corner report named the typical corner.** The SDC's loop variable overwrote the report script's corner variable. The table is now read inside a procedure.
+
+**A path group reported another group's slack.** The group name was passed split into two words. It is passed as a list.
+
+**The retime flop's hold read wrong on the gate alone.** Its bench left clk_n as a floating node named {vdd}, and the glitch window started inside the output's own edge. clk_n is tied to vdd and the window starts at three times the reference delay.
+
+**The report crashed on a design with no clocked paths.** It now prints "none", which the flow bench rejects.
+
+**The co-simulated encoder never cleared with rst_n low from time zero.** With no falling edge on rst_n the co-simulated registers stayed unknown. The wrapper gives a 1 ps power-on reset pulse.
 
 ## Model
 
