@@ -54,6 +54,8 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 **Stress post killed at tt.** With every device of the macro judged, spicelib read the stress bench's 400 traces at once in 19 GB. benches/raw.py now reads 40 traces at a time, in 0.6 GB.
 
+**First N half-cycle short of vpa at ss_hot.** With the shielded stage and pulses of half a period, way 0's first N half-cycle after an un-park peaked at 89.7% of vpa at ss_hot, under the 90% of a whole half-cycle (2 cycle errors, function bench, build/work/fnm_ss_hot in the pulses worktree). The trim NMOS's NOR driver let its gate fall about 100 ps after the main gate, so the enabled trim NMOS still pulled out_n down while the bridge PMOS raised it. A last driver stage 20% wider did not help (89.8%, build/work/x2_fn_ss_hot in a scratch copy). NOR pull-downs twice as wide read 90.6% with 0 cycle errors at ss_hot and 92.3% at ss_cold (build/work/nor2_fn_ss_hot and nor2_fn_ss_cold), and full scale at ss_hot rose to 16.55 dBm (build/work/nor2_full_ss_hot).
+
 **Un-park excursion grew with the small park segment.** The 280 um park NMOS let go about 0.2 ns after the main gate at ss_hot and clamped the un-park current. Without it the outputs pass vss by up to 0.25 V at the slow corners. The device rows hold; the rule stays listed in signoff/pending.
 
 ## Whole circuit
