@@ -279,6 +279,34 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R26
+     - At ss_cold the first pulses after an un-park reached 66% of the
+       period without mismatch and 70.16% with it, and after the stress
+       bench's reset release out0_p reached 71.6%; steady pulses were 57% at
+       ss_cold and ss_hot.
+     - Serious
+     - The function bench saves the clocks, gate outputs, predriver outputs
+       and bridge gates, and the terms were measured apart at ss_cold
+       (doc/pulse_width.md). Two were removed where they arise: the clocks
+       stretched together when the die's rails moved against the board
+       ground, which cross-coupled inverters between the squarer's buffer
+       outputs remove, and the gate's NAND and the predriver's first stage
+       rose and fell unevenly, which the NAND clock PMOS (6.8 um) and the
+       first taper NMOS (9.8 um) balance. The third, the park segment holding
+       the first P half-cycle back, went with the 20 um park segment (R29).
+     - Rows pulse_steady_narrowest, pulse_steady_widest,
+       pulse_first_narrowest and pulse_first_widest on the function bench,
+       and stress_pulse_* on the stress bench, at every corner;
+       ``make function-mismatch`` (doc/function_mismatch.md).
+   * - R27
+     - The startup and stability benches loaded each clock with 21 um of
+       gate and 30 fF against 57.6 um and 60 fF in the macro.
+     - Minor
+     - Both benches load each clock with the clock-input devices of three
+       gates (benches/clock_load.spice) and 60 fF.
+     - Rows squarer_startup and squarer_phase_margin, and
+       benches/tests/test_clock_load.py, which holds those devices to the
+       gate netlist.
    * - R28
      - The harness connected the outputs straight to the balun. With 0.5 nH
        per pin and the capacitors unchanged, full scale at ss_hot fell by
@@ -295,6 +323,60 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        the package cost 0.10 dB at ss_hot, with it 0.43 dB
        (build/work/nopad_ss_hot, nopkg_ss_hot and pkg_full_ss_hot).
      - Row pout_full_scale at ss_hot, and tests/test_transfer.py.
+   * - R29
+     - Size comments that did not match the loads: the park NMOS asked for
+       280 um where 56 um held the parked current, the predriver's last stage
+       was commented for 0.6 pF against 1.5 to 2 pF, the enable drivers ran at
+       a fanout of about 24 against the commented 5, and the squarer's output
+       ratio was 1.83 against the recorded 2.2.
+     - Minor
+     - The park segment is 20 um, sized for the parked current and for a
+       parked loop resistance near the active one (R6). The enable drivers
+       run at a fanout of 4.5. The comments beside those devices, the
+       predriver's last stage and the squarer's output stage were restated
+       from the loads they drive.
+     - The model bench's active and parked resistances at every corner, and
+       a read of the schematics.
+   * - R30
+     - The flow's setup slack of 0.060 ns at the slow corner was for a
+       netlist without the output buffers that every bench has, and the
+       co-simulation's default 1 ns delays put the PWM bits at the retime
+       flop about 0.93 ns early.
+     - Serious
+     - The routed encoder ends in the kit buffers that the benches drive the
+       gates with, its output flops take their clock from the root of the
+       tree, and flow/encoder.sdc times the half-cycle path with slot_clk 52%
+       high, its uncertainty, the gates' input capacitance and the retime
+       flop's capture delay and setup. spice/triad.spice has 1 ps bridges and
+       a d_cosim delay per corner set to the routed arrival at the output
+       buffer's input, so the transistor buffer counts once. The function
+       bench prints the retime flop's setup and hold margins.
+     - Rows encoder_setup_slack, encoder_hold_slack and retime_setup,
+       retime_hold (at least 0.3 ns at every corner);
+       benches/tests/test_flow_bench.py checks that the outputs end in the
+       buffers and that the co-simulation's delays match the routed
+       arrivals.
+   * - R31
+     - The reset release was not synchronised: the routed flops left reset
+       over 0.25 to 0.67 ns, so about 0.78 ns of each 2 ns slot was unsafe
+       for a release, and the reset test checked one instant.
+     - Serious
+     - A two-flop synchroniser in rtl/encoder.sv asserts reset at once and
+       releases it on a falling slot_clk edge, and the outputs stay low until
+       the first whole frame. The reset test releases rst_n at every phase of
+       slot_clk in steps of 100 ps or less and checks the first frame after
+       each against the slot table, failing on any unknown output.
+     - Rows encoder_reset and encoder_bench, on the RTL and on the routed
+       netlist (make flow).
+   * - R32
+     - The flow bench took the worst slack over every path group, so with
+       slot_clk unconstrained setup read the reset group's 0.999 ns and hold
+       read infinity, both passing.
+     - Minor
+     - benches/flow.py reads the slot_clk group only, and fails on
+       unconstrained endpoints, a slack of a period or more, an infinite
+       hold, a missing group or report, and a garbled slack.
+     - benches/tests/test_flow_bench.py, one test for each.
    * - R33
      - The production trim accepted every part: readings 1.00, 1.00 and
        0.95 gave codes 2, 2 and 7 and 2.16% predicted spread, and a way at
@@ -342,3 +424,23 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        after its first frame at the outputs (l = 18 over one slot), as the
        model bench reads its levels.
      - Row level_sweep_typical.
+   * - R38
+     - The documents disagreed on the trim step and range, the simulated
+       nanoseconds, the PAE floor, the excursion and the decoupling share;
+       the layout picture had no scale, and the block diagram left out
+       test_en, test_way and frame.
+     - Minor
+     - The README's and datasheet's figures are taken from the CI run they
+       name, the layout picture has a scale bar and labels, and the block
+       diagram shows test_en, test_way and frame.
+     - A read of the README and the datasheet against that run's reports.
+   * - R39
+     - A predistortion table built on the model's phase would have missed
+       6.6 degrees of the transistors' phase change at tt and 14 degrees at
+       ss_cold.
+     - Serious
+     - The model's phase comes first (R35): the model now reads within 5
+       degrees of the transistors at l = 6, 12 and 18 at every corner. No
+       predistortion table is built yet; its residual on transistors at tt
+       and ss_cold comes with the table.
+     - Row model_phase at every corner.

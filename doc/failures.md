@@ -158,3 +158,11 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 
 **CI over 40 minutes with the model bench.** The CI run of commit f281363, the first with the model bench at every corner, took 2,913 s. signoff starts one simulation per core in the order of the rows, so the single 115.5 ns code sweep started 23 minutes in and ran alone for its last 10 minutes, and the trim table and a nominal trim run for the planted fault came after it. The sweep now runs as three transients side by side, each led in by the code before its first swept code, and reads the same figure within 0.0003 LSB (0.1583 against 0.1586 LSB at tt). The trim table runs as two transients, a second trim pass reads only the ways whose code moved, the model bench reads l = 18 over one slot, and the planted fault of the model's figure is judged on two mismatch samples that the main run already simulates. The CI run of commit 444fbdf took 2,299 s.
 
+
+**CI over the CPU budget of the repairs.** The repairs were to end within 9,000 CPU-seconds and 25 minutes on 8 cores. The CI run of commit 22748a8 took 3,020 s. The cost per simulated nanosecond was traced with ngspice's rusage on the full-scale deck at tt (build/work/cost, 2026-12-21). The deck of commit e54e905, run unchanged, now takes 234 CPU-seconds for the same 17,629 Newton iterations that took 131 s when the README of that commit was written, so most of the rise from 5.4 to about 9 CPU-seconds per nanosecond is the machine, not the circuit. The present circuit takes 13% more iterations (19,876), 15% more accepted and 37% more rejected time points than that deck, at about the same load time per iteration. The first 12 ns of the deck took 136 CPU-seconds alone and 118 s beside seven other runs, so the other runs of a CI job do not explain it either. Three levers were tried, each against the architecture's tolerances (0.02 dB, 5 mV, 0.01 LSB, 0.02 points of spread):
+
+1. A 50 ps step limit gave 3% more iterations and no gain. Looser reltol or xtrtol were not kept, because a tighter xtrtol showed the phase at full scale still moving by 2.2 degrees.
+2. Trapezoidal integration instead of gear took 32% fewer iterations and 22% less CPU time on the full-scale deck at tt, but it moved the code sweep's level error at tt from 0.0244 to 0.0352 LSB and its fundamental at l = 18 by 0.26% (0.022 dB), and the stress figures at ff_cold by 5.3 mV (vpeak_l18, 1.3669 against 1.3616 V) and 8.0 mV (vpeak_l14), all over the tolerances (build/work/gear_sweep and build/work/stress_all in main, build/work/trap_sweep and trap_stress in a copy with only the method changed). Gear stays.
+3. More damping of the supply network (the vpa bulk capacitor's series resistance from 0.25 to 0.4 ohm) shortened the settling after a way's start, to 0.02%, by only about 1 ns, and deepened the first droop (build/work/settle), so it was not kept.
+
+Block benches for figures that need only a block were not built in this issue. The miss stands in signoff/pending with the CI run's times.
