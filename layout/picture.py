@@ -6,11 +6,16 @@ Run with the Python that has the klayout module:  $PYTHON_EXE layout/picture.py
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/layout/output_stage.gds"
 PNG = "doc/output_stage_layout.png"
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# Column centres of the ways (um), from the script's floorplan: edge 14, lanes 10, columns 40
+COLUMNS = [(44.0 + 50.0 * index, way) for index, way in enumerate((0, 1, 2, 2, 1, 0))]
+SCALE_UM = 100.0
 
 # Layers drawn, by GDS layer number: colour and dither pattern (0 solid, 1 hollow, 5 sparse)
 STYLE = {
@@ -20,6 +25,16 @@ STYLE = {
     126: (0xFF8000, 5),    # TopMetal1: row bands and middle buses
     134: (0x8000A0, 1),    # TopMetal2: verticals, U and supply edges
 }
+
+
+def label(view, x, y, text):
+    """A text annotation at (x, y) in um."""
+    note = lay.Annotation()
+    note.p1 = note.p2 = db.DPoint(x, y)
+    note.style = lay.Annotation.StyleLine
+    note.outline = lay.Annotation.OutlineDiag
+    note.fmt = text
+    view.insert_annotation(note)
 
 
 def main():
@@ -44,11 +59,27 @@ def main():
         view.set_layer_properties(it, props)
         it.next()
 
+    # Label the columns and sides, and draw a scale bar below the stage
+    box = view.active_cellview().layout().top_cell().dbbox()
+    for x, way in COLUMNS:
+        label(view, x, box.top + 12, f"way {way}")
+    label(view, box.left - 44, box.top * 0.5, "P side")
+    label(view, box.left - 44, box.bottom * 0.5, "N side")
+    label(view, box.left - 46, 0.0, "supply buses")
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(box.left, box.bottom - 14)
+    ruler.p2 = db.DPoint(box.left + SCALE_UM, box.bottom - 14)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{SCALE_UM:.0f} um"
+    view.insert_annotation(ruler)
+
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image_with_options(PNG, 900, 1120, 0, 0, 0.0, view.box(), False)
+    view.set_config("ruler-color", "#000000")
+    view.set_config("ruler-font-size", "14")
+    view.zoom_box(box.enlarged(db.DVector(52, 30)))
+    view.save_image_with_options(PNG, 900, 1200, 0, 0, 0.0, view.box(), False)
     print(f"picture: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
 
 
