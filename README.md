@@ -63,31 +63,31 @@ Outside CI (see Running), the function bench over five mismatch samples at ss_co
 
 ![Output stage layout](doc/output_stage_layout.png)
 
-`layout/output_stage.tcl` draws the stage with the kit's device generators and no router: the last driver stages, the bridge, the trim segments and the park segments of the three ways, each split into fingers and interdigitated in columns ordered 0 1 2 2 1 0, with the P side above the centre line and the N side its mirror image below. Finger counts and widths are parameters at the top of the script. Outputs and supplies run on TopMetal1 and TopMetal2, and every port is labelled on metal in the top cell. The stage is 323.4 um by 373.56 um, 120,809 um² (the figure output_stage.area_um2 of the LVS check in `signoff run signoff/output_stage.toml`).
+`layout/output_stage.tcl` draws the stage with the kit's device generators and no router: the last driver stages, the bridge, the trim segments and the park segments of the three ways, each split into fingers and interdigitated in columns ordered 0 1 2 2 1 0, with the P side above the centre line and the N side its mirror image below. Finger counts and widths are parameters at the top of the script. The park and trim gate tracks run beside a supply track instead of a switching neighbour. Outputs and supplies run on TopMetal1 and TopMetal2, and every port is labelled on metal in the top cell. The stage is 337.4 um by 458.8 um, 154,800 um² (the figure output_stage.area_um2 of the LVS check in `signoff run signoff/output_stage.toml`).
 
 The whole-circuit benches use a capacitance-only extraction with resistors calculated from the drawn geometry, not parasitics = "rc":
 
-- `signoff extract` extracts the stage for capacitance. Magic writes every finger as a device (3,792 devices), which made the whole-circuit decks about twelve times slower than the schematic, so `layout/merge_fingers.py` merges fingers whose four terminals share nets into one device with their summed width and finger count (270 devices). That is exact for an extraction that has no resistance inside the stage. The merged netlist is `build/layout/output_stage_extracted.spice`, and `signoff/triad.toml` names it as the stage's extracted view.
-- `layout/wiring.py` calculates each way's loop resistance from the geometry that the layout script writes beside the GDS (`build/layout/output_stage_wiring.csv`: the length, width and cut count of every piece of each path) and the kit's sheet and cut resistances. The results are the resistors of `spice/core.spice`, with the metals' temperature coefficient: 0.172 ohm on each output, 0.191 ohm on vpa and 0.260 ohm on vss, a loop of 0.795 ohm a way at 27 C and 0.961 ohm at 85 C, with the three ways within 0.21% of each other. The stage gives each way its own bridge supplies (vpa0 to vpa2, vss0 to vss2), so that these resistors sit in each way's own path. `tests/test_wiring.py` checks the calculation, and `make layout` followed by `python3 layout/wiring.py build/layout/output_stage_wiring.csv` prints it.
+- `signoff extract` extracts the stage for capacitance. Magic writes every finger as a device (4,392 devices), which made the whole-circuit decks about twelve times slower than the schematic, so `layout/merge_fingers.py` merges fingers whose four terminals share nets into one device with their summed width and finger count (342 devices). That is exact for an extraction that has no resistance inside the stage. The merged netlist is `build/layout/output_stage_extracted.spice`, and `signoff/triad.toml` names it as the stage's extracted view.
+- `layout/wiring.py` calculates each way's loop resistance from the geometry that the layout script writes beside the GDS (`build/layout/output_stage_wiring.csv`: the length, width and cut count of every piece of each path) and the kit's sheet and cut resistances. The results are the resistors of `spice/core.spice`, with the metals' temperature coefficient: 0.175 ohm on each output, 0.197 ohm on vpa and 0.265 ohm on vss, a loop of 0.813 ohm a way at 27 C and 0.982 ohm at 85 C, with the three ways within 0.20% of each other. The stage gives each way its own bridge supplies (vpa0 to vpa2, vss0 to vss2), so that these resistors sit in each way's own path. `tests/test_wiring.py` checks the calculation, and `make layout` followed by `python3 layout/wiring.py build/layout/output_stage_wiring.csv` prints it.
 - The same script compares each layer with the kit's current limits at 100 mA peak per path. The straps and top metals are within them (TopMetal2 78%, Via3 and Via4 59%). The contacts, Via1 and Via2 on the 0.2 um source and drain strips are set by the finger count, and are judged at the mean of a half-wave: Via2 is at 44% of its limit there, but at 139% of it at the peak.
 
 `signoff/output_stage.toml` judges the drawn stage on its own (kind analog): DRC, LVS against `xschem/output_stage.sch`, and the on-resistance bench `benches/output_stage_ron.spice` (each way active in turn at trim code 4 into 10 ohm) at tt, ss_hot and ff_cold. Its row ron_spread (the ways' summed on-resistance over 10 mismatch samples, at most 1%) holds; ron_max (3 ohm per device, a stretch row against the first-cut budget) is missed at ss_hot. Its planted fault, `tests/faults/trim_gate_on_neighbour_track.patch`, straps one way's trim-segment gate to its neighbour's track and is caught by LVS.
 
 ## Area
 
-The output stage takes 120,809 um². The rest of the macro is not drawn yet. An estimate from the schematics' gate areas, with the layout factor that the output stage shows for its power devices and about 30 for small logic, gives about 0.78 mm² for the whole macro:
+The output stage takes 154,800 um². The rest of the macro is not drawn yet. An estimate from the schematics' gate areas, with the layout factor that the output stage shows for its power devices and about 30 for small logic, gives about 0.82 mm² for the whole macro:
 
 | part | basis | estimate |
 |---|---|---|
-| output stage | drawn (LVS check) | 0.121 mm² |
+| output stage | drawn (LVS check) | 0.155 mm² |
 | vdd decoupling, 2.2 nF | 169,400 um² of MOS gate (spice/core.spice), plus 25% for contacts and spacing | 0.212 mm² |
 | vpa decoupling, 4.4 nF | 338,800 um² of MOS gate, plus 25% | 0.424 mm² |
 | three gates and predrivers | 514 um² of gate area, times about 30 | 0.015 mm² |
 | squarer | two 16 um by 16 um MIM capacitors and its inverters | 0.002 mm² |
-| encoder | routed by the stock OpenROAD flow (`make flow`): 154 kit cells with 22 flip-flops on a die of 101 um by 101 um | 0.010 mm² |
-| total | | about 0.78 mm² |
+| encoder | routed by the stock OpenROAD flow (`make flow`): 156 kit cells with 24 flip-flops on a die of 103.25 um by 103.25 um | 0.011 mm² |
+| total | | about 0.82 mm² |
 
-The decoupling takes about 82% of the estimate.
+The decoupling takes about 78% of the estimate.
 
 ## Running
 

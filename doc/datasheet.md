@@ -92,7 +92,7 @@ A frame is six slots of four carrier cycles, 12 ns. The encoder splits l into th
 
 A pattern lists slots 0 to 5 from the left. The same table, with codes 19 to 31 and test mode, is `tests/cases/encoder_slots.csv`, which `python3 -m model.coding table` writes and the encoder's testbench checks against. At l = 6, 12 and 18 exactly one, two and three ways are on in every slot.
 
-The encoder samples the code once a frame, at the slot_clk falling edge that launches slot 0, and launches every slot on a falling edge half a slot ahead of the outputs. Change code, test_en and test_way between 0.3 ns after a slot_clk falling edge and the next rising edge, as the benches do at the rising edge. Release rst_n away from a slot_clk falling edge, because the encoder's reset release is not synchronised.
+The encoder samples the code once a frame, at the slot_clk falling edge that launches slot 0, and launches every slot on a falling edge half a slot ahead of the outputs. Change code, test_en and test_way between 0.3 ns after a slot_clk falling edge and the next rising edge, as the benches do at the rising edge. rst_n parks every way at once, and its release may come at any phase of slot_clk. A two-flop synchroniser passes the release on at the second slot_clk falling edge after it, and the next falling edge launches slot 0 of a whole frame, so the outputs stay low until then.
 
 ## Output power and efficiency
 
