@@ -111,19 +111,19 @@ The specification asks for at least 16 dBm and 20% PAE at every corner and at mo
 
 ![Transfer](transfer.png)
 
-The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18, one frame each, in three transients side by side, and each frame follows the same code as it would in one run through the codes in order. Its peak level error against the endpoint line is 0.158 LSB, at l = 17 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
+The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18 in three transients side by side, each code led in by the one before it in the list. Each code is held for two frames and read over six slots from 8 ns after its first frame reaches the outputs (l = 18 over one slot), once the output network has settled. Its peak level error against the endpoint line is 0.024 LSB, at l = 12 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
 
 | l | fundamental | output power | PAE | phase |
 |---|---|---|---|---|
 | 0 | 0 mV | none | none | |
-| 1 | 98.4 mV | -7.13 dBm | 1.1% | 47.5 deg |
-| 2 | 196.9 mV | -1.10 dBm | 2.5% | 48.7 deg |
-| 6 | 587.9 mV | 8.40 dBm | 9.4% | 51.5 deg |
-| 9 | 896.2 mV | 12.06 dBm | 14.1% | 47.5 deg |
-| 12 | 1185.0 mV | 14.48 dBm | 19.4% | 46.0 deg |
-| 14 | 1385.2 mV | 15.84 dBm | 21.4% | 43.0 deg |
-| 17 | 1669.7 mV | 17.46 dBm | 26.5% | 40.9 deg |
-| 18 | 1784.5 mV | 18.04 dBm | 27.9% | 40.6 deg |
+| 1 | 97.4 mV | -7.22 dBm | 1.0% | 31.0 deg |
+| 2 | 195.6 mV | -1.16 dBm | 2.5% | 32.8 deg |
+| 6 | 590.1 mV | 8.43 dBm | 8.8% | 34.5 deg |
+| 9 | 884.9 mV | 11.95 dBm | 13.6% | 32.0 deg |
+| 12 | 1180.1 mV | 14.45 dBm | 18.0% | 30.7 deg |
+| 14 | 1371.8 mV | 15.76 dBm | 21.0% | 28.8 deg |
+| 17 | 1666.5 mV | 17.45 dBm | 25.5% | 27.0 deg |
+| 18 | 1766.5 mV | 17.95 dBm | 27.1% | 26.6 deg |
 
 The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.035 to 0.050 LSB over the four corners. The model has no slot-change dynamics, so it reads a smaller level error than the transistors.
 
@@ -131,14 +131,28 @@ The phase is the fundamental's phase against the carrier source, so its change o
 
 ## Device voltage
 
-The peak voltage across any output device (the largest of Vds, Vgs and Vgd over every device with a terminal on an output) must stay at or below 1.4 V. The stress bench runs a long park, l = 14 for two frames, l = 18, a park of every way and four resets at l = 18 at different carrier phases (transistors).
+No device may see more than 1.4 V across any pair of its terminals. The stress bench runs a long park, l = 14 for two frames, l = 18, a park of every way and four resets at l = 18 at different carrier phases (transistors). The rows judge the output devices (the largest of Vds, Vgs and Vgd over every device with a terminal on an output) in three stretches of the run.
 
 | corner | l = 18, park steps included | l = 14 | first cycle after a park |
 |---|---|---|---|
-| tt | 1.295 V | 1.320 V | 1.268 V |
-| ss_hot | 1.193 V | 1.213 V | 1.157 V |
-| ss_cold | 1.213 V | 1.244 V | 1.174 V |
-| ff_cold | 1.319 V | 1.352 V | 1.294 V |
+| tt | 1.375 V | 1.384 V | 1.245 V |
+| ss_hot | 1.321 V | 1.338 V | 1.139 V |
+| ss_cold | 1.364 V | 1.380 V | 1.155 V |
+| ff_cold | 1.367 V | 1.375 V | 1.258 V |
+
+The bench also judges every device of the macro over the whole run, group by group, and prints the count over 1.4 V and the worst device of each group.
+
+| group | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output devices | 0, 1.384 V | 0, 1.338 V | 0, 1.383 V | 0, 1.375 V |
+| last driver stages | 0, 1.311 V | 0, 1.197 V | 0, 1.199 V | 0, 1.367 V |
+| predrivers | 0, 1.278 V | 0, 1.161 V | 0, 1.190 V | 12, 1.404 V |
+| gates | 39, 1.438 V | 0, 1.272 V | 0, 1.306 V | 117, 1.560 V |
+| squarer | 0, 1.273 V | 0, 1.159 V | 0, 1.189 V | 0, 1.386 V |
+| decoupling | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.342 V |
+| encoder buffers | 0, 1.265 V | 0, 1.157 V | 0, 1.169 V | 0, 1.372 V |
+
+Each entry is the count of devices over 1.4 V and the worst device's peak. The gates miss the rule at tt and ff_cold (see Limits not met). Their worst device is the clock NMOS of the P gate's NAND: when enP falls at a park or a reset while the clock is low, the node between the two NMOS devices floats and is pushed about 0.24 V below vss.
 
 ## Reset and start-up
 
@@ -150,9 +164,9 @@ Each way's 3-bit trim code switches three binary-weighted bridge segments that a
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| relative fundamental | 0.9734 | 0.9771 | 0.9874 | 0.9937 | 1.0000 | 1.0059 | 1.0134 | 1.0175 |
+| relative fundamental | 0.9694 | 0.9743 | 0.9852 | 0.9887 | 1.0000 | 1.0031 | 1.0097 | 1.0119 |
 
-The range is -2.7% to +1.7% around code 4, and the largest step is 1.06% (code 1 to 2).
+The range is -3.1% to +1.2% around code 4. The steps are not equal: the largest are 1.14% (code 3 to 4) and 1.12% (code 1 to 2), and the smallest 0.22% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 592.4 mV.
 
 ### Production procedure
 
@@ -169,7 +183,7 @@ Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the 
 
 ### What the tester reads
 
-In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or the output power, with one way at full duty. Only the ratio of the three readings of a pass is used, so the tester's absolute accuracy does not matter, but its repeatability does: to choose the nearest code, the ratio of two readings must be good to about a third of the smallest trim step, about 0.1% in amplitude (0.01 dB). A reading must begin once the way has settled. After rst_n is released in test mode, the first way drives from about 6.5 ns and has settled at 18.9 ns. After test_way changes, the network rings for about 10 ns, so a way is read 10.75 ns after the change. Reading sooner caught the ringing and moved the chosen codes.
+In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or the output power, with one way at full duty. Only the ratio of the three readings of a pass is used, so the tester's absolute accuracy does not matter, but its repeatability does: to choose the nearest code, the ratio of two readings must be good to about a third of the smallest trim step, about 0.07% in amplitude (0.006 dB). A reading must begin once the way has settled. After rst_n is released in test mode, the first way drives from about 6.5 ns and has settled at 18.9 ns. After test_way changes, the network rings for about 10 ns, so a way is read 10.75 ns after the change. Reading sooner caught the ringing and moved the chosen codes.
 
 ### Tester time per part
 
@@ -196,7 +210,9 @@ A two-tone with its tones 5.21 MHz apart (the frame rate over 16) is encoded wit
 
 ## Encoder
 
-The encoder (`rtl/encoder.sv`) is placed and routed by the kit's stock OpenROAD flow (`make flow`, `flow/run.sh`) with the 500 MHz slot clock, the slow and fast Liberty corners and a 5% derate. It has 154 cells with 22 flip-flops on a die of 101 um by 101 um. The worst setup slack is 0.060 ns at the slow corner and the worst hold slack 0.115 ns at the fast corner, with no routing and antenna violations. Its self-checking testbench drives every code from 0 to 31, test mode with every test_way and a code change at every slot, and counted 0 failures against the slot table. The reset test, with and without slot_clk running, counted 0 unknown or high-impedance outputs (encoder bench, RTL in Icarus). Both testbenches also pass on the routed netlist in `make flow`. The encoder takes 1.26 mW at code 18 at the typical corner.
+The encoder (`rtl/encoder.sv`) is placed and routed by the kit's stock OpenROAD flow (`make flow`, `flow/run.sh`) with the 500 MHz slot clock at 52% high, its uncertainty, the slow and fast Liberty corners and a 5% derate. It ends in the kit buffers that drive the gates (buf_4 on the PWM bits, buf_2 on frame), and its output flops take their clock from the root of the clock tree. The constraints time the half-cycle path from the output flops to the gates' retime flops with the gates' input capacitance as the load and the retime flop's measured capture delay and setup. The encoder has 156 cells with 24 flip-flops on a die of 103.25 um by 103.25 um. The worst setup slack of the slot_clk group is 0.037 ns at the slow corner and the worst hold slack 0.069 ns at the fast corner, with no routing and antenna violations. In every whole-circuit bench the function bench prints the retime flop's own setup and hold margins on transistors, at least 0.3 ns at every corner (rows retime_setup and retime_hold).
+
+A two-flop synchroniser releases the reset on a slot_clk falling edge. Its self-checking testbench drives every code from 0 to 31, test mode with every test_way and a code change at every slot, and counted 777 checks with 0 failures against the slot table. The reset test releases rst_n every 100 ps over a slot_clk period and with the clock stopped high and low (24 releases), checks the first frame after each release against the slot table, and counted 7,062 checks with 0 failures and 0 unknown outputs (encoder bench, RTL in Icarus). Both testbenches give the same counts on the routed netlist in `make flow`. The encoder takes 1.33 mW at code 18 at the typical corner, 1.08 mW with the slow Liberty and 1.65 mW with the fast one.
 
 ## Area
 
