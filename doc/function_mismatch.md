@@ -4,27 +4,27 @@ The function bench (codes 1, 14 and 17, one frame each, whole circuit with the e
 
 ## The run
 
-`make function-mismatch CROSSING_CORES=2`, which runs `signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j 2` into `build/crossings/function_mismatch`: five samples (seeds 1 to 5) and one run without mismatch at each corner, on the design of the branch that matched the pulse widths (squarer with cross-coupled buffers, gate and predriver chains matched, extracted output stage, schematic squarer, gates and predrivers). The rows of `benches/crossings.toml` allow 0 cycle errors in every sample, widest steady pulses of at most 55% and widest first pulses of at most 65%.
+`make function-mismatch`, which runs `signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j 3` into `build/crossings/function_mismatch`: five samples (seeds 1 to 5) and one run without mismatch at each corner, on the tree of commit 22748a8 (extracted output stage with its gate drivers on vpa and the 20 um park segment, schematic squarer, gates and predrivers), run on 2026-12-21. The rows of `benches/crossings.toml` allowed 0 cycle errors in every sample, widest steady pulses of at most 55% and widest first pulses of at most 65%. The rows of the narrowest steady pulse (at least 45%) and the narrowest first pulse (at least 35%) were added after this run, whose figures hold them.
 
-| run | cycle errors | steady narrowest | steady widest | first narrowest | first widest | lowest peak (% of vpa) |
-|---|---|---|---|---|---|---|
-| ss_cold, no mismatch | 0 | 46.84 | 52.00 | 35.72 | 48.13 | 93.42 |
-| ss_cold sample 1 | 0 | 46.46 | 52.83 | 36.17 | 48.91 | 93.54 |
-| ss_cold sample 2 | 0 | 46.19 | 52.49 | 34.28 | 48.25 | 93.59 |
-| ss_cold sample 3 | 0 | 45.81 | 53.17 | 34.75 | 49.49 | 92.75 |
-| ss_cold sample 4 | 0 | 46.73 | 54.04 | 34.43 | 49.19 | 92.56 |
-| ss_cold sample 5 | 0 | **44.71** | 53.47 | **31.89** | 48.98 | 92.14 |
-| ff_cold, no mismatch | 0 | 50.12 | 51.31 | 50.56 | 52.60 | 98.83 |
-| ff_cold sample 1 | 0 | 49.98 | 51.95 | 50.75 | 53.57 | 100.81 |
-| ff_cold sample 2 | 0 | 49.93 | 51.81 | 50.29 | 52.31 | 96.72 |
-| ff_cold sample 3 | 0 | 49.71 | 51.91 | 50.29 | 52.96 | 101.25 |
-| ff_cold sample 4 | 0 | 49.86 | 52.23 | 50.76 | 53.14 | 97.66 |
-| ff_cold sample 5 | 0 | 49.27 | 52.06 | 49.73 | 52.75 | 98.27 |
+| run | cycle errors | steady narrowest | steady widest | first narrowest | first widest | lowest peak (% of vpa) | retime setup, hold (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_cold, no mismatch | 0 | 47.49 | 52.36 | 45.91 | 49.46 | 92.29 | 0.507, 1.305 |
+| ss_cold sample 1 | 0 | 47.15 | 53.47 | 46.16 | 50.69 | 92.68 | 0.494, 1.308 |
+| ss_cold sample 2 | 0 | 46.86 | 52.43 | 45.32 | 49.23 | 91.92 | 0.510, 1.295 |
+| ss_cold sample 3 | 0 | 46.26 | 53.64 | 45.90 | 49.10 | 92.43 | 0.503, 1.294 |
+| ss_cold sample 4 | 0 | 46.77 | 54.72 | 46.46 | 49.67 | 91.86 | 0.510, 1.304 |
+| ss_cold sample 5 | 0 | 45.21 | 54.32 | 44.78 | 49.29 | 91.78 | 0.503, 1.301 |
+| ff_cold, no mismatch | 0 | 50.17 | 51.26 | 50.43 | 51.93 | 96.88 | 0.795, 1.133 |
+| ff_cold sample 1 | 0 | 50.00 | 52.02 | 50.54 | 52.58 | 96.96 | 0.795, 1.133 |
+| ff_cold sample 2 | 0 | 49.82 | 51.74 | 50.23 | 51.72 | 96.97 | 0.798, 1.131 |
+| ff_cold sample 3 | 0 | 49.83 | 51.69 | 50.43 | 51.71 | 97.04 | 0.795, 1.129 |
+| ff_cold sample 4 | 0 | 50.01 | 52.00 | 50.71 | 51.89 | 96.98 | 0.798, 1.132 |
+| ff_cold sample 5 | 0 | 49.16 | 51.98 | 49.76 | 51.79 | 97.20 | 0.797, 1.131 |
 
-Pulse widths are in percent of the carrier period. Figures in bold are outside the architecture's bounds (steady 45 to 55%, first 35 to 65%).
+Pulse widths are in percent of the carrier period. The retime margins are the gate's retime flop's setup and hold against the encoder's PWM bits.
 
 ## What it shows
 
-Every sample counts 0 cycle errors at both corners, so the row function_mismatch holds. The widest pulse of any sample is 54.04% of the period. The earlier run of this bench over mismatch (commit b5cc590) reached 70.16% and 2 cycle errors in one sample, and the design of commit 1cee49f, with the package on the output pins, reached 73.37% and 12 cycle errors at ss_cold without mismatch.
+Every sample counts 0 cycle errors at both corners, and every pulse of every sample lies within the architecture's bounds: steady pulses within 45.21 to 54.72% of the period at ss_cold and 49.16 to 52.02% at ff_cold, first pulses after a park within 44.78 to 50.69% and 49.76 to 52.58%. The tightest margins are at ss_cold, where sample 4's widest steady pulse is 0.28 points inside 55% and sample 5's narrowest 0.21 points inside 45%, and the lowest peak of a half-cycle is 91.78% of vpa against the 90% of a whole one.
 
-At ff_cold every pulse of every sample lies within 49.3 to 53.6%. At ss_cold the steady pulses spread over 44.7 to 54.0%, nearly the whole 10% that the architecture allows, and sample 5 has one steady pulse of 44.71%. Centring alone cannot fit that spread into 45 to 55%, so the row of the narrowest steady pulse over mismatch was left out of `benches/crossings.toml` after three attempts at the chain's balance (doc/pulse_width.md). The first P half-cycle after a park reads 31.9 to 36.2% at ss_cold over the samples. It is held back by the park segment and the primary current that the way un-parks against (doc/pulse_width.md), and its row over mismatch was left out as well. Both misses stand in signoff/pending.
+The earlier run of this bench over mismatch, before the output stage's repairs were merged, spread the steady pulses over 44.71 to 54.04% and the first P half-cycle over 31.89 to 36.17% at ss_cold, because the 280 um park segment held that half-cycle back. The 20 um park segment removed that term (doc/pulse_width.md).
