@@ -279,6 +279,36 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R24
+     - At ff_cold 51 devices of the last driver stages passed 1.4 V, up to
+       1.567 V across the park gate driver, in ordinary switching as well as
+       at parks.
+     - Serious
+     - Every stage that drives an output device's gate, the kb and eb
+       inverters and a new enable buffer included, runs on vpa. The park and
+       trim gate tracks run beside supply shields, the park segment is 20 um
+       and its hold device and the NOR pull-downs are sized against the
+       coupling. No device of the output stage passes 1.4 V at any corner
+       (1.375 V across an output device and 1.367 V in a last driver stage at
+       ff_cold, stress bench). The gates do not hold yet: at ff_cold 117 of
+       their devices pass 1.4 V, up to 1.560 V across a NAND whose stack node
+       is pushed below vss when its enable falls, and 12 predriver devices
+       reach 1.404 V; at tt 39 gate devices reach 1.438 V.
+     - The stress bench's device groups at every corner. The project row
+       vpeak_devices is not in signoff/triad.toml while the gates miss, and
+       the miss stands in signoff/pending.
+   * - R25
+     - The stress check judged only devices with a terminal on an output,
+       and in a disabled trim unit the NOR's inner stack node had no DC path.
+     - Serious
+     - The stress bench judges every MOS device of the macro across every
+       pair of terminals and prints, for each group (output devices, last
+       driver stages, predrivers, gates, squarer, decoupling, encoder
+       buffers), the count over 1.4 V and the worst device with its
+       voltage. Two 1 um keepers give the NOR stack nodes a DC path in a
+       disabled unit. The gates' NAND and latch stack nodes still float when
+       their enables fall (R24).
+     - The stress bench's device groups, benches/tests/test_post.py.
    * - R26
      - At ss_cold the first pulses after an un-park reached 66% of the
        period without mismatch and 70.16% with it, and after the stress

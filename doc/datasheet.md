@@ -164,7 +164,7 @@ Each way's 3-bit trim code switches three binary-weighted bridge segments that a
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| relative fundamental | 0.9694 | 0.9743 | 0.9852 | 0.9887 | 1.0000 | 1.0031 | 1.0097 | 1.0119 |
+| relative fundamental | 0.9695 | 0.9742 | 0.9852 | 0.9887 | 1.0000 | 1.0030 | 1.0096 | 1.0118 |
 
 The range is -3.1% to +1.2% around code 4. The steps are not equal: the largest are 1.14% (code 3 to 4) and 1.12% (code 1 to 2), and the smallest 0.22% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 592.4 mV.
 
