@@ -454,6 +454,22 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        after its first frame at the outputs (l = 18 over one slot), as the
        model bench reads its levels.
      - Row level_sweep_typical.
+   * - R37
+     - CI cost 16,240 CPU-seconds and 42.5 minutes on 8 cores, and the cost
+       per simulated nanosecond had risen from 5.4 to about 9 CPU-seconds
+       without a traced cause.
+     - Serious
+     - Not fixed. The rise was traced with ngspice's rusage: the deck of
+       commit e54e905, run unchanged, takes 234 CPU-seconds for the same
+       Newton iterations that took 131 s then, so most of it is the
+       machine, and the present circuit takes 13% more iterations. A step
+       limit gained nothing, trapezoidal integration saved 22% but moved
+       the sweep by 0.011 LSB and the stress figures by up to 8 mV, and more
+       supply damping shortened the settling by about 1 ns, so none was
+       kept. The CI run of commit 4859dca took 3,026 s and 19,862
+       CPU-seconds, over the 9,000 CPU-seconds and 25 minutes set for this
+       revision; the miss stands in signoff/pending.
+     - The CI wall and CPU time and each bench's time in the README.
    * - R38
      - The documents disagreed on the trim step and range, the simulated
        nanoseconds, the PAE floor, the excursion and the decoupling share;

@@ -2,9 +2,9 @@
 
 Triad is a digital power amplifier for a 2.0 GHz transmitter on IHP SG13G2, delivered as a hard macro. Three voltage-mode class-D ways drive three primaries of an off-chip balun whose secondaries are in series into a 25 ohm differential load. A 5-bit code l from 0 to 18 sets the output amplitude. The encoder inside the macro spreads each code over a frame of six slots of four carrier cycles, so the 19 levels come from three ways. Each way has a 3-bit amplitude trim, and the production procedure that sets it ships with the macro (`model/trim.py`).
 
-You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.4% or more.
+You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.1% or more.
 
-Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 444fbdf (`bash .ci/run` on a clean clone, 2026-12-21).
+Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 4859dca (`bash .ci/run` on a clean clone, 2026-12-21).
 
 ## Pins
 
@@ -62,7 +62,7 @@ C_lead = 2 / (omega^2 (0.6 L_1 + 2 L_pin)), with omega = 2 pi 2.0 GHz,
 
 which gives 4.523 pF for 0.5 nH pins and 7.036 pF for none. `benches/balun_design.py` computes the network's figures for a candidate (its constants PIN_HENRY and PIN_OHM hold the package). The pad capacitance is not tuned out. It is charged by the bridge at every edge, and the full-scale figures below include it.
 
-With this network a parked way's primary carries about half of its peak current when the way un-parks, which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
+With this network a parked way's primary carries 61 to 78% of its peak current when the way un-parks (stress bench, every corner), which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
 
 ## Level code
 
@@ -100,10 +100,10 @@ Full scale (l = 18) at every corner, transistors (fullscale bench). Total power 
 
 | corner | output power | PAE | total power | vdd | vpa | encoder |
 |---|---|---|---|---|---|---|
-| tt | 18.05 dBm | 27.3% | 234.0 mW | 48.9 mW | 183.9 mW | 1.26 mW |
-| ss_hot | 16.51 dBm | 25.5% | 175.7 mW | 36.7 mW | 137.9 mW | 1.03 mW |
-| ss_cold | 16.87 dBm | 27.1% | 179.3 mW | 37.3 mW | 141.0 mW | 1.03 mW |
-| ff_cold | 18.34 dBm | 26.6% | 256.2 mW | 61.8 mW | 192.8 mW | 1.56 mW |
+| tt | 17.96 dBm | 26.54% | 235.6 mW | 50.3 mW | 184.0 mW | 1.33 mW |
+| ss_hot | 16.55 dBm | 25.15% | 179.5 mW | 38.0 mW | 140.4 mW | 1.08 mW |
+| ss_cold | 16.87 dBm | 26.59% | 183.0 mW | 38.6 mW | 143.3 mW | 1.08 mW |
+| ff_cold | 18.25 dBm | 25.86% | 258.5 mW | 63.7 mW | 193.2 mW | 1.65 mW |
 
 The specification asks for at least 16 dBm and 20% PAE at every corner and at most 250 mW at tt. The 30% PAE stretch goal is not met.
 
@@ -111,21 +111,21 @@ The specification asks for at least 16 dBm and 20% PAE at every corner and at mo
 
 ![Transfer](transfer.png)
 
-The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18 in three transients side by side, each code led in by the one before it in the list. Each code is held for two frames and read over six slots from 8 ns after its first frame reaches the outputs (l = 18 over one slot), once the output network has settled. Its peak level error against the endpoint line is 0.024 LSB, at l = 12 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
+The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18 in three transients side by side, each code led in by the one before it in the list. Each code is held for two frames and read over six slots from 8 ns after its first frame reaches the outputs (l = 18 over one slot), once the output network has settled. Its peak level error against the endpoint line is 0.023 LSB, at l = 14 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
 
 | l | fundamental | output power | PAE | phase |
 |---|---|---|---|---|
 | 0 | 0 mV | none | none | |
-| 1 | 97.4 mV | -7.22 dBm | 1.0% | 31.0 deg |
-| 2 | 195.6 mV | -1.16 dBm | 2.5% | 32.8 deg |
-| 6 | 590.1 mV | 8.43 dBm | 8.8% | 34.5 deg |
-| 9 | 884.9 mV | 11.95 dBm | 13.6% | 32.0 deg |
-| 12 | 1180.1 mV | 14.45 dBm | 18.0% | 30.7 deg |
-| 14 | 1371.8 mV | 15.76 dBm | 21.0% | 28.8 deg |
-| 17 | 1666.5 mV | 17.45 dBm | 25.5% | 27.0 deg |
-| 18 | 1766.5 mV | 17.95 dBm | 27.1% | 26.6 deg |
+| 1 | 97.3 mV | -7.23 dBm | 1.0% | 31.0 deg |
+| 2 | 195.4 mV | -1.17 dBm | 2.5% | 32.8 deg |
+| 6 | 589.8 mV | 8.42 dBm | 8.8% | 34.6 deg |
+| 9 | 884.7 mV | 11.95 dBm | 13.6% | 32.1 deg |
+| 12 | 1179.8 mV | 14.45 dBm | 18.0% | 30.7 deg |
+| 14 | 1371.6 mV | 15.76 dBm | 21.0% | 28.9 deg |
+| 17 | 1666.4 mV | 17.45 dBm | 25.5% | 27.0 deg |
+| 18 | 1766.5 mV | 17.95 dBm | 27.1% | 26.7 deg |
 
-The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.035 to 0.050 LSB over the four corners. The model has no slot-change dynamics, so it reads a smaller level error than the transistors.
+The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.106 to 0.151 LSB over the four corners, at l = 12. The model takes the droop of the shared supply feed with two and three ways driving (see Model), and it reads a larger level error than the transistors' 0.023 LSB at tt.
 
 ![PAE against level](pae_level.png)
 
@@ -135,28 +135,28 @@ No device may see more than 1.4 V across any pair of its terminals. The stress b
 
 | corner | l = 18, park steps included | l = 14 | first cycle after a park |
 |---|---|---|---|
-| tt | 1.375 V | 1.384 V | 1.245 V |
-| ss_hot | 1.321 V | 1.338 V | 1.139 V |
-| ss_cold | 1.364 V | 1.380 V | 1.155 V |
-| ff_cold | 1.367 V | 1.375 V | 1.258 V |
+| tt | 1.373 V | 1.385 V | 1.244 V |
+| ss_hot | 1.319 V | 1.336 V | 1.139 V |
+| ss_cold | 1.361 V | 1.378 V | 1.155 V |
+| ff_cold | 1.365 V | 1.376 V | 1.259 V |
 
 The bench also judges every device of the macro over the whole run, group by group, and prints the count over 1.4 V and the worst device of each group.
 
 | group | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| output devices | 0, 1.384 V | 0, 1.338 V | 0, 1.383 V | 0, 1.375 V |
-| last driver stages | 0, 1.311 V | 0, 1.197 V | 0, 1.199 V | 0, 1.367 V |
-| predrivers | 0, 1.278 V | 0, 1.161 V | 0, 1.190 V | 12, 1.404 V |
-| gates | 39, 1.438 V | 0, 1.272 V | 0, 1.306 V | 117, 1.560 V |
-| squarer | 0, 1.273 V | 0, 1.159 V | 0, 1.189 V | 0, 1.386 V |
-| decoupling | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.342 V |
-| encoder buffers | 0, 1.265 V | 0, 1.157 V | 0, 1.169 V | 0, 1.372 V |
+| output devices (54) | 0, 1.385 V | 0, 1.336 V | 0, 1.381 V | 0, 1.376 V |
+| last driver stages (288) | 0, 1.311 V | 0, 1.197 V | 0, 1.199 V | 0, 1.366 V |
+| predrivers (132) | 0, 1.278 V | 0, 1.161 V | 0, 1.191 V | 12, 1.405 V |
+| gates (399) | 0, 1.352 V | 0, 1.220 V | 0, 1.230 V | 87, 1.486 V |
+| squarer (20) | 0, 1.273 V | 0, 1.161 V | 0, 1.195 V | 0, 1.386 V |
+| decoupling (4) | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.342 V |
+| encoder buffers (16) | 0, 1.265 V | 0, 1.157 V | 0, 1.169 V | 0, 1.374 V |
 
-Each entry is the count of devices over 1.4 V and the worst device's peak. The gates miss the rule at tt and ff_cold (see Limits not met). Their worst device is the clock NMOS of the P gate's NAND: when enP falls at a park or a reset while the clock is low, the node between the two NMOS devices floats and is pushed about 0.24 V below vss.
+Each entry is the count of devices over 1.4 V and the worst device's peak. The gates and predrivers miss the rule at ff_cold, where vdd is 1.32 V (see Limits not met). The gates' latch nodes platch_b and nlatch_b rise about 0.15 V above vdd on each carrier rising edge while they are high, and the devices on those nodes and the local clock inverters see up to 1.486 V.
 
 ## Reset and start-up
 
-While rst_n is low every way is parked, with both outputs held low, even with no carrier or slot clock. With vdd ramped up and rst_n held low, no bridge output rises above 0.005 V and the stage draws at most 11.9 uA from vpa, and with the carrier stopped at full duty and rst_n then pulled low, no output stays above 0.051 V (park benches, transistors, every corner). The squarer reaches full swing with 45 to 55% duty within 12.96 ns of vdd reaching 90% (startup bench at ss_cold, schematic), and its self-bias loop has at least 77.5 degrees of phase margin. Hold rst_n low through that start-up. The first active cycle after a release is whole and starts with the P half.
+While rst_n is low every way is parked, with both outputs held low, even with no carrier or slot clock. With vdd ramped up and rst_n held low, no bridge output rises above 0.0051 V and the stage draws at most 11.6 uA from vpa, and with the carrier stopped at full duty and rst_n then pulled low, no output stays above 0.041 V and the bridge draws at most 19.0 uA (park benches, transistors, every corner). The squarer reaches full swing with 45 to 55% duty within 9.96 ns of vdd reaching 90% (startup bench at ss_cold with each clock loaded by the clock inputs of three gates and 60 fF, schematic), and its self-bias loop has at least 79.1 degrees of phase margin. Hold rst_n low through that start-up. The first active cycle after a release is whole and starts with the P half.
 
 ## Trim
 
@@ -179,28 +179,28 @@ A part is rejected when
 
 The expected way-alone fundamental is the trim table's reading at code 4 (its column fundamental_v, measured at tt with vpa at 1.2 V). If you test at another supply or temperature, scale it to your conditions before you apply the window. A part whose readings are 1.00, 1.00 and 0.95 is rejected: the nearest codes (2, 2 and 7) would leave 2.16%. A reading that is missing or garbled stops the procedure with an error, which is not a pass.
 
-Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.07 to 0.61% before trim and 0.07 to 0.51% after it. The specification allows 2% after trim. Two samples moved way 0 to code 5 (0.61% to 0.30% and 0.55% to 0.20%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own readings and resistances, was 0.048 to 0.049 LSB against the 0.5 LSB allowed.
+Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.10 to 0.46% before trim and 0.08 to 0.25% after it. The specification allows 2% after trim. Sample 5 moved way 1 to code 5 (0.29% to 0.08%) and sample 9 moved way 0 to code 5 (0.46% to 0.14%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own way-alone readings and resistances, was 0.0003 to 0.0012 LSB against the 0.5 LSB allowed. That model leaves out the droop of the shared supply feed, which only the model bench's level run measures (see Model), and with it the same figure at the default trim reads 0.138 LSB at tt.
 
 ### What the tester reads
 
-In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or the output power, with one way at full duty. Only the ratio of the three readings of a pass is used, so the tester's absolute accuracy does not matter, but its repeatability does: to choose the nearest code, the ratio of two readings must be good to about a third of the smallest trim step, about 0.07% in amplitude (0.006 dB). A reading must begin once the way has settled. After rst_n is released in test mode, the first way drives from about 6.5 ns and has settled at 18.9 ns. After test_way changes, the network rings for about 10 ns, so a way is read 10.75 ns after the change. Reading sooner caught the ringing and moved the chosen codes.
+In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or the output power, with one way at full duty. Only the ratio of the three readings of a pass is used, so the tester's absolute accuracy does not matter, but its repeatability does: to choose the nearest code, the ratio of two readings must be good to about a third of the smallest trim step, about 0.07% in amplitude (0.006 dB). A reading must begin once the way has settled. After rst_n is released in test mode, the first way has settled at 18.9 ns. After test_way changes, the network rings for several nanoseconds, so a way is read 8.75 ns after the change, as the trim-table bench reads ways 1 and 2. Reading sooner caught the ringing and moved the chosen codes.
 
 ### Tester time per part
 
-A part whose codes all stay at 4 needs three reads, and a part needs one more read for each way whose code moved. In the mismatch run two of the ten samples moved one way each, so those took four reads and the others three. The part itself needs 18.9 ns before its first read and 10.75 ns before each later read of a pass, plus the capture, which was 4 carrier cycles (2 ns) in simulation, so a pass of three reads takes 46.8 ns of the part's time and a second read of one way 21 ns. A tester's power measurement with 0.01 dB repeatability takes far longer than that, so the tester time per part is the number of reads times the tester's own time per reading, plus setting the nine trim pins once. With t_read for one reading, a part takes 3 t_read, or 4 t_read when one way moves.
+A part whose codes all stay at 4 needs three reads, and a part needs one more read for each way whose code moved. In the mismatch run two of the ten samples moved one way each, so those took four reads and the others three. The part itself needs 18.9 ns before its first read and 8.75 ns after each later change of test_way, plus the capture, which was 4 carrier cycles (2 ns) in simulation, so a pass of three reads takes 42.8 ns of the part's time and a second read of one way 21.1 ns. A tester's power measurement with 0.006 dB repeatability takes far longer than that, so the tester time per part is the number of reads times the tester's own time per reading, plus setting the nine trim pins once. With t_read for one reading, a part takes 3 t_read, or 4 t_read when one way moves.
 
 ## Model
 
-The model (`model/transfer.py`) treats each way as a source phasor behind its loop resistance, its active resistance at its trim code while it drives and its parked resistance while it is parked, on the balun's loop equations at 2.0 GHz. A code's fundamental is the mean of its six slots' load voltages. Each way's source is its way-alone reading divided by the network's transfer in that state, so nothing is fitted to the levels that the model is judged on. At every corner the model bench takes the way-alone readings from a test-mode transient and the resistances from DC runs of the extracted output stage with the core's wiring, and compares the model with one transistor transient that runs l = 6, 12 and 18.
+The model (`model/transfer.py`) treats each way as a source phasor behind its loop resistance, its active resistance at its trim code while it drives and its parked resistance while it is parked, on the balun's loop equations at 2.0 GHz, with the package's bond wires in each primary loop. A code's fundamental is the mean of its six slots' load voltages. Each way's source is its way-alone reading divided by the network's transfer in that state. The ways share the supply feed, so a way's source also depends on how many ways drive: with two and three ways driving, the core supply (vpa against vss) droops and each source turns in phase. The model bench reads both from a transistor transient at l = 15, whose slots hold two and three ways, and scales each way's source by the ratio of the core supply to its value alone and turns it by the source's phase against its phase alone. The levels that the model is judged on are not the ones those factors come from. At every corner the model bench takes the way-alone readings from a test-mode transient and the resistances from DC runs of the extracted output stage with the core's wiring, and compares the model with the same transistor transient at l = 6, 12 and 18.
 
-| corner | way source | active resistance | parked resistance | l = 6 | l = 12 | l = 18 | error |
-|---|---|---|---|---|---|---|---|
-| tt | 1.506 to 1.509 V | 4.65 ohm | 2.61 ohm | +0.122 dB | +0.107 dB | +0.107 dB | 0.122 dB |
-| ss_hot | 1.339 to 1.346 V | 6.46 ohm | 3.49 ohm | +0.296 dB | +0.215 dB | +0.178 dB | 0.296 dB |
-| ss_cold | 1.346 to 1.353 V | 5.27 ohm | 2.80 ohm | +0.288 dB | +0.226 dB | +0.160 dB | 0.288 dB |
-| ff_cold | 1.512 to 1.515 V | 3.71 ohm | 2.28 ohm | +0.081 dB | +0.091 dB | +0.106 dB | 0.106 dB |
+| corner | way source | active resistance | parked resistance | supply, three ways against alone | source phase, three ways | l = 6 | l = 12 | l = 18 | error | phase error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.501 to 1.504 V | 4.67 ohm | 4.65 ohm | -1.3% | -8.7 to -9.8 deg | +0.043 dB | +0.019 dB | -0.076 dB | 0.076 dB | 1.30 deg |
+| ss_hot | 1.343 to 1.349 V | 6.48 ohm | 6.35 ohm | -1.3% | -17.4 to -18.9 deg | +0.130 dB | +0.066 dB | -0.074 dB | 0.130 dB | 3.26 deg |
+| ss_cold | 1.353 to 1.358 V | 5.28 ohm | 5.17 ohm | -1.2% | -19.3 to -20.7 deg | +0.136 dB | +0.079 dB | -0.036 dB | 0.136 dB | 3.54 deg |
+| ff_cold | 1.511 to 1.514 V | 3.72 ohm | 4.07 ohm | -1.3% | -5.3 to -6.2 deg | +0.011 dB | -0.001 dB | -0.053 dB | 0.053 dB | 0.66 deg |
 
-The specification allows 0.5 dB. The model reads 0.08 to 0.30 dB high at every level. It leaves out the loss at each slot change, which the transistors show as a first slot about 3% low after each way change at l = 6 and 12, and the part of the difference at l = 18, where no way changes state, was not traced. Its phase differs from the transistors' by up to 17.4 degrees at l = 18, which no row judges.
+The specification allows 0.5 dB, and the project row model_phase allows 5 degrees of phase error at l = 6, 12 and 18. The model reads up to 0.14 dB high at l = 6 and up to 0.08 dB low at l = 18. Its largest phase error is at l = 6 at every corner. With the 20 um park segment a way's parked loop resistance is within 10% of its active one at every corner.
 
 ## Two-tone
 
@@ -216,18 +216,16 @@ A two-flop synchroniser releases the reset on a slot_clk falling edge. Its self-
 
 ## Area
 
-The output stage is drawn (`layout/output_stage.tcl`) and takes 323.4 um by 373.56 um, 120,809 um² (LVS check of `signoff run signoff/output_stage.toml`). The three ways' bridges, trim and park segments and last driver stages are interdigitated in columns 0 1 2 2 1 0. The rest of the macro is not drawn. The estimate in the README gives about 0.78 mm² for the whole macro, 82% of it decoupling.
+The output stage is drawn (`layout/output_stage.tcl`) and takes 337.4 um by 458.8 um, 154,800 um² (LVS check of `signoff run signoff/output_stage.toml`). The three ways' bridges, trim and park segments and last driver stages are interdigitated in columns 0 1 2 2 1 0. The rest of the macro is not drawn. The estimate in the README gives about 0.82 mm² for the whole macro, 78% of it decoupling.
 
 ![Output stage layout](output_stage_layout.png)
 
 ## Limits not met
 
 - PAE stays under the 30% stretch goal at every corner.
-- The outputs ring past their rails by up to 139 mV below vss and 167 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V device rows hold.
-- The park gate driver's PMOS, which has no terminal on an output, sees 1.57 V at ff_cold.
+- At ff_cold 87 gate devices and 12 predriver devices see more than 1.4 V, up to 1.486 V (see Device voltage). Every device holds at tt, ss_hot and ss_cold.
+- The outputs ring past their rails by up to 296 mV below vss and 198 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V rows of the output devices hold.
 - Via2 on the output stage's finger strips carries 139% of the kit's current limit at the 100 mA peak (44% at the mean of a half-wave).
-- Over five mismatch samples at ss_cold (run outside CI), one pulse after an un-park lasted 70.16% of the carrier period against the 70% of a whole half-cycle (doc/function_mismatch.md).
-- At trim code 4 a way's parked loop resistance is 1.4 to 3.0 ohm below its active one over the corners, where the architecture aims at equal resistances.
 - The output stage's on-resistance reaches 3.76 ohm per device at ss_hot, against the first-cut budget of about 3 ohm (a stretch row of the output stage's own sign-off).
 
 `signoff/pending` lists each of these, except the two stretch goals, with its reason.
