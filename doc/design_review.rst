@@ -289,11 +289,13 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        trim gate tracks run beside supply shields, the park segment is 20 um
        and its hold device and the NOR pull-downs are sized against the
        coupling. No device of the output stage passes 1.4 V at any corner
-       (1.375 V across an output device and 1.367 V in a last driver stage at
-       ff_cold, stress bench). The gates do not hold yet: at ff_cold 117 of
-       their devices pass 1.4 V, up to 1.560 V across a NAND whose stack node
-       is pushed below vss when its enable falls, and 12 predriver devices
-       reach 1.404 V; at tt 39 gate devices reach 1.438 V.
+       (1.376 V across an output device and 1.366 V in a last driver stage at
+       ff_cold, stress bench, CI run of commit 4859dca). Every inner stack
+       node of the gates is now held near a rail, and every device holds at
+       tt, ss_hot and ss_cold, but at ff_cold 87 gate devices pass 1.4 V, up
+       to 1.486 V where the latch nodes rise above vdd on the carrier edges,
+       and 12 predriver devices reach 1.405 V (three attempts in
+       doc/failures.md).
      - The stress bench's device groups at every corner. The project row
        vpeak_devices is not in signoff/triad.toml while the gates miss, and
        the miss stands in signoff/pending.
@@ -306,8 +308,9 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        driver stages, predrivers, gates, squarer, decoupling, encoder
        buffers), the count over 1.4 V and the worst device with its
        voltage. Two 1 um keepers give the NOR stack nodes a DC path in a
-       disabled unit. The gates' NAND and latch stack nodes still float when
-       their enables fall (R24).
+       disabled unit, and followers hold every inner stack node of the
+       gates' NAND gates and latches near a rail while the devices that
+       would drive it are off.
      - The stress bench's device groups, benches/tests/test_post.py.
    * - R26
      - At ss_cold the first pulses after an un-park reached 66% of the

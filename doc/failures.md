@@ -36,7 +36,7 @@ Each entry gives what failed, its cause and the fix. Figures come from schematic
 
 1. Every stack node held hard at a rail by a device gated by the stack's own outer input, and the retime master's NAND with reset on top. The master node came inside the limit, but a node held at a rail was kicked past it by the other input (gate_p_stack 0.15 V above vdd on each clk_p rise while parked), and the group read 141 over, up to 1.695 V [a1_stress_ffc].
 2. Followers instead of hard holds, gated by platch_b and nlatch_b, and variants screened by replay: a half keeper on platch_b and nlatch_b of 1 or 2 um (53 to 55 over per way, 1.44 to 1.45 V), the latch's complement clock from the opposite carrier clock (53, 1.446 V, not pursued because it changes the gates' clock-input devices), and the latch input stacks reordered (60, 1.543 V). A 2 um half keeper with holds gated by kp turned the first P half-cycle after an un-park into a runt at ss_hot (8 cycle errors), so it was rejected.
-3. Followers that hold each inner stack node a threshold inside its rail, gated by platch_b where they must act before enP moves and by kp elsewhere, reset on top of the master NAND, smaller flop clock inverters and a narrower trim enable pull-up. Every node now has a DC path in every state, and the function bench counts 0 cycle errors at every corner with the pulse widths at ss_cold within 0.05 points of before. The gate group reads 87 of 399 devices over 1.4 V at ff_cold, up to 1.486 V [a3_stress_ffc]. What remains is platch_b and nlatch_b above vdd on the carrier edges, the local clock complement inverters (1.41 to 1.44 V) and smaller clock kicks, whose fixes change the clock-input devices that the squarer's benches load it with.
+3. Followers that hold each inner stack node a threshold inside its rail, gated by platch_b where they must act before enP moves and by kp elsewhere, reset on top of the master NAND, smaller flop clock inverters and a narrower trim enable pull-up. Every node now has a DC path in every state, and the function bench counts 0 cycle errors at every corner with the pulse widths at ss_cold within 0.05 points of before. The gate group reads 87 of 399 devices over 1.4 V at ff_cold, up to 1.486 V [a3_stress_ffc], and in the CI run of commit 4859dca no gate device passes 1.4 V at tt, ss_hot or ss_cold (1.352 V at tt) while ff_cold reads the same 87 devices and 1.486 V. What remains is platch_b and nlatch_b above vdd on the carrier edges, the local clock complement inverters (1.41 to 1.44 V) and smaller clock kicks, whose fixes change the clock-input devices that the squarer's benches load it with.
 
 The row vpeak_devices is not in signoff/triad.toml, and the miss stands in signoff/pending.
 
