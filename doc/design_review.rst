@@ -21,7 +21,8 @@ them.
      - At 10 CPU-seconds per simulated nanosecond the benches needed about
        2,500 ns, or 210 minutes of CI on two cores.
      - Fatal
-     - Each bench has a simulated-time budget (about 1,450 ns in all), trim
+     - Each bench has a simulated-time budget (about 1,450 ns in all when
+       planned; a CI run now simulates about 2,240 ns, see R37), trim
        runs one transient a pass, and planted faults use the function bench.
        The decks set xtrtol = 7 because XSPICE otherwise drops trtol to 1.
      - CPU cost per simulated ns of the full-scale deck and the CI wall time,
@@ -85,7 +86,10 @@ them.
        segments.
      - Minor
      - A unit segment of about 6% of the main section, for a largest step of
-       about 0.3% and a range of about 1.4% at tt.
+       about 0.3% and a range of about 1.4% at tt as planned. The drawn stage
+       measures a largest step of 1.14% and a range of 4.2% at tt (trim
+       table of commit 4859dca), and the procedure predicts each code from
+       the table.
      - Rows trim_spread_before, trim_spread_after and trim_steps.
    * - R8
      - The gate-drive budget counted the bridge gates but not the taper.
@@ -140,8 +144,8 @@ them.
        un-park at the slow corners). The fix kept the first balun: the gate
        enables the trim segments a slot ahead of an un-park, so their NMOS
        holds the output at the edge, and the bridge is 20% wider. The rule
-       is still missed (excursions up to 166 mV), and the rows hold with at
-       least 49 mV to spare.
+       is still missed (up to 296 mV below vss in the CI run of commit
+       4859dca), and the rows hold with at least 15 mV to spare.
      - Rows vpeak_l18, vpeak_l14 and vpeak_unpark at every corner; the
        stress bench prints each way's un-park current and the excursions.
    * - R11
