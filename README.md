@@ -72,7 +72,7 @@ At full scale and tt the macro takes 50.3 mW from vdd, 184.0 mW from vpa and 1.3
 
 The stress bench also judges every device of the macro and prints, for each group, the count of devices over 1.4 V and the worst one. At tt, ss_hot and ss_cold no device passes 1.4 V (worst 1.385 V, an output device at tt). At ff_cold 87 of the 399 gate devices reach up to 1.486 V and 12 predriver devices 1.405 V, so the project row vpeak_devices is not in the sign-off yet (signoff/pending, doc/failures.md). It prints as well each way's primary current at its un-park edge (61 to 78% of its peak) and the largest excursion past each rail (173 to 296 mV below vss and 142 to 198 mV above vpa, against the 100 mV of the architecture's output network rule, which is not met).
 
-Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors and keeps every pulse within its bounds (doc/function_mismatch.md), the crossings of the corner ranges hold every binding row (doc/crossings.md), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). The crossings and the slot_clk shift were run before the repairs of this revision and were not rerun.
+Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors, but one sample at ss_cold has steady pulses of 44.42 to 55.47% of the period against the architecture's 45 to 55% (doc/function_mismatch.md, listed in signoff/pending), the crossings of the corner ranges hold every binding row (doc/crossings.md), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). The crossings and the slot_clk shift were run before the repairs of this revision and were not rerun.
 
 ## Output stage layout
 

@@ -4,27 +4,27 @@ The function bench (codes 1, 14 and 17, one frame each, whole circuit with the e
 
 ## The run
 
-`make function-mismatch`, which runs `signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j 3` into `build/crossings/function_mismatch`: five samples (seeds 1 to 5) and one run without mismatch at each corner, on the tree of commit 22748a8 (extracted output stage with its gate drivers on vpa and the 20 um park segment, schematic squarer, gates and predrivers), run on 2026-12-21. The rows of `benches/crossings.toml` allowed 0 cycle errors in every sample, widest steady pulses of at most 55% and widest first pulses of at most 65%. The rows of the narrowest steady pulse (at least 45%) and the narrowest first pulse (at least 35%) were added after this run, whose figures hold them.
+`make function-mismatch CROSSING_CORES=6`, which runs `signoff sim benches/crossings.toml function --corner ss_cold,ff_cold --samples 5 -j 6` into `build/crossings/function_mismatch`: five samples (seeds 1 to 5) and one run without mismatch at each corner, on the circuit of commit 4859dca (extracted output stage with its gate drivers on vpa and the 20 um park segment, gates with their stack holds, schematic squarer, gates and predrivers), run on 2026-12-22. The rows of `benches/crossings.toml` allow 0 cycle errors in every sample, steady pulses within 45 to 55% and first pulses within 35 to 65% of the carrier period.
 
 | run | cycle errors | steady narrowest | steady widest | first narrowest | first widest | lowest peak (% of vpa) | retime setup, hold (ns) |
 |---|---|---|---|---|---|---|---|
-| ss_cold, no mismatch | 0 | 47.49 | 52.36 | 45.91 | 49.46 | 92.29 | 0.507, 1.305 |
-| ss_cold sample 1 | 0 | 47.15 | 53.47 | 46.16 | 50.69 | 92.68 | 0.494, 1.308 |
-| ss_cold sample 2 | 0 | 46.86 | 52.43 | 45.32 | 49.23 | 91.92 | 0.510, 1.295 |
-| ss_cold sample 3 | 0 | 46.26 | 53.64 | 45.90 | 49.10 | 92.43 | 0.503, 1.294 |
-| ss_cold sample 4 | 0 | 46.77 | 54.72 | 46.46 | 49.67 | 91.86 | 0.510, 1.304 |
-| ss_cold sample 5 | 0 | 45.21 | 54.32 | 44.78 | 49.29 | 91.78 | 0.503, 1.301 |
-| ff_cold, no mismatch | 0 | 50.17 | 51.26 | 50.43 | 51.93 | 96.88 | 0.795, 1.133 |
-| ff_cold sample 1 | 0 | 50.00 | 52.02 | 50.54 | 52.58 | 96.96 | 0.795, 1.133 |
-| ff_cold sample 2 | 0 | 49.82 | 51.74 | 50.23 | 51.72 | 96.97 | 0.798, 1.131 |
-| ff_cold sample 3 | 0 | 49.83 | 51.69 | 50.43 | 51.71 | 97.04 | 0.795, 1.129 |
-| ff_cold sample 4 | 0 | 50.01 | 52.00 | 50.71 | 51.89 | 96.98 | 0.798, 1.132 |
-| ff_cold sample 5 | 0 | 49.16 | 51.98 | 49.76 | 51.79 | 97.20 | 0.797, 1.131 |
+| ss_cold, no mismatch | 0 | 47.54 | 52.35 | 45.87 | 49.49 | 92.26 | 0.551, 1.261 |
+| ss_cold sample 1 | 0 | 45.87 | 54.23 | 45.33 | 50.87 | 92.33 | 0.540, 1.249 |
+| ss_cold sample 2 | 0 | 46.25 | 52.45 | 45.36 | 49.67 | 91.58 | 0.551, 1.258 |
+| ss_cold sample 3 | 0 | 47.38 | 53.95 | 45.43 | 50.69 | 92.10 | 0.541, 1.260 |
+| ss_cold sample 4 | 0 | 47.48 | 54.04 | 45.64 | 50.28 | 92.24 | 0.531, 1.253 |
+| ss_cold sample 5 | 0 | **44.42** | **55.47** | 45.69 | 50.11 | 91.50 | 0.544, 1.242 |
+| ff_cold, no mismatch | 0 | 50.18 | 51.26 | 50.43 | 51.92 | 96.91 | 0.812, 1.118 |
+| ff_cold sample 1 | 0 | 49.68 | 52.09 | 50.32 | 52.75 | 96.96 | 0.814, 1.115 |
+| ff_cold sample 2 | 0 | 49.30 | 51.26 | 49.82 | 51.89 | 96.90 | 0.812, 1.117 |
+| ff_cold sample 3 | 0 | 50.32 | 51.74 | 50.31 | 52.29 | 96.90 | 0.808, 1.118 |
+| ff_cold sample 4 | 0 | 50.15 | 51.61 | 50.29 | 52.11 | 96.90 | 0.808, 1.114 |
+| ff_cold sample 5 | 0 | 48.80 | 52.39 | 50.04 | 52.15 | 97.06 | 0.811, 1.113 |
 
-Pulse widths are in percent of the carrier period. The retime margins are the gate's retime flop's setup and hold against the encoder's PWM bits.
+Pulse widths are in percent of the carrier period. Figures in bold are outside the architecture's bounds. The retime margins are the gate's retime flop's setup and hold against the encoder's PWM bits.
 
 ## What it shows
 
-Every sample counts 0 cycle errors at both corners, and every pulse of every sample lies within the architecture's bounds: steady pulses within 45.21 to 54.72% of the period at ss_cold and 49.16 to 52.02% at ff_cold, first pulses after a park within 44.78 to 50.69% and 49.76 to 52.58%. The tightest margins are at ss_cold, where sample 4's widest steady pulse is 0.28 points inside 55% and sample 5's narrowest 0.21 points inside 45%, and the lowest peak of a half-cycle is 91.78% of vpa against the 90% of a whole one.
+Every sample counts 0 cycle errors at both corners, so the row function_mismatch holds, and every first pulse after a park lies within 45.33 to 52.75%. At ff_cold every pulse of every sample lies within 48.80 to 52.75%. At ss_cold the steady pulses spread over 44.42 to 55.47%, and sample 5 misses both steady bounds by about half a point, so the rows pulse_steady_widest_mismatch and pulse_steady_narrowest_mismatch are missed and `make function-mismatch` fails. The miss stands in signoff/pending.
 
-The earlier run of this bench over mismatch, before the output stage's repairs were merged, spread the steady pulses over 44.71 to 54.04% and the first P half-cycle over 31.89 to 36.17% at ss_cold, because the 280 um park segment held that half-cycle back. The 20 um park segment removed that term (doc/pulse_width.md).
+The run before it, on the circuit of commit 22748a8 (the same circuit without the gates' stack holds), kept every pulse of its five samples within 45.21 to 54.72% at ss_cold. The stack holds added 21 devices to each gate, so the same seeds draw different mismatch for every device after them, and the two runs are two different sets of five parts rather than the same parts before and after. Over the ten samples of both runs the widest steady pulse at ss_cold reads 52.43 to 55.47%, a mean of 53.9% and a standard deviation of about 0.9 points, so about one part in ten leaves the 45 to 55% window there, which is what the two runs show. The chain's balance was set in three attempts (doc/pulse_width.md), and centring alone cannot take up the spread.
