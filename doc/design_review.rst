@@ -331,6 +331,9 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        rose and fell unevenly, which the NAND clock PMOS (6.8 um) and the
        first taper NMOS (9.8 um) balance. The third, the park segment holding
        the first P half-cycle back, went with the 20 um park segment (R29).
+       Every corner holds without mismatch; over five mismatch samples at
+       ss_cold one sample's steady pulses read 44.42 to 55.47%, listed in
+       signoff/pending.
      - Rows pulse_steady_narrowest, pulse_steady_widest,
        pulse_first_narrowest and pulse_first_widest on the function bench,
        and stress_pulse_* on the stress bench, at every corner;

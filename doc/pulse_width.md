@@ -32,7 +32,7 @@ Releasing both parks with the trim enable, which follows the PWM bit about a slo
 
 ## With the shielded output stage
 
-The output stage that runs its gate drivers on vpa and has a park segment sized for equal loop resistances (20 um) came in with the merge of main, together with the pads' capacitance returned to the die's ground. On that stage the function bench at ss_cold reads steady pulses of 46.5 to 51.7% and first pulses of 45.9 to 49.5%, with 0 cycle errors (build/work/fnm_ss_cold). The smaller park NMOS no longer holds the first P half-cycle back, and the clocks stay within 48.1 to 51.7%. The stress bench at ss_cold on the same tree reads steady pulses of 45.9 to 52.0% and first pulses of 44.4 to 50.4% (build/work/stressm_ss_cold). The figures of the first P half-cycle in the section above were made before that merge. Over five mismatch samples the merged design keeps every pulse within 45.21 to 54.72% at ss_cold (doc/function_mismatch.md).
+The output stage that runs its gate drivers on vpa and has a park segment sized for equal loop resistances (20 um) came in with the merge of main, together with the pads' capacitance returned to the die's ground. On that stage the function bench at ss_cold reads steady pulses of 46.5 to 51.7% and first pulses of 45.9 to 49.5%, with 0 cycle errors (build/work/fnm_ss_cold). The smaller park NMOS no longer holds the first P half-cycle back, and the clocks stay within 48.1 to 51.7%. The stress bench at ss_cold on the same tree reads steady pulses of 45.9 to 52.0% and first pulses of 44.4 to 50.4% (build/work/stressm_ss_cold). The figures of the first P half-cycle in the section above were made before that merge. Over five mismatch samples that design kept every pulse within 45.21 to 54.72% at ss_cold, and with the gates' stack holds, whose added devices draw a different set of samples from the same seeds, one sample of five reads 44.42 to 55.47% (doc/function_mismatch.md).
 
 At ss_hot on the merged stage the widths are within bounds (steady 47.1 to 51.3%), but way 0's first N half-cycle after the un-park at 19.39 ns peaks at 89.7% of vpa, below the 90% of a whole half-cycle, and the bench counts 2 cycle errors (build/work/fnm_ss_hot). The same stage with the squarer, gates and predrivers of commit 1cee49f, whose pulses last 55 to 62%, peaks at 91.8% there (build/work/mainonly_ss_hot). The first N edge rises against the un-park current, and a pulse of half a period leaves it less time to reach vpa. The trim NMOS's NOR driver also let its gate fall about 100 ps after the main gate, so the enabled trim NMOS still pulled out_n down. With NOR pull-downs twice as wide that half-cycle peaks at 90.6% at ss_hot and the bench counts 0 cycle errors at every corner (doc/failures.md, First N half-cycle short of vpa at ss_hot).
 
