@@ -133,7 +133,7 @@ These runs take too long for CI and are recorded in `doc/`:
 
 ## Simulation cost
 
-The CI run of commit 4859dca took 3,026 s of wall time (50 minutes) and 19,862 CPU-seconds on this 8-core machine: about 120 s to build and test, then the whole-circuit sign-off (2,555 s for its rows and 352 s for its planted faults) with the output stage's sign-off running beside it. That is over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within, and over the architecture's 11,000 CPU-seconds and 30 minutes (listed in signoff/pending). The run before it, of commit a8f3d50 with three other simulations running beside it, took 3,869 s and 19,694 CPU-seconds.
+The CI run of commit 4859dca took 3,026 s of wall time (50 minutes) and 19,862 CPU-seconds on this 8-core machine: about 120 s to build and test, then the whole-circuit sign-off (2,555 s for its rows and 352 s for its planted faults) with the output stage's sign-off running beside it. That is over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within, and over the architecture's 11,000 CPU-seconds and 30 minutes (listed in signoff/pending). The run before it, of commit a8f3d50 with three other simulations running beside it, took 3,869 s and 19,694 CPU-seconds, and the CI run of commit d7d2d14, which changes only documents after 4859dca, printed the same figures in 3,137 s and 20,181 CPU-seconds.
 
 The whole circuit costs about 6.5 to 12 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 870 CPU-seconds at ss_hot, 933 at ss_cold, 1,134 at tt and 1,575 at ff_cold for 133.3 ns each. A CI run simulates about 2,240 ns of the whole circuit:
 
