@@ -4,6 +4,7 @@ Run with the Python that has the klayout module:  $PYTHON_EXE layout/picture.py
 """
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -13,8 +14,8 @@ GDS = "build/layout/output_stage.gds"
 PNG = "doc/output_stage_layout.png"
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# Column centres of the ways (um), from the script's floorplan: edge 14, lanes 10, columns 40
-COLUMNS = [(44.0 + 50.0 * index, way) for index, way in enumerate((0, 1, 2, 2, 1, 0))]
+SCRIPT = "layout/output_stage.tcl"
+WAY_ORDER = (0, 1, 2, 2, 1, 0)
 SCALE_UM = 100.0
 
 # Layers drawn, by GDS layer number: colour and dither pattern (0 solid, 1 hollow, 5 sparse)
@@ -25,6 +26,20 @@ STYLE = {
     126: (0xFF8000, 5),    # TopMetal1: row bands and middle buses
     134: (0x8000A0, 1),    # TopMetal2: verticals, U and supply edges
 }
+
+
+def columns():
+    """(centre in um, way) of each column, from the floorplan values at the top of the layout script."""
+    text = open(SCRIPT).read()
+    value = {}
+    for name in ("edge_w", "lane_w", "col_w"):
+        match = re.search(rf"^set {name} ([0-9.]+)", text, re.M)
+        if not match:
+            sys.exit(f"picture: {SCRIPT} does not set {name}")
+        value[name] = float(match.group(1))
+    pitch = value["lane_w"] + value["col_w"]
+    first = value["edge_w"] + value["lane_w"] + value["col_w"] / 2
+    return [(first + pitch * index, way) for index, way in enumerate(WAY_ORDER)]
 
 
 def label(view, x, y, text):
@@ -61,7 +76,7 @@ def main():
 
     # Label the columns and sides, and draw a scale bar below the stage
     box = view.active_cellview().layout().top_cell().dbbox()
-    for x, way in COLUMNS:
+    for x, way in columns():
         label(view, x, box.top + 12, f"way {way}")
     label(view, box.left - 44, box.top * 0.5, "P side")
     label(view, box.left - 44, box.bottom * 0.5, "N side")
