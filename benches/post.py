@@ -336,7 +336,9 @@ def stress(args):
 
     nets = {net: probe(net) for _, drain, gate, source in devices for net in (drain, gate, source)}
 
-    # Sort every stretch of the run by what the outputs do there
+    # Sort every stretch of the run by what the outputs do there. The un-park stretch is each way's first
+    # carrier cycle after its own park, from a quarter period before its P-side bridge gate falls, whether
+    # the other ways ran through the park or not; the l = 18 and l = 14 stretches are the rest of their frames.
     classes = {"l18": [], "l14": [], "unpark": []}
     windows = frame_windows(time, waves, vdd, vpa)
     previous = 0
@@ -344,22 +346,30 @@ def stress(args):
         if index == len(windows) - 1:
             stop = time[-1]
         stop = min(stop, time[-1])
-        if code > 0 and previous == 0:
-            classes["unpark"].append((start, start + 1.25 * PERIOD))
-            start += 1.25 * PERIOD
         level = code if code > 0 else previous
         if level == 18:
             classes["l18"].append((start, stop))
         elif level == 14:
             classes["l14"].append((start, stop))
         previous = code
+    unparks = {way: unpark_edges(time, probe(f"g{way}p"), vpa / 2) for way in WAYS}
+    for way, edges in unparks.items():
+        print(f"way {way} un-parks at {', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns")
+        classes["unpark"] += [(edge - PERIOD / 4, edge + PERIOD) for edge in edges]
 
-    for name, spans in classes.items():
-        if not spans:
-            raise MeasureError(f"the run has no stretch for vpeak_{name}")
+    def span_mask(spans):
         mask = np.zeros(len(time), dtype=bool)
         for start, stop in spans:
             mask |= (time >= start) & (time <= stop)
+        return mask
+
+    unpark_mask = span_mask(classes["unpark"])
+    for name, spans in classes.items():
+        mask = span_mask(spans)
+        if name != "unpark":
+            mask &= ~unpark_mask
+        if not mask.any():
+            raise MeasureError(f"the run has no stretch for vpeak_{name}")
         peak, device, term = measure.device_peak({net: values[mask] for net, values in nets.items()}, devices)
         print(f"vpeak_{name}_v = {peak:.4f}")
         print(f"worst {name}: {term} of {device}")
@@ -368,7 +378,7 @@ def stress(args):
     for way in WAYS:
         current = vector(waves, f"i(l.xbalun.xt{way}.lpri)")
         peak = float(np.max(np.abs(current)))
-        edges = unpark_edges(time, probe(f"g{way}p"), vpa / 2)
+        edges = unparks[way]
         if len(edges) == 0:
             raise MeasureError(f"way {way} never un-parks")
         n_falls = measure.rising_edges(time, -probe(f"g{way}n"), -vpa / 2)

@@ -86,7 +86,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway0.sn0) v(xdut.xcore.xway0.sn1) v(xdut.xcore.xway0.sn2) v(xdut.xcore.xway0.sp0)
 + v(xdut.xcore.xway0.sp1) v(xdut.xcore.xway0.sp2) v(xdut.xcore.xway0.xgate.chain1)
 + v(xdut.xcore.xway0.xgate.clk_n_b) v(xdut.xcore.xway0.xgate.clk_p_b) v(xdut.xcore.xway0.xgate.enn)
-+ v(xdut.xcore.xway0.xgate.enp) v(xdut.xcore.xway0.xgate.flop_ck) v(xdut.xcore.xway0.xgate.flop_ckb)
++ v(xdut.xcore.xway0.xgate.enn_b) v(xdut.xcore.xway0.xgate.enp) v(xdut.xcore.xway0.xgate.enp_b)
++ v(xdut.xcore.xway0.xgate.flop_ck) v(xdut.xcore.xway0.xgate.flop_ckb)
 + v(xdut.xcore.xway0.xgate.flop_master_stack) v(xdut.xcore.xway0.xgate.flop_slave_stack)
 + v(xdut.xcore.xway0.xgate.gate_n_stack) v(xdut.xcore.xway0.xgate.gate_p_stack)
 + v(xdut.xcore.xway0.xgate.master) v(xdut.xcore.xway0.xgate.master_b)
@@ -99,8 +100,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway0.xgate.retimed) v(xdut.xcore.xway0.xgate.seg_n0_stack)
 + v(xdut.xcore.xway0.xgate.seg_n1_stack) v(xdut.xcore.xway0.xgate.seg_n2_stack)
 + v(xdut.xcore.xway0.xgate.seg_on) v(xdut.xcore.xway0.xgate.seg_on_b)
-+ v(xdut.xcore.xway0.xgate.seg_p0_stack) v(xdut.xcore.xway0.xgate.seg_p1_stack)
-+ v(xdut.xcore.xway0.xgate.seg_p2_stack) v(xdut.xcore.xway0.xgate.segon_s1)
++ v(xdut.xcore.xway0.xgate.seg_p0_pstack) v(xdut.xcore.xway0.xgate.seg_p1_pstack)
++ v(xdut.xcore.xway0.xgate.seg_p2_pstack) v(xdut.xcore.xway0.xgate.segon_s1)
 + v(xdut.xcore.xway0.xgate.segon_s2) v(xdut.xcore.xway0.xgate.slave)
 + v(xdut.xcore.xway0.xgate.slave_fb) v(xdut.xcore.xway0.xgate.slot_delayed)
 + v(xdut.xcore.xway0.xgate.sn0_b) v(xdut.xcore.xway0.xgate.sn1_b) v(xdut.xcore.xway0.xgate.sn2_b)
@@ -115,7 +116,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway1.sn0) v(xdut.xcore.xway1.sn1) v(xdut.xcore.xway1.sn2) v(xdut.xcore.xway1.sp0)
 + v(xdut.xcore.xway1.sp1) v(xdut.xcore.xway1.sp2) v(xdut.xcore.xway1.xgate.chain1)
 + v(xdut.xcore.xway1.xgate.clk_n_b) v(xdut.xcore.xway1.xgate.clk_p_b) v(xdut.xcore.xway1.xgate.enn)
-+ v(xdut.xcore.xway1.xgate.enp) v(xdut.xcore.xway1.xgate.flop_ck) v(xdut.xcore.xway1.xgate.flop_ckb)
++ v(xdut.xcore.xway1.xgate.enn_b) v(xdut.xcore.xway1.xgate.enp) v(xdut.xcore.xway1.xgate.enp_b)
++ v(xdut.xcore.xway1.xgate.flop_ck) v(xdut.xcore.xway1.xgate.flop_ckb)
 + v(xdut.xcore.xway1.xgate.flop_master_stack) v(xdut.xcore.xway1.xgate.flop_slave_stack)
 + v(xdut.xcore.xway1.xgate.gate_n_stack) v(xdut.xcore.xway1.xgate.gate_p_stack)
 + v(xdut.xcore.xway1.xgate.master) v(xdut.xcore.xway1.xgate.master_b)
@@ -128,8 +130,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway1.xgate.retimed) v(xdut.xcore.xway1.xgate.seg_n0_stack)
 + v(xdut.xcore.xway1.xgate.seg_n1_stack) v(xdut.xcore.xway1.xgate.seg_n2_stack)
 + v(xdut.xcore.xway1.xgate.seg_on) v(xdut.xcore.xway1.xgate.seg_on_b)
-+ v(xdut.xcore.xway1.xgate.seg_p0_stack) v(xdut.xcore.xway1.xgate.seg_p1_stack)
-+ v(xdut.xcore.xway1.xgate.seg_p2_stack) v(xdut.xcore.xway1.xgate.segon_s1)
++ v(xdut.xcore.xway1.xgate.seg_p0_pstack) v(xdut.xcore.xway1.xgate.seg_p1_pstack)
++ v(xdut.xcore.xway1.xgate.seg_p2_pstack) v(xdut.xcore.xway1.xgate.segon_s1)
 + v(xdut.xcore.xway1.xgate.segon_s2) v(xdut.xcore.xway1.xgate.slave)
 + v(xdut.xcore.xway1.xgate.slave_fb) v(xdut.xcore.xway1.xgate.slot_delayed)
 + v(xdut.xcore.xway1.xgate.sn0_b) v(xdut.xcore.xway1.xgate.sn1_b) v(xdut.xcore.xway1.xgate.sn2_b)
@@ -144,7 +146,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway2.sn0) v(xdut.xcore.xway2.sn1) v(xdut.xcore.xway2.sn2) v(xdut.xcore.xway2.sp0)
 + v(xdut.xcore.xway2.sp1) v(xdut.xcore.xway2.sp2) v(xdut.xcore.xway2.xgate.chain1)
 + v(xdut.xcore.xway2.xgate.clk_n_b) v(xdut.xcore.xway2.xgate.clk_p_b) v(xdut.xcore.xway2.xgate.enn)
-+ v(xdut.xcore.xway2.xgate.enp) v(xdut.xcore.xway2.xgate.flop_ck) v(xdut.xcore.xway2.xgate.flop_ckb)
++ v(xdut.xcore.xway2.xgate.enn_b) v(xdut.xcore.xway2.xgate.enp) v(xdut.xcore.xway2.xgate.enp_b)
++ v(xdut.xcore.xway2.xgate.flop_ck) v(xdut.xcore.xway2.xgate.flop_ckb)
 + v(xdut.xcore.xway2.xgate.flop_master_stack) v(xdut.xcore.xway2.xgate.flop_slave_stack)
 + v(xdut.xcore.xway2.xgate.gate_n_stack) v(xdut.xcore.xway2.xgate.gate_p_stack)
 + v(xdut.xcore.xway2.xgate.master) v(xdut.xcore.xway2.xgate.master_b)
@@ -157,8 +160,8 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway2.xgate.retimed) v(xdut.xcore.xway2.xgate.seg_n0_stack)
 + v(xdut.xcore.xway2.xgate.seg_n1_stack) v(xdut.xcore.xway2.xgate.seg_n2_stack)
 + v(xdut.xcore.xway2.xgate.seg_on) v(xdut.xcore.xway2.xgate.seg_on_b)
-+ v(xdut.xcore.xway2.xgate.seg_p0_stack) v(xdut.xcore.xway2.xgate.seg_p1_stack)
-+ v(xdut.xcore.xway2.xgate.seg_p2_stack) v(xdut.xcore.xway2.xgate.segon_s1)
++ v(xdut.xcore.xway2.xgate.seg_p0_pstack) v(xdut.xcore.xway2.xgate.seg_p1_pstack)
++ v(xdut.xcore.xway2.xgate.seg_p2_pstack) v(xdut.xcore.xway2.xgate.segon_s1)
 + v(xdut.xcore.xway2.xgate.segon_s2) v(xdut.xcore.xway2.xgate.slave)
 + v(xdut.xcore.xway2.xgate.slave_fb) v(xdut.xcore.xway2.xgate.slot_delayed)
 + v(xdut.xcore.xway2.xgate.sn0_b) v(xdut.xcore.xway2.xgate.sn1_b) v(xdut.xcore.xway2.xgate.sn2_b)
@@ -169,6 +172,10 @@ rrst rst_n_src rst_n 200
 + v(xdut.xcore.xway2.xpredriver.seg_p1) v(xdut.xcore.xway2.xpredriver.seg_p2)
 + v(xdut.xcore.xway2.xpredriver.taper_n1) v(xdut.xcore.xway2.xpredriver.taper_n2)
 + v(xdut.xcore.xway2.xpredriver.taper_p1) v(xdut.xcore.xway2.xpredriver.taper_p2)
+* With the P output's park released by enN, KLU stopped this deck at tt with "Timestep too small" at 70.98 ns, with
+* ways parked by a reset. 10 pS from every node instead of the configuration's 1 pS lets it run through, and the
+* SPARSE solver gave the same output-device figures to 0.1 mV (stress bench at tt, 2026-12-22).
+.options rshunt=1e11
 .tran 10p 93.3n
 
 .control

@@ -238,10 +238,11 @@ def loop_deck(codes):
             f"bk{way}p k{way}p 0 v = {select(parked, '{vdd}')}",
             f"bk{way}n k{way}n 0 v = {select(parked, '{vdd}')}",
         ]
+        # A parked way enables every segment of its P output and none of its N output (the gate's segment enables)
         for bit in range(3):
             level = "{vdd}" if (code >> bit) & 1 else "0"
-            for side in "pn":
-                lines.append(f"be{way}{side}{bit} e{way}{side}{bit} 0 v = {select(active, level)}")
+            lines.append(f"be{way}p{bit} e{way}p{bit} 0 v = {select(active, level)} + {select(parked, '{vdd}')}")
+            lines.append(f"be{way}n{bit} e{way}n{bit} 0 v = {select(active, level)}")
         even = [state for state in parked if state % 2 == 0]
         odd = [state for state in parked if state % 2]
         lines += [
@@ -322,7 +323,8 @@ def bench(args):
     print("before trim: " + ", ".join(f"way {way} {value * 1e3:.2f} mV" for way, value in enumerate(before)))
     print(f"spread_before_pct = {measure.spread_percent(before):.4f}")
 
-    # Read again only the ways whose code moved. A parked way's trim segments are off, so a way that kept its code
+    # Read again only the ways whose code moved. The segments of a way parked all through a pass do not follow its
+    # code (the gate enables every segment of its P output and none of its N output), so a way that kept its code
     # reads nearly as before: with all three read again, sample 2 at tt gave a spread after trim of 0.309%, and with
     # only its moved way 0 read again, 0.296% (trim bench, CI run of commit f281363 and signoff sim at tt).
     after_phasors = list(before_phasors)

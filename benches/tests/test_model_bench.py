@@ -129,16 +129,20 @@ def test_garbled_or_short_loop_states_fail(tmp_path):
         trim.loop_ohms(path, 0.5)
 
 
-def test_the_loop_deck_sets_each_way_at_its_own_code(monkeypatch):
+def test_the_loop_deck_sets_each_way_at_its_own_code_and_a_parked_way_as_the_gate_does(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     deck = trim.loop_deck([5, 4, 3]).splitlines()
     lines = {line.split()[0]: line for line in deck[1:] if line.split()}
-    assert lines["be0p0"].endswith("{vdd} : 0) + (abs(v(sel) - 1) < 0.5 ? {vdd} : 0)")
+    # active at its code in states 0 and 1, and every P-output segment enabled while parked (states 2 to 5)
+    assert lines["be0p0"].split(" v = ")[1] == " + ".join(f"(abs(v(sel) - {state}) < 0.5 ? {{vdd}} : 0)"
+                                                          for state in range(6))
     assert lines["be0n1"].endswith("v = 0")
     assert lines["be1p2"].startswith("be1p2 e1p2 0 v = (abs(v(sel) - 2) < 0.5 ? {vdd}")
     assert lines["be2n1"].startswith("be2n1 e2n1 0 v = (abs(v(sel) - 4) < 0.5 ? {vdd}")
-    assert lines["be2p2"].endswith("v = 0")
+    assert lines["be2p2"].split(" v = ")[1] == "0 + " + " + ".join(f"(abs(v(sel) - {state}) < 0.5 ? {{vdd}} : 0)"
+                                                                  for state in range(4))
+    assert lines["be2n2"].endswith("v = 0")
     for way in range(coding.WAYS):
         for name in (f"rwire_out{way}_p", f"rwire_out{way}_n", f"rwire_vpa{way}", f"rwire_vss{way}"):
             assert name in lines

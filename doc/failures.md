@@ -138,6 +138,14 @@ The trim-table bench then found that a way needs about 9 ns from its start to se
 
 **Model phase read from the bridge terminals.** Taking each way's phase with two and three ways driving from its bridge voltage turned the sources by 14 to 15 degrees at l = 18 and left the model 9.7 degrees behind the transistors at tt, because the terminal voltage carries the drop of the larger primary current across the bridge (model bench, build/work/model_tt1). The source is now the bridge voltage plus the primary current through the way's loop resistance, and the phase error at tt fell to 1.75 degrees (build/work/model_tt2).
 
+**Output devices past 1.4 V with slow transistors and vpa at 1.2 V.** The four sign-off corners pair slow transistors only with vpa at 1.1 V, and the stress measurement counted as un-park only the first cycle after every way was parked. With the stress bench run at ss_cold and ss_hot with vpa at 1.2 V (rows vpeak_*_slow_vpa_high) and each way's first cycle after its own park counted as un-park, the circuit of commit ffe54b9 read 1.450 V at the cold end and 1.411 V at the hot end, with 12 and 8 output devices over 1.4 V (`signoff sim`, build/work/base_ss_cold and base_ss_hot, 2026-12-22). A way that un-parks inside l = 14, or at the step from l = 14 to 18, does so while its primary carries 72 to 78% of its peak current out of the rising output. The bridge NMOS, whose gate is already falling, carries that current in reverse until the PMOS takes over, and the output falls 0.25 V below the way's ground; a disabled trim PMOS, gate at vpa, and the bridge PMOS, source at vpa, see vpa plus that dip. Each attempt below is a copy of the tree with the gate netlist edited, run at ss_cold with vpa at 1.2 V unless stated:
+
+1. Every trim segment of a parked way enabled on both outputs until enN rises in its first cycle, so that the NOR-driven trim NMOS, whose gates fall about 100 ps after the bridge gate, carry the un-park current beside the bridge NMOS, and no disabled trim PMOS holds its gate at vpa: 1.4014 V, and 1.3681 V at the hot end. The function bench at ss_hot then counted a runt in way 0's first N half-cycle (peak 89.82% of vpa, 2 cycle errors), because the N output's extra segments let go while that half-cycle ran.
+2. Only the P output's segments enabled so, the N output's enabled from the PWM bit as before: 1.4008 V, and 0 cycle errors at ss_hot and ss_cold. A last predriver stage a third wider (270 to 360 um) on attempt 1 gained 5 mV and was not kept.
+3. Attempt 2 with the P output's 20 um park segment released by enN instead of enP, so that it is still on, gate at vpa, through the un-park edge and lets go in the first P half-cycle: 1.3789 V, 1.3503 V at the hot end, no output device over 1.4 V, and 0 cycle errors at ss_hot and ss_cold. Two side effects were mended. The park inverter's output also fed four stack holds, which then lost their complement of enP, and at ff_cold a keeper stack node rose to 1.52 V with 99 gate devices over 1.4 V; the holds now take enp_b from an inverter of their own. The segment NOR gates on the latch node nlatch_b slowed enN's fall at a reset, so that the N park NOR floated and the predriver's park inverter saw 1.425 V (18 predriver devices over 1.4 V against 12); the NOR gates now take enn_b from an inverter of their own. With both, ff_cold reads 85 of 411 gate devices over 1.4 V at 1.486 V and 12 predriver devices at 1.405 V, against 87 of 399 and 12 on commit ffe54b9 (build/work/s_ff_cold in each copy), and the function bench at ss_hot reads 0 cycle errors with the lowest peak at 90.57% of vpa, against 90.54%. KLU stopped the stress bench at tt with "Timestep too small" at 70.98 ns on attempt 3; 10 pS from every node (rshunt = 1e11) in that deck lets it run, and the SPARSE solver gave the same figures to 0.1 mV.
+
+Parked, the way now holds its P output with every trim NMOS as well, so its parked loop resistance is below its active one; the model bench measures both. The figures of the design are in the datasheet and the crossings record.
+
 ## Encoder and flow
 
 **Setup missed at the slow corner.** The first encoder passed its testbenches, but routed by the stock flow it missed setup by 0.77 ns at the slow corner with the 5% derate. Its slot-0 path ran from the code pins through the division of the level into way counts. Each way now compares the code with a fixed threshold once a slot, and a shift register plays out slots 1 to 5, so slot 0 is a few gates deep. Setup slack was then 0.06 ns at the slow corner without output buffers. The routed encoder now ends in the buffers that the benches drive the gates with, its output flops take their clock from the tree's root, and the slot_clk group's setup slack is 0.037 ns at the slow corner with slot_clk 52% high.
