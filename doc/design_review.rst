@@ -500,3 +500,10 @@ netlists, and the architecture was revised. The findings R24 to R39 follow.
        predistortion table is built yet; its residual on transistors at tt
        and ss_cold comes with the table.
      - Row model_phase at every corner.
+   * - R40
+     - Output devices reached 1.46 V when a way un-parked inside a code,
+       with slow transistors and vpa at 1.2 V.
+     - Minor
+     - A parked way's P-output segments and park segment let go in its
+       first cycle.
+     - Rows vpeak_*_slow_vpa_high.

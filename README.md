@@ -22,24 +22,27 @@ The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, out
 
 ## Results
 
-The figures below are from the CI run of commit 4859dca (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21), which ends in SIGNOFF PASS for both `signoff/triad.toml` and `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. Rows marked model are figures of the Python model (`model/transfer.py`), built at each corner from block runs on the same netlists. The worst corner is given, with the spread over the corners or samples that the row names. What is not met is listed, with its reasons, in `signoff/pending`, and `doc/datasheet.md` gives the figures as a user guide.
+The figures below are from the CI run of commit 9d7fada (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-22), which ends in SIGNOFF PASS for both `signoff/triad.toml` and `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. Rows marked model are figures of the Python model (`model/transfer.py`), built at each corner from block runs on the same netlists. The worst corner is given, with the spread over the corners or samples that the row names. The rows ending in slow_vpa_high run at ss_hot and ss_cold with vpa at 1.2 V instead of 1.1 V. What is not met is listed, with its reasons, in `signoff/pending`, and `doc/datasheet.md` gives the figures as a user guide.
 
 | row | limit | result | worst at | range | netlist | status |
 |---|---|---|---|---|---|---|
 | pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.55 dBm | ss_hot | 16.55 to 18.25 | extracted stage | met |
-| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.15% | ss_hot | 25.15 to 26.59 | extracted stage | met |
-| pae_stretch (fullscale.pae_pct) | at least 30% | 25.15% | ss_hot | 25.15 to 26.59 | extracted stage | stretch, missed |
-| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 235.6 mW | tt |  | extracted stage | met |
-| vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.373 V | tt | 1.319 to 1.373 | extracted stage | met |
-| vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.385 V | tt | 1.336 to 1.385 | extracted stage | met |
-| vpeak_unpark (stress.vpeak_unpark_v) | at most 1.4 V | 1.259 V | ff_cold | 1.139 to 1.259 | extracted stage | met |
-| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.25% | tt, sample 3 | 0.08 to 0.25 | extracted stage | met |
-| trim_spread_before (trim.spread_before_pct) | printed | 0.46% | tt, sample 9 | 0.10 to 0.46 | extracted stage | printed |
-| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | 0.0012 LSB | tt, sample 2 | 0.0003 to 0.0012 | model | met |
-| model_agreement (model.error_db) | at most 0.5 dB | 0.136 dB | ss_cold | 0.053 to 0.136 | model against extracted stage | met |
+| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.17% | ss_hot | 25.17 to 26.61 | extracted stage | met |
+| pae_stretch (fullscale.pae_pct) | at least 30% | 25.17% | ss_hot | 25.17 to 26.61 | extracted stage | stretch, missed |
+| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 235.5 mW | tt |  | extracted stage | met |
+| vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.263 V | tt | 1.145 to 1.263 | extracted stage | met |
+| vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.308 V | tt | 1.198 to 1.308 | extracted stage | met |
+| vpeak_unpark (stress.vpeak_unpark_v, each way's first cycle after its own park) | at most 1.4 V | 1.333 V | tt | 1.276 to 1.333 | extracted stage | met |
+| vpeak_l18_slow_vpa_high (project row, stress.vpeak_l18_v) | at most 1.4 V | 1.256 V | ss, 85 C, vpa 1.2 V | 1.246 to 1.256 | extracted stage | met |
+| vpeak_l14_slow_vpa_high (project row, stress.vpeak_l14_v) | at most 1.4 V | 1.313 V | ss, 85 C, vpa 1.2 V | 1.297 to 1.313 | extracted stage | met |
+| vpeak_unpark_slow_vpa_high (project row, stress.vpeak_unpark_v) | at most 1.4 V | 1.379 V | ss, -40 C, vpa 1.2 V | 1.351 to 1.379 | extracted stage | met |
+| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.30% | tt, sample 3 | 0.11 to 0.30 | extracted stage | met |
+| trim_spread_before (trim.spread_before_pct) | printed | 0.38% | tt, sample 5 | 0.11 to 0.38 | extracted stage | printed |
+| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | 0.0045 LSB | tt, sample 8 | 0.0042 to 0.0045 | model | met |
+| model_agreement (model.error_db) | at most 0.5 dB | 0.164 dB | ss_cold | 0.041 to 0.164 | model against extracted stage | met |
 | two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | 96.8% | tt |  | model | stretch, met |
 | function_every_corner (function.cycle_errors) | 0 cycles | 0 | every corner | 0 | extracted stage | met |
-| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.0232 LSB | tt |  | extracted stage | met |
+| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.0348 LSB | tt |  | extracted stage | met |
 | squarer_startup (startup.time_ns) | at most 100 ns | 9.96 ns | ss_cold | 1.98 to 9.96 | schematic | met |
 | squarer_phase_margin (stability.phase_margin_deg) | at least 45 deg | 79.1 deg | ss_cold | 79.1 to 86.3 | schematic | met |
 | encoder_bench (encoder.failures) | 0 | 0 | | | RTL in Icarus | met |
@@ -47,32 +50,32 @@ The figures below are from the CI run of commit 4859dca (`bash .ci/run` on a cle
 | encoder_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.037 ns | slow Liberty | | routed encoder | met |
 | encoder_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.069 ns | fast Liberty | | routed encoder | met |
 | encoder_route_violations (flow.violations) | 0 | 0 | | | routed encoder | met |
-| retime_setup (project row, function.retime_setup_ns) | at least 0.3 ns | 0.543 ns | ss_hot | 0.543 to 0.812 | extracted stage | met |
-| retime_hold (project row, function.retime_hold_ns) | at least 0.3 ns | 1.118 ns | ff_cold | 1.118 to 1.274 | extracted stage | met |
-| pulse_steady_widest (project row, function.steady_widest_pct) | at most 55% | 52.35% | ss_cold | 50.80 to 52.35 | extracted stage | met |
-| pulse_steady_narrowest (project row, function.steady_narrowest_pct) | at least 45% | 47.54% | ss_cold | 47.54 to 50.18 | extracted stage | met |
-| pulse_first_widest (project row, function.first_widest_pct) | at most 65% | 51.92% | ff_cold | 49.26 to 51.92 | extracted stage | met |
-| pulse_first_narrowest (project row, function.first_narrowest_pct) | at least 35% | 45.67% | ss_hot | 45.67 to 50.43 | extracted stage | met |
-| stress_pulse_steady_widest (project row, stress.steady_widest_pct) | at most 55% | 52.39% | ss_cold | 50.90 to 52.39 | extracted stage | met |
-| stress_pulse_steady_narrowest (project row, stress.steady_narrowest_pct) | at least 45% | 46.62% | ss_cold | 46.62 to 50.15 | extracted stage | met |
-| stress_pulse_first_widest (project row, stress.first_widest_pct) | at most 65% | 52.07% | ff_cold | 49.57 to 52.07 | extracted stage | met |
-| stress_pulse_first_narrowest (project row, stress.first_narrowest_pct) | at least 35% | 44.38% | ss_cold | 44.38 to 50.23 | extracted stage | met |
+| retime_setup (project row, function.retime_setup_ns) | at least 0.3 ns | 0.544 ns | ss_hot | 0.544 to 0.812 | extracted stage | met |
+| retime_hold (project row, function.retime_hold_ns) | at least 0.3 ns | 1.117 ns | ff_cold | 1.117 to 1.274 | extracted stage | met |
+| pulse_steady_widest (project row, function.steady_widest_pct) | at most 55% | 52.46% | ss_cold | 50.80 to 52.46 | extracted stage | met |
+| pulse_steady_narrowest (project row, function.steady_narrowest_pct) | at least 45% | 47.55% | ss_cold | 47.55 to 50.21 | extracted stage | met |
+| pulse_first_widest (project row, function.first_widest_pct) | at most 65% | 51.94% | ff_cold | 49.32 to 51.94 | extracted stage | met |
+| pulse_first_narrowest (project row, function.first_narrowest_pct) | at least 35% | 45.61% | ss_hot | 45.61 to 50.42 | extracted stage | met |
+| stress_pulse_steady_widest (project row, stress.steady_widest_pct) | at most 55% | 52.50% | ss_cold | 50.92 to 52.50 | extracted stage | met |
+| stress_pulse_steady_narrowest (project row, stress.steady_narrowest_pct) | at least 45% | 46.56% | ss_cold | 46.56 to 50.17 | extracted stage | met |
+| stress_pulse_first_widest (project row, stress.first_widest_pct) | at most 65% | 52.12% | ff_cold | 49.53 to 52.12 | extracted stage | met |
+| stress_pulse_first_narrowest (project row, stress.first_narrowest_pct) | at least 35% | 44.28% | ss_cold | 44.28 to 50.22 | extracted stage | met |
 | park_ramp_out (project row, park_ramp.out_v) | at most 0.1 V | 0.0051 V | ff_cold | 0.0019 to 0.0051 | extracted stage | met |
 | park_ramp_ibridge (project row, park_ramp.ibridge_ua) | at most 100 uA | 11.6 uA | ff_cold | 7.4 to 11.6 | extracted stage | met |
-| park_stop_out (project row, park_stop.out_v) | at most 0.1 V | 0.0412 V | ss_hot | 0.0159 to 0.0412 | extracted stage | met |
-| park_stop_ibridge (project row, park_stop.ibridge_ua) | at most 100 uA | 19.0 uA | ff_cold | 1.7 to 19.0 | extracted stage | met |
+| park_stop_out (project row, park_stop.out_v) | at most 0.1 V | 0.0418 V | ss_hot | 0.0158 to 0.0418 | extracted stage | met |
+| park_stop_ibridge (project row, park_stop.ibridge_ua) | at most 100 uA | 18.1 uA | ff_cold | 2.9 to 18.1 | extracted stage | met |
 | trim_steps (project row, trimtable.step_errors) | 0 errors | 0 | tt | | extracted stage | met |
 | function_typical (project row, function.cycle_errors) | 0 cycles | 0 | tt | | extracted stage | met |
-| level_error_two_samples (project row, trim.level_error_lsb) | at most 0.5 LSB | 0.0012 LSB | tt, sample 2 | 0.0010 to 0.0012 | model | met |
-| model_phase (project row, model.phase_error_deg) | at most 5 deg | 3.54 deg | ss_cold | 0.66 to 3.54 | model against extracted stage | met |
+| level_error_two_samples (project row, trim.level_error_lsb) | at most 0.5 LSB | 0.0045 LSB | tt, sample 1 | 0.0045 to 0.0045 | model | met |
+| model_phase (project row, model.phase_error_deg) | at most 5 deg | 3.73 deg | ss_cold | 0.88 to 3.73 | model against extracted stage | met |
 | ron_spread (output stage, ron.ron_spread_pct) | at most 1% | 0.255% | tt, sample 10 | 0.031 to 0.255 | extracted stage alone | met |
 | ron_max (output stage, ron.ron_max) | about 3 ohm | 3.76 ohm | ss_hot | 1.92 to 3.76 | extracted stage alone | stretch, missed |
 
-At full scale and tt the macro takes 50.3 mW from vdd, 184.0 mW from vpa and 1.33 mW in the encoder (235.6 mW in all) and delivers 17.96 dBm. The encoder runs in co-simulation and draws no supply current there, so its power is added from the routed encoder's power analysis at code 18 (`make flow`). Two of the ten mismatch samples moved a trim code (way 1 and way 0 to code 5), and the other eight kept code 4 on every way. Every planted fault is caught: the N latch fed from the retime flop turns function_typical from met to missed (2 cycle errors), way 1's outputs connected the wrong way round turn level_error_two_samples from met to missed (the model's level error after trim reads 4.0 LSB), the ways taking the remainder slots in plain order turn encoder_bench from met to missed (72 failed checks), and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
+At full scale and tt the macro takes 50.2 mW from vdd, 183.9 mW from vpa and 1.33 mW in the encoder (235.5 mW in all) and delivers 17.96 dBm. The encoder runs in co-simulation and draws no supply current there, so its power is added from the routed encoder's power analysis at code 18 (`make flow`). Two of the ten mismatch samples moved a trim code (way 0 to code 5 in both), and the other eight kept code 4 on every way. Every planted fault is caught: the N latch fed from the retime flop turns function_typical from met to missed (2 cycle errors), way 1's outputs connected the wrong way round turn level_error_two_samples from met to missed (the model's level error after trim reads 4.0 LSB), the ways taking the remainder slots in plain order turn encoder_bench from met to missed (72 failed checks), and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
 
-The stress bench also judges every device of the macro and prints, for each group, the count of devices over 1.4 V and the worst one. At tt, ss_hot and ss_cold no device passes 1.4 V (worst 1.385 V, an output device at tt). At ff_cold 87 of the 399 gate devices reach up to 1.486 V and 12 predriver devices 1.405 V, so the project row vpeak_devices is not in the sign-off yet (signoff/pending, doc/failures.md). It prints as well each way's primary current at its un-park edge (61 to 78% of its peak) and the largest excursion past each rail (173 to 296 mV below vss and 142 to 198 mV above vpa, against the 100 mV of the architecture's output network rule, which is not met).
+The stress bench also judges every device of the macro and prints, for each group, the count of devices over 1.4 V and the worst one. At tt, ss_hot and ss_cold, and with slow transistors and vpa at 1.2 V, no device passes 1.4 V (worst 1.383 V, an output device's drain to bulk at ss_cold with vpa at 1.2 V). At ff_cold 85 of the 411 gate devices reach up to 1.486 V and 12 predriver devices 1.405 V, so the project row vpeak_devices is not in the sign-off yet (signoff/pending, doc/failures.md). It prints as well each way's primary current at its un-park edge (61 to 78% of its peak, 73 to 80% with slow transistors and vpa at 1.2 V) and the largest excursion past each rail (139 to 220 mV below vss and 122 to 165 mV above vpa at the four corners, against the 100 mV of the architecture's output network rule, which is not met).
 
-Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors, but one sample at ss_cold has steady pulses of 44.42 to 55.47% of the period against the architecture's 45 to 55% (doc/function_mismatch.md, listed in signoff/pending), the crossings of the corner ranges hold every binding row (doc/crossings.md), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). The crossings and the slot_clk shift were run before the repairs of this revision and were not rerun.
+Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors, but one sample at ss_cold has steady pulses of 44.42 to 55.47% of the period against the architecture's 45 to 55% (doc/function_mismatch.md, listed in signoff/pending), the seven crossings of doc/crossings.md hold every binding row of the benches run there (start-up, stability, function, full scale and the stage's on-resistance, not the stress bench), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). Those crossings and the slot_clk shift were run before the last two revisions and were not rerun. With slow transistors and vpa at 1.2 V, which none of them holds, the stress bench runs in CI: the output devices hold 1.4 V there, but its steady pulses miss the architecture's 45 to 55% (listed in signoff/pending).
 
 ## Output stage layout
 
@@ -133,26 +136,26 @@ These runs take too long for CI and are recorded in `doc/`:
 
 ## Simulation cost
 
-The CI run of commit 4859dca took 3,026 s of wall time (50 minutes) and 19,862 CPU-seconds on this 8-core machine: about 120 s to build and test, then the whole-circuit sign-off (2,555 s for its rows and 352 s for its planted faults) with the output stage's sign-off running beside it. That is over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within, and over the architecture's 11,000 CPU-seconds and 30 minutes (listed in signoff/pending). The run before it, of commit a8f3d50 with three other simulations running beside it, took 3,869 s and 19,694 CPU-seconds, and the CI run of commit d7d2d14, which changes only documents after 4859dca, printed the same figures in 3,137 s and 20,181 CPU-seconds.
+The CI run of commit 9d7fada took 1,438 s of wall time (24 minutes) and 9,398 CPU-seconds on this 8-core machine: about 80 s to build and test, then the whole-circuit sign-off (1,180 s for its rows and 200 s for its planted faults) with the output stage's sign-off running beside it. That is within the architecture's 11,000 CPU-seconds and 30 minutes and the 25 minutes that the repairs were to end within, but over their 9,000 CPU-seconds (listed in signoff/pending). The CI run of commit 4859dca, with the same benches but for the two stress runs with slow transistors and vpa at 1.2 V, took 3,026 s and 19,862 CPU-seconds on this machine a day earlier.
 
-The whole circuit costs about 6.5 to 12 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 870 CPU-seconds at ss_hot, 933 at ss_cold, 1,134 at tt and 1,575 at ff_cold for 133.3 ns each. A CI run simulates about 2,240 ns of the whole circuit:
+The whole circuit costs about 3.0 to 5.2 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 398 CPU-seconds at ss_hot, 412 at ss_cold, 503 at tt and 687 at ff_cold for 133.3 ns each, against 870 to 1,575 in the CI run of commit 4859dca. A CI run simulates about 2,430 ns of the whole circuit. The wall times below run from the first to the last file that each run wrote in its folder:
 
 | bench | runs | simulated ns | wall time of its runs (s) |
 |---|---|---|---|
-| fullscale | 4 corners of 24.2 ns | 97 | 292 to 461 each, 1,432 in all |
-| stress | 4 corners of 93.3 ns | 373 | 753 to 1,113 each, 3,524 in all |
-| function | 4 corners of 43.5 ns | 174 | 383 to 591 each, 1,866 in all |
-| sweep | tt, three transients side by side (76.5, 76.5 and 66.5 ns) | 220 | 762 |
-| trimtable | tt, two transients side by side (42.2 and 40.2 ns) | 82 | 438 |
-| park_ramp, park_stop | 4 corners of 20 ns each | 160 | 63 to 214 each, 1,057 in all |
-| trim | 10 samples of 42.8 ns, and a 21.1 ns second pass in the 2 samples that moved a code | 470 | 368 to 732 each, 4,823 in all |
-| model | 4 corners, 42.8 ns of way-alone readings beside 90.5 ns of levels | 533 | 802 to 1,360 each, 4,069 in all |
-| startup, stability | squarer alone, 4 corners each | | 85 to 97 and 1 to 2 each |
-| planted faults | function at tt, trim on two samples | 129 | 352 for the three faults |
+| fullscale | 4 corners of 24.2 ns | 97 | 124 to 179 each, 577 in all |
+| stress | 4 corners and 2 crossings of 93.3 ns | 560 | 290 to 451 each, 2,087 in all |
+| function | 4 corners of 43.5 ns | 174 | 159 to 256 each, 800 in all |
+| sweep | tt, three transients side by side (76.5, 76.5 and 66.5 ns) | 220 | 386 |
+| trimtable | tt, two transients side by side (42.2 and 40.2 ns) | 82 | 202 |
+| park_ramp, park_stop | 4 corners of 20 ns each | 160 | 34 to 85 each, 464 in all |
+| trim | 10 samples of 42.8 ns, and a 21.1 ns second pass in the 2 samples that moved a code | 470 | 164 to 308 each, 2,003 in all |
+| model | 4 corners, 42.8 ns of way-alone readings beside 90.5 ns of levels | 533 | 375 to 613 each, 1,839 in all |
+| startup, stability | squarer alone, 4 corners each | | 45 to 59 and 0 to 1 each |
+| planted faults | function at tt, trim on two samples | 129 | 200 for the three faults |
 
-signoff starts one run per core in the order of the rows, and a run whose bench starts two or three transients side by side (model, sweep, trimtable) takes that many cores, so the wall times above include waiting for a core. The last run to end is the model bench at ff_cold, which starts 1,150 s in and ends 2,510 s in.
+signoff starts one run per core in the order of the rows, and a run whose bench starts two or three transients side by side (model, sweep, trimtable) takes that many cores, so the wall times above include waiting for a core. The last run to end is park_stop at ff_cold, about 1,155 s in.
 
-The cause of the higher cost per nanosecond since commit e54e905 (5.4 CPU-seconds then, about 9 now) was traced with ngspice's rusage on the full-scale deck at tt (doc/failures.md, CI over the CPU budget of the repairs). That commit's own deck, run unchanged, now takes 234 CPU-seconds for the same 17,629 Newton iterations that took 131 s when its figures were recorded, so most of the rise is the machine. The present circuit takes 13% more iterations than that deck. Of the architecture's levers, a step limit gave no gain, trapezoidal integration saved 22% of the CPU time but moved the code sweep by 0.011 LSB and the stress figures by up to 8 mV, over the tolerances, and more damping of the supply network shortened the settling by only about 1 ns, so none was kept. Block benches for figures that need only a block were not built in this revision.
+The cost per nanosecond follows the machine more than the circuit. With ngspice's rusage on the full-scale deck at tt, the deck of commit e54e905, run unchanged on 2026-12-21, took 234 CPU-seconds for the same 17,629 Newton iterations that took 131 s when its figures were recorded (doc/failures.md, CI over the CPU budget of the repairs), and the circuit of this run differs from that of commit 4859dca only in the gates and in one solver option of the stress deck, while its model bench ran at less than half the CPU-seconds. Of the architecture's levers, a step limit gave no gain, trapezoidal integration saved 22% of the CPU time but moved the code sweep by 0.011 LSB and the stress figures by up to 8 mV, over the tolerances, and more damping of the supply network shortened the settling by only about 1 ns, so none was kept. Block benches for figures that need only a block were not built.
 
 ## Files
 

@@ -4,7 +4,7 @@ Triad is a digital power amplifier for a 2.0 GHz transmitter on IHP SG13G2, deli
 
 You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.1% or more.
 
-Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 4859dca (`bash .ci/run` on a clean clone, 2026-12-21).
+Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 9d7fada (`bash .ci/run` on a clean clone, 2026-12-22).
 
 ## Pins
 
@@ -34,7 +34,7 @@ Every figure below names the run that made it and whether it comes from the tran
 | slot_clk | 500 MHz from 200 ohm with 50 ps edges, rising with the carrier |
 | supply feeds | each of vdd, vpa and vss through 0.25 nH and 0.05 ohm of package (the benches' feed) |
 
-The sign-off corners are tt (vdd 1.2 V, vpa 1.2 V, 27 C), ss_hot (1.08 V, 1.1 V, 85 C, worst-case passives), ss_cold (1.08 V, 1.1 V, -40 C, worst-case passives) and ff_cold (1.32 V, 1.2 V, -40 C, best-case passives). The crossings of these ranges were run outside CI (doc/crossings.md).
+The sign-off corners are tt (vdd 1.2 V, vpa 1.2 V, 27 C), ss_hot (1.08 V, 1.1 V, 85 C, worst-case passives), ss_cold (1.08 V, 1.1 V, -40 C, worst-case passives) and ff_cold (1.32 V, 1.2 V, -40 C, best-case passives). CI also runs the stress bench with slow transistors and vpa at 1.2 V at both ends of temperature (see Device voltage). The other crossings of these ranges were run outside CI (doc/crossings.md).
 
 ## Application circuit
 
@@ -62,7 +62,7 @@ C_lead = 2 / (omega^2 (0.6 L_1 + 2 L_pin)), with omega = 2 pi 2.0 GHz,
 
 which gives 4.523 pF for 0.5 nH pins and 7.036 pF for none. `benches/balun_design.py` computes the network's figures for a candidate (its constants PIN_HENRY and PIN_OHM hold the package). The pad capacitance is not tuned out. It is charged by the bridge at every edge, and the full-scale figures below include it.
 
-With this network a parked way's primary carries 61 to 78% of its peak current when the way un-parks (stress bench, every corner), which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
+With this network a parked way's primary carries 61 to 78% of its peak current when the way un-parks inside a code (stress bench, every corner; 73 to 80% with slow transistors and vpa at 1.2 V), which is why the outputs ring past their rails by more than the 100 mV that the architecture aims at (see Limits not met).
 
 ## Level code
 
@@ -100,10 +100,10 @@ Full scale (l = 18) at every corner, transistors (fullscale bench). Total power 
 
 | corner | output power | PAE | total power | vdd | vpa | encoder |
 |---|---|---|---|---|---|---|
-| tt | 17.96 dBm | 26.54% | 235.6 mW | 50.3 mW | 184.0 mW | 1.33 mW |
-| ss_hot | 16.55 dBm | 25.15% | 179.5 mW | 38.0 mW | 140.4 mW | 1.08 mW |
-| ss_cold | 16.87 dBm | 26.59% | 183.0 mW | 38.6 mW | 143.3 mW | 1.08 mW |
-| ff_cold | 18.25 dBm | 25.86% | 258.5 mW | 63.7 mW | 193.2 mW | 1.65 mW |
+| tt | 17.96 dBm | 26.56% | 235.5 mW | 50.2 mW | 183.9 mW | 1.33 mW |
+| ss_hot | 16.55 dBm | 25.17% | 179.4 mW | 38.0 mW | 140.3 mW | 1.08 mW |
+| ss_cold | 16.87 dBm | 26.61% | 182.8 mW | 38.6 mW | 143.2 mW | 1.08 mW |
+| ff_cold | 18.25 dBm | 25.88% | 258.3 mW | 63.6 mW | 193.0 mW | 1.65 mW |
 
 The specification asks for at least 16 dBm and 20% PAE at every corner and at most 250 mW at tt. The 30% PAE stretch goal is not met.
 
@@ -111,62 +111,66 @@ The specification asks for at least 16 dBm and 20% PAE at every corner and at mo
 
 ![Transfer](transfer.png)
 
-The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18 in three transients side by side, each code led in by the one before it in the list. Each code is held for two frames and read over six slots from 8 ns after its first frame reaches the outputs (l = 18 over one slot), once the output network has settled. Its peak level error against the endpoint line is 0.023 LSB, at l = 14 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
+The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 17 and 18 in three transients side by side, each code led in by the one before it in the list. Each code is held for two frames and read over six slots from 8 ns after its first frame reaches the outputs (l = 18 over one slot), once the output network has settled. Its peak level error against the endpoint line is 0.035 LSB, at l = 14 (sweep bench, transistors). The PAE in this table counts vdd and vpa but not the encoder, about 1.3 mW, so at l = 18 it reads a little above the full-scale table.
 
 | l | fundamental | output power | PAE | phase |
 |---|---|---|---|---|
 | 0 | 0 mV | none | none | |
-| 1 | 97.3 mV | -7.23 dBm | 1.0% | 31.0 deg |
-| 2 | 195.4 mV | -1.17 dBm | 2.5% | 32.8 deg |
-| 6 | 589.8 mV | 8.42 dBm | 8.8% | 34.6 deg |
-| 9 | 884.7 mV | 11.95 dBm | 13.6% | 32.1 deg |
-| 12 | 1179.8 mV | 14.45 dBm | 18.0% | 30.7 deg |
-| 14 | 1371.6 mV | 15.76 dBm | 21.0% | 28.9 deg |
-| 17 | 1666.4 mV | 17.45 dBm | 25.5% | 27.0 deg |
+| 1 | 97.1 mV | -7.25 dBm | 1.0% | 31.8 deg |
+| 2 | 195.0 mV | -1.19 dBm | 2.5% | 33.6 deg |
+| 6 | 589.2 mV | 8.42 dBm | 8.7% | 35.4 deg |
+| 9 | 884.6 mV | 11.94 dBm | 13.6% | 32.6 deg |
+| 12 | 1179.3 mV | 14.44 dBm | 18.0% | 31.1 deg |
+| 14 | 1370.5 mV | 15.75 dBm | 20.9% | 29.0 deg |
+| 17 | 1666.1 mV | 17.44 dBm | 25.5% | 27.1 deg |
 | 18 | 1766.5 mV | 17.95 dBm | 27.1% | 26.7 deg |
 
-The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.106 to 0.151 LSB over the four corners, at l = 12. The model takes the droop of the shared supply feed with two and three ways driving (see Model), and it reads a larger level error than the transistors' 0.023 LSB at tt.
+The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.115 to 0.149 LSB over the four corners, at l = 12. The model takes the droop of the shared supply feed with two and three ways driving (see Model), and it reads a larger level error than the transistors' 0.035 LSB at tt.
 
 ![PAE against level](pae_level.png)
 
 ## Device voltage
 
-No device may see more than 1.4 V across any pair of its terminals. The stress bench runs a long park, l = 14 for two frames, l = 18, a park of every way and four resets at l = 18 at different carrier phases (transistors). The rows judge the output devices (the largest of Vds, Vgs and Vgd over every device with a terminal on an output) in three stretches of the run.
+No device may see more than 1.4 V across any pair of its terminals. The stress bench runs a long park, l = 14 for two frames, l = 18, a park of every way and four resets at l = 18 at different carrier phases (transistors). The rows judge the output devices (the largest of Vds, Vgs and Vgd over every device with a terminal on an output) in three stretches of the run: each way's first carrier cycle after its own park, from a quarter period before its P-side bridge gate falls, whether the way un-parks inside a code, after l = 0 or after a reset; and the rest of the l = 18 and of the l = 14 frames. Besides the four corners the bench runs with slow transistors, vdd at 1.08 V, worst-case passives and vpa at 1.2 V, at 85 C and at -40 C.
 
-| corner | l = 18, park steps included | l = 14 | first cycle after a park |
+| corner | l = 18, park steps included | l = 14 | each way's first cycle after its own park |
 |---|---|---|---|
-| tt | 1.373 V | 1.385 V | 1.244 V |
-| ss_hot | 1.319 V | 1.336 V | 1.139 V |
-| ss_cold | 1.361 V | 1.378 V | 1.155 V |
-| ff_cold | 1.365 V | 1.376 V | 1.259 V |
+| tt | 1.263 V | 1.308 V | 1.333 V |
+| ss_hot | 1.155 V | 1.210 V | 1.276 V |
+| ss_cold | 1.145 V | 1.198 V | 1.308 V |
+| ff_cold | 1.256 V | 1.304 V | 1.330 V |
+| ss, 85 C, vpa 1.2 V | 1.256 V | 1.313 V | 1.351 V |
+| ss, -40 C, vpa 1.2 V | 1.246 V | 1.297 V | 1.379 V |
+
+The worst edge is a way's un-park inside l = 14, where its bridge NMOS and trim NMOS carry the primary current in reverse until the bridge PMOS takes over, and the output falls up to 0.22 V below the way's ground. A parked way keeps every segment of its P output enabled and its P output's park segment on until its first cycle, so that they share that current.
 
 The bench also judges every device of the macro over the whole run, group by group, and prints the count over 1.4 V and the worst device of each group.
 
-| group | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| output devices (54) | 0, 1.385 V | 0, 1.336 V | 0, 1.381 V | 0, 1.376 V |
-| last driver stages (288) | 0, 1.311 V | 0, 1.197 V | 0, 1.199 V | 0, 1.366 V |
-| predrivers (132) | 0, 1.278 V | 0, 1.161 V | 0, 1.191 V | 12, 1.405 V |
-| gates (399) | 0, 1.352 V | 0, 1.220 V | 0, 1.230 V | 87, 1.486 V |
-| squarer (20) | 0, 1.273 V | 0, 1.161 V | 0, 1.195 V | 0, 1.386 V |
-| decoupling (4) | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.342 V |
-| encoder buffers (16) | 0, 1.265 V | 0, 1.157 V | 0, 1.169 V | 0, 1.374 V |
+| group | tt | ss_hot | ss_cold | ff_cold | ss, 85 C, vpa 1.2 V | ss, -40 C, vpa 1.2 V |
+|---|---|---|---|---|---|---|
+| output devices (54) | 0, 1.339 V | 0, 1.282 V | 0, 1.312 V | 0, 1.333 V | 0, 1.358 V | 0, 1.383 V |
+| last driver stages (288) | 0, 1.302 V | 0, 1.196 V | 0, 1.212 V | 0, 1.366 V | 0, 1.288 V | 0, 1.296 V |
+| predrivers (132) | 0, 1.278 V | 0, 1.164 V | 0, 1.190 V | 12, 1.405 V | 0, 1.165 V | 0, 1.191 V |
+| gates (411) | 0, 1.352 V | 0, 1.221 V | 0, 1.228 V | 85, 1.486 V | 0, 1.219 V | 0, 1.236 V |
+| squarer (20) | 0, 1.273 V | 0, 1.165 V | 0, 1.191 V | 0, 1.386 V | 0, 1.165 V | 0, 1.194 V |
+| decoupling (4) | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.341 V | 0, 1.230 V | 0, 1.229 V |
+| encoder buffers (16) | 0, 1.265 V | 0, 1.163 V | 0, 1.169 V | 0, 1.375 V | 0, 1.165 V | 0, 1.171 V |
 
-Each entry is the count of devices over 1.4 V and the worst device's peak. The gates and predrivers miss the rule at ff_cold, where vdd is 1.32 V (see Limits not met). The gates' latch nodes platch_b and nlatch_b rise about 0.15 V above vdd on each carrier rising edge while they are high, and the devices on those nodes and the local clock inverters see up to 1.486 V.
+Each entry is the count of devices over 1.4 V and the worst device's peak, across any pair of terminals, bulk included. The gates and predrivers miss the rule at ff_cold, where vdd is 1.32 V (see Limits not met). The gates' latch nodes platch_b and nlatch_b rise about 0.15 V above vdd on each carrier rising edge while they are high, and the devices on those nodes and the local clock inverters see up to 1.486 V.
 
 ## Reset and start-up
 
-While rst_n is low every way is parked, with both outputs held low, even with no carrier or slot clock. With vdd ramped up and rst_n held low, no bridge output rises above 0.0051 V and the stage draws at most 11.6 uA from vpa, and with the carrier stopped at full duty and rst_n then pulled low, no output stays above 0.041 V and the bridge draws at most 19.0 uA (park benches, transistors, every corner). The squarer reaches full swing with 45 to 55% duty within 9.96 ns of vdd reaching 90% (startup bench at ss_cold with each clock loaded by the clock inputs of three gates and 60 fF, schematic), and its self-bias loop has at least 79.1 degrees of phase margin. Hold rst_n low through that start-up. The first active cycle after a release is whole and starts with the P half.
+While rst_n is low every way is parked, with both outputs held low, even with no carrier or slot clock. With vdd ramped up and rst_n held low, no bridge output rises above 0.0051 V and the stage draws at most 11.6 uA from vpa, and with the carrier stopped at full duty and rst_n then pulled low, no output stays above 0.042 V and the bridge draws at most 18.1 uA (park benches, transistors, every corner). The squarer reaches full swing with 45 to 55% duty within 9.96 ns of vdd reaching 90% (startup bench at ss_cold with each clock loaded by the clock inputs of three gates and 60 fF, schematic), and its self-bias loop has at least 79.1 degrees of phase margin. Hold rst_n low through that start-up. The first active cycle after a release is whole and starts with the P half.
 
 ## Trim
 
-Each way's 3-bit trim code switches three binary-weighted bridge segments that are on only while the way is active. Code 4 is the default. The table below is each code's fundamental relative to code 4, measured on way 0 at tt on transistors (trim-table bench, `make trim-table`, committed as `model/trim_table.csv`). CI checks on every run that the table still matches the circuit, with ways 1 and 2 at both ends of their range.
+Each way's 3-bit trim code switches three binary-weighted bridge segments while the way is active. While it is parked, every segment of its P output is enabled, so that their NMOS hold that output low beside the bridge NMOS and carry the current of the un-park edge, and the code takes over in the way's first cycle. Code 4 is the default. The table below is each code's fundamental relative to code 4, measured on way 0 at tt on transistors (trim-table bench, `make trim-table`, committed as `model/trim_table.csv`). CI checks on every run that the table still matches the circuit, with ways 1 and 2 at both ends of their range.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| relative fundamental | 0.9695 | 0.9742 | 0.9852 | 0.9887 | 1.0000 | 1.0030 | 1.0096 | 1.0118 |
+| relative fundamental | 0.9700 | 0.9747 | 0.9853 | 0.9890 | 1.0000 | 1.0032 | 1.0097 | 1.0118 |
 
-The range is -3.1% to +1.2% around code 4. The steps are not equal: the largest are 1.14% (code 3 to 4) and 1.12% (code 1 to 2), and the smallest 0.22% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 592.4 mV.
+The range is -3.0% to +1.2% around code 4. The steps are not equal: the largest are 1.11% (code 3 to 4) and 1.09% (code 1 to 2), and the smallest 0.21% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 593.8 mV.
 
 ### Production procedure
 
@@ -177,9 +181,9 @@ A part is rejected when
 - any reading, first or second, lies more than 10% from the expected way-alone fundamental (a dead, shorted or wrongly fed way), or
 - the spread that the table predicts for the chosen codes, or the spread of the readings after trim, is over 2% (largest over smallest, less one).
 
-The expected way-alone fundamental is the trim table's reading at code 4 (its column fundamental_v, measured at tt with vpa at 1.2 V). If you test at another supply or temperature, scale it to your conditions before you apply the window. A part whose readings are 1.00, 1.00 and 0.95 is rejected: the nearest codes (2, 2 and 7) would leave 2.16%. A reading that is missing or garbled stops the procedure with an error, which is not a pass.
+The expected way-alone fundamental is the trim table's reading at code 4 (its column fundamental_v, measured at tt with vpa at 1.2 V). If you test at another supply or temperature, scale it to your conditions before you apply the window. A part whose readings are 1.00, 1.00 and 0.95 is rejected: `trim_part` prints "codes [2, 2, 7] leave a predicted spread of 2.51%, over 2%". A reading that is missing or garbled stops the procedure with an error, which is not a pass.
 
-Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.10 to 0.46% before trim and 0.08 to 0.25% after it. The specification allows 2% after trim. Sample 5 moved way 1 to code 5 (0.29% to 0.08%) and sample 9 moved way 0 to code 5 (0.46% to 0.14%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own way-alone readings and resistances, was 0.0003 to 0.0012 LSB against the 0.5 LSB allowed. That model leaves out the droop of the shared supply feed, which only the model bench's level run measures (see Model), and with it the same figure at the default trim reads 0.138 LSB at tt.
+Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.11 to 0.38% before trim and 0.11 to 0.30% after it. The specification allows 2% after trim. Sample 5 moved way 0 to code 5 (0.38% to 0.13%) and sample 8 moved way 0 to code 5 (0.31% to 0.13%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own way-alone readings and resistances, was 0.0042 to 0.0045 LSB against the 0.5 LSB allowed. That model leaves out the droop of the shared supply feed, which only the model bench's level run measures (see Model), and with it the same figure at the default trim reads 0.145 LSB at tt.
 
 ### What the tester reads
 
@@ -195,12 +199,12 @@ The model (`model/transfer.py`) treats each way as a source phasor behind its lo
 
 | corner | way source | active resistance | parked resistance | supply, three ways against alone | source phase, three ways | l = 6 | l = 12 | l = 18 | error | phase error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.501 to 1.504 V | 4.67 ohm | 4.65 ohm | -1.3% | -8.7 to -9.8 deg | +0.043 dB | +0.019 dB | -0.076 dB | 0.076 dB | 1.30 deg |
-| ss_hot | 1.343 to 1.349 V | 6.48 ohm | 6.35 ohm | -1.3% | -17.4 to -18.9 deg | +0.130 dB | +0.066 dB | -0.074 dB | 0.130 dB | 3.26 deg |
-| ss_cold | 1.353 to 1.358 V | 5.28 ohm | 5.17 ohm | -1.2% | -19.3 to -20.7 deg | +0.136 dB | +0.079 dB | -0.036 dB | 0.136 dB | 3.54 deg |
-| ff_cold | 1.511 to 1.514 V | 3.72 ohm | 4.07 ohm | -1.3% | -5.3 to -6.2 deg | +0.011 dB | -0.001 dB | -0.053 dB | 0.053 dB | 0.66 deg |
+| tt | 1.504 to 1.507 V | 4.67 ohm | 4.01 ohm | -1.3 to -1.4% | -8.7 to -9.8 deg | +0.073 dB | +0.045 dB | -0.061 dB | 0.073 dB | 1.53 deg |
+| ss_hot | 1.348 to 1.354 V | 6.48 ohm | 5.46 ohm | -1.3% | -17.5 to -19.0 deg | +0.161 dB | +0.101 dB | -0.044 dB | 0.161 dB | 3.48 deg |
+| ss_cold | 1.356 to 1.362 V | 5.28 ohm | 4.43 ohm | -1.1 to -1.2% | -19.5 to -20.8 deg | +0.164 dB | +0.108 dB | -0.014 dB | 0.164 dB | 3.73 deg |
+| ff_cold | 1.513 to 1.516 V | 3.72 ohm | 3.52 ohm | -1.2 to -1.3% | -5.4 to -6.2 deg | +0.040 dB | +0.021 dB | -0.041 dB | 0.041 dB | 0.88 deg |
 
-The specification allows 0.5 dB, and the project row model_phase allows 5 degrees of phase error at l = 6, 12 and 18. The model reads up to 0.14 dB high at l = 6 and up to 0.08 dB low at l = 18. Its largest phase error is at l = 6 at every corner. With the 20 um park segment a way's parked loop resistance is within 10% of its active one at every corner.
+The specification allows 0.5 dB, and the project row model_phase allows 5 degrees of phase error at l = 6, 12 and 18. The model reads up to 0.16 dB high at l = 6 and up to 0.06 dB low at l = 18. Its largest phase error is at l = 6 at every corner. A parked way holds its P output with every trim NMOS as well, so its parked loop resistance is 5 to 16% below its active one.
 
 ## Two-tone
 
@@ -223,8 +227,9 @@ The output stage is drawn (`layout/output_stage.tcl`) and takes 337.4 um by 458.
 ## Limits not met
 
 - PAE stays under the 30% stretch goal at every corner.
-- At ff_cold 87 gate devices and 12 predriver devices see more than 1.4 V, up to 1.486 V (see Device voltage). Every device holds at tt, ss_hot and ss_cold.
-- The outputs ring past their rails by up to 296 mV below vss and 198 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V rows of the output devices hold.
+- At ff_cold 85 gate devices and 12 predriver devices see more than 1.4 V, up to 1.486 V (see Device voltage). Every device holds at tt, ss_hot and ss_cold, and with slow transistors and vpa at 1.2 V.
+- The outputs ring past their rails by up to 220 mV below vss and 165 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V rows of the output devices hold.
+- With slow transistors and vpa at 1.2 V the stress bench's steady pulses miss the architecture's 45 to 55% of the period: 43.5% at -40 C, and at 85 C one P half-cycle after an un-park peaks at 1.071 V, under the 90% of vpa that counts it whole. The function bench was not run there.
 - Via2 on the output stage's finger strips carries 139% of the kit's current limit at the 100 mA peak (44% at the mean of a half-wave).
 - The output stage's on-resistance reaches 3.76 ohm per device at ss_hot, against the first-cut budget of about 3 ohm (a stretch row of the output stage's own sign-off).
 
