@@ -324,6 +324,37 @@ def rail_excursion(time, outputs):
     return below, above
 
 
+def stress_stretches(time, windows, unparks):
+    """Masks of the stress run's three stretches, by row: l18, l14 and unpark.
+
+    The un-park stretch is each way's first carrier cycle after its own park, from a quarter period before its
+    P-side bridge gate falls (`unparks` maps each way to those falls), whether the other ways ran through the park
+    or not. The l = 18 and l = 14 stretches are the rest of the frames at that level, a park frame counting with
+    the level before it; the last frame runs to the end of the run.
+    """
+    def span_mask(spans):
+        mask = np.zeros(len(time), dtype=bool)
+        for start, stop in spans:
+            mask |= (time >= start) & (time <= stop)
+        return mask
+
+    levels = {18: [], 14: []}
+    previous = 0
+    for index, (start, stop, code) in enumerate(windows):
+        if index == len(windows) - 1:
+            stop = time[-1]
+        level = code if code > 0 else previous
+        if level in levels:
+            levels[level].append((start, min(stop, time[-1])))
+        previous = code
+    unpark = span_mask([(edge - PERIOD / 4, edge + PERIOD) for edges in unparks.values() for edge in edges])
+    masks = {"l18": span_mask(levels[18]) & ~unpark, "l14": span_mask(levels[14]) & ~unpark, "unpark": unpark}
+    for name, mask in masks.items():
+        if not mask.any():
+            raise MeasureError(f"the run has no stretch for vpeak_{name}")
+    return masks
+
+
 def stress(args):
     time, waves = read_raw("stress.raw")
     vdd, vpa = supply("vdd"), supply("vpa")
@@ -336,40 +367,11 @@ def stress(args):
 
     nets = {net: probe(net) for _, drain, gate, source in devices for net in (drain, gate, source)}
 
-    # Sort every stretch of the run by what the outputs do there. The un-park stretch is each way's first
-    # carrier cycle after its own park, from a quarter period before its P-side bridge gate falls, whether
-    # the other ways ran through the park or not; the l = 18 and l = 14 stretches are the rest of their frames.
-    classes = {"l18": [], "l14": [], "unpark": []}
     windows = frame_windows(time, waves, vdd, vpa)
-    previous = 0
-    for index, (start, stop, code) in enumerate(windows):
-        if index == len(windows) - 1:
-            stop = time[-1]
-        stop = min(stop, time[-1])
-        level = code if code > 0 else previous
-        if level == 18:
-            classes["l18"].append((start, stop))
-        elif level == 14:
-            classes["l14"].append((start, stop))
-        previous = code
     unparks = {way: unpark_edges(time, probe(f"g{way}p"), vpa / 2) for way in WAYS}
     for way, edges in unparks.items():
         print(f"way {way} un-parks at {', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns")
-        classes["unpark"] += [(edge - PERIOD / 4, edge + PERIOD) for edge in edges]
-
-    def span_mask(spans):
-        mask = np.zeros(len(time), dtype=bool)
-        for start, stop in spans:
-            mask |= (time >= start) & (time <= stop)
-        return mask
-
-    unpark_mask = span_mask(classes["unpark"])
-    for name, spans in classes.items():
-        mask = span_mask(spans)
-        if name != "unpark":
-            mask &= ~unpark_mask
-        if not mask.any():
-            raise MeasureError(f"the run has no stretch for vpeak_{name}")
+    for name, mask in stress_stretches(time, windows, unparks).items():
         peak, device, term = measure.device_peak({net: values[mask] for net, values in nets.items()}, devices)
         print(f"vpeak_{name}_v = {peak:.4f}")
         print(f"worst {name}: {term} of {device}")

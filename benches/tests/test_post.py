@@ -262,6 +262,28 @@ def test_unpark_edges_are_the_first_cycle_after_each_park():
         post.unpark_edges(time, np.full_like(time, SUPPLY), SUPPLY / 2)
 
 
+def test_stress_stretches_take_each_ways_own_unpark_out_of_its_level():
+    print("sorting a stress run into l = 18, l = 14 and each way's own un-park")
+    time = np.arange(0, 40e-9, STEP)
+    windows = [(0.0, 12e-9, 0), (12e-9, 24e-9, 14), (24e-9, 36e-9, 18), (36e-9, 48e-9, 0)]
+    # way 0 un-parks after the code-0 frame, way 2 after its own park inside l = 18
+    masks = post.stress_stretches(time, windows, {0: [12.5e-9], 1: [], 2: [30e-9]})
+
+    def held(name, at):
+        return bool(masks[name][int(round(at / STEP))])
+
+    assert held("unpark", 12.5e-9 - PERIOD / 4 + STEP) and held("unpark", 12.5e-9 + PERIOD - STEP)
+    assert held("unpark", 30e-9) and not held("l18", 30e-9)
+    assert not held("l14", 12.6e-9) and held("l14", 20e-9)
+    assert held("l18", 26e-9)
+    # the park frame after l = 18 counts with l = 18, up to the end of the run
+    assert held("l18", 39.9e-9)
+    assert not any(held(name, 6e-9) for name in masks)
+    assert not (masks["unpark"] & (masks["l18"] | masks["l14"])).any()
+    with pytest.raises(post.MeasureError, match="vpeak_l14"):
+        post.stress_stretches(time, [(0.0, 40e-9, 18)], {0: [12.5e-9]})
+
+
 def test_rail_excursion_finds_each_worst_side_in_either_order():
     print("finding the outputs furthest past their rails")
     time = np.linspace(0, 1e-9, 101)
