@@ -31,7 +31,8 @@ set fp 0.51
 set col_w 40.0
 set lane_w 10.0
 set edge_w 14.0
-set slot_pitch 0.62
+# The 0.4 um risers are wider than 0.39 um and run side by side, so they keep 0.24 um apart (M4.e)
+set slot_pitch 0.64
 set track_w 0.5
 set g_track_w 1.0
 set band_lo 0.82

@@ -58,6 +58,8 @@ The row vpeak_devices is not in signoff/triad.toml, and the miss stands in signo
 
 **LVS short and DRC errors of the first shields.** At a 9 um lane the last shield riser touched the logic drain connectors and shorted vss to the trim gates, and risers that started above the lowest channel shields left 192 Metal4 minimum-area and 96 spacing errors. Lanes are 10 um and the risers start at the lowest shield.
 
+**Metal4 risers 0.22 um apart.** The gate risers in the lanes were 0.4 um wide on a 0.62 um pitch, so each pair stood 0.22 um apart over runs of 24 to 147 um, where the kit's rule M4.e asks 0.24 um beside a line wider than 0.39 um: 156 places. The kit's KLayout deck, as the sign-off runs it, reported none of them. The riser pitch is 0.64 um; the risers still end 0.38 um inside their 10 um lane, the loop resistances are unchanged, and Magic's extraction gives the trim and park gate nets 2 to 5% less capacitance to vss.
+
 **Extraction stopped on a floating rail.** Once no device used vdd, the right-hand vdd rail floated and the finger merge stopped on its floating-net line. vdd is drawn on the left edge only.
 
 **Stress post killed at tt.** With every device of the macro judged, spicelib read the stress bench's 400 traces at once in 19 GB. benches/raw.py now reads 40 traces at a time, in 0.6 GB.
