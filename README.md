@@ -22,27 +22,27 @@ The leaf cells are xschem schematics in `xschem/` (squarer, gate, predriver, out
 
 ## Results
 
-The figures below are from the CI run of commit 9d7fada (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-22), which ends in SIGNOFF PASS for both `signoff/triad.toml` and `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. Rows marked model are figures of the Python model (`model/transfer.py`), built at each corner from block runs on the same netlists. The worst corner is given, with the spread over the corners or samples that the row names. The rows ending in slow_vpa_high run at ss_hot and ss_cold with vpa at 1.2 V instead of 1.1 V. What is not met is listed, with its reasons, in `signoff/pending`, and `doc/datasheet.md` gives the figures as a user guide.
+The figures below are from the CI run of commit 9997940 (`bash .ci/run` on a clean clone, 2026-12-24), which ends in SIGNOFF PASS for both `signoff/triad.toml` and `signoff/output_stage.toml`. In every whole-circuit row the output stage is its extracted layout (capacitance from Magic, path resistance calculated from the drawn geometry, see below), while the squarer, gates, predrivers, decoupling and the kit's buffers are schematics with estimated wire loads. signoff calls those runs "on the schematic", because not every cell is drawn. The output stage's own rows run on the extracted stage alone. Rows marked model are figures of the Python model (`model/transfer.py`), built at each corner from block runs on the same netlists. The worst corner is given, with the spread over the corners or samples that the row names. The rows ending in slow_vpa_high run at ss_hot and ss_cold with vpa at 1.2 V instead of 1.1 V. What is not met is listed, with its reasons, in `signoff/pending`, and `doc/datasheet.md` gives the figures as a user guide.
 
 | row | limit | result | worst at | range | netlist | status |
 |---|---|---|---|---|---|---|
 | pout_full_scale (fullscale.pout_dbm) | at least 16 dBm | 16.55 dBm | ss_hot | 16.55 to 18.25 | extracted stage | met |
-| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.17% | ss_hot | 25.17 to 26.61 | extracted stage | met |
-| pae_stretch (fullscale.pae_pct) | at least 30% | 25.17% | ss_hot | 25.17 to 26.61 | extracted stage | stretch, missed |
-| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 235.5 mW | tt |  | extracted stage | met |
+| pae_full_scale (fullscale.pae_pct) | at least 20% | 25.20% | ss_hot | 25.20 to 26.64 | extracted stage | met |
+| pae_stretch (fullscale.pae_pct) | at least 30% | 25.20% | ss_hot | 25.20 to 26.64 | extracted stage | stretch, missed |
+| power_total_typical (fullscale.ptotal_mw) | at most 250 mW | 235.2 mW | tt |  | extracted stage | met |
 | vpeak_l18 (stress.vpeak_l18_v) | at most 1.4 V | 1.263 V | tt | 1.145 to 1.263 | extracted stage | met |
 | vpeak_l14 (stress.vpeak_l14_v) | at most 1.4 V | 1.308 V | tt | 1.198 to 1.308 | extracted stage | met |
 | vpeak_unpark (stress.vpeak_unpark_v, each way's first cycle after its own park) | at most 1.4 V | 1.333 V | tt | 1.276 to 1.333 | extracted stage | met |
-| vpeak_l18_slow_vpa_high (project row, stress.vpeak_l18_v) | at most 1.4 V | 1.256 V | ss, 85 C, vpa 1.2 V | 1.246 to 1.256 | extracted stage | met |
+| vpeak_l18_slow_vpa_high (project row, stress.vpeak_l18_v) | at most 1.4 V | 1.256 V | ss, 85 C, vpa 1.2 V | 1.245 to 1.256 | extracted stage | met |
 | vpeak_l14_slow_vpa_high (project row, stress.vpeak_l14_v) | at most 1.4 V | 1.313 V | ss, 85 C, vpa 1.2 V | 1.297 to 1.313 | extracted stage | met |
-| vpeak_unpark_slow_vpa_high (project row, stress.vpeak_unpark_v) | at most 1.4 V | 1.379 V | ss, -40 C, vpa 1.2 V | 1.351 to 1.379 | extracted stage | met |
-| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.30% | tt, sample 3 | 0.11 to 0.30 | extracted stage | met |
-| trim_spread_before (trim.spread_before_pct) | printed | 0.38% | tt, sample 5 | 0.11 to 0.38 | extracted stage | printed |
-| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | 0.0045 LSB | tt, sample 8 | 0.0042 to 0.0045 | model | met |
+| vpeak_unpark_slow_vpa_high (project row, stress.vpeak_unpark_v) | at most 1.4 V | 1.380 V | ss, -40 C, vpa 1.2 V | 1.351 to 1.380 | extracted stage | met |
+| trim_spread_after (trim.spread_after_pct) | at most 2% | 0.29% | tt, sample 6 | 0.11 to 0.29 | extracted stage | met |
+| trim_spread_before (trim.spread_before_pct) | printed | 0.39% | tt, sample 5 | 0.11 to 0.39 | extracted stage | printed |
+| level_error_after_trim (trim.level_error_lsb) | at most 0.5 LSB | 0.0045 LSB | tt, sample 1 | 0.0040 to 0.0045 | model | met |
 | model_agreement (model.error_db) | at most 0.5 dB | 0.164 dB | ss_cold | 0.041 to 0.164 | model against extracted stage | met |
 | two_tone_coding_efficiency (twotone.inband_pct) | at least 80% | 96.8% | tt |  | model | stretch, met |
 | function_every_corner (function.cycle_errors) | 0 cycles | 0 | every corner | 0 | extracted stage | met |
-| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.0348 LSB | tt |  | extracted stage | met |
+| level_sweep_typical (sweep.level_error_lsb) | at most 0.5 LSB | 0.0349 LSB | tt |  | extracted stage | met |
 | squarer_startup (startup.time_ns) | at most 100 ns | 9.96 ns | ss_cold | 1.98 to 9.96 | schematic | met |
 | squarer_phase_margin (stability.phase_margin_deg) | at least 45 deg | 79.1 deg | ss_cold | 79.1 to 86.3 | schematic | met |
 | encoder_bench (encoder.failures) | 0 | 0 | | | RTL in Icarus | met |
@@ -52,30 +52,30 @@ The figures below are from the CI run of commit 9d7fada (`bash .ci/run` on a cle
 | encoder_route_violations (flow.violations) | 0 | 0 | | | routed encoder | met |
 | retime_setup (project row, function.retime_setup_ns) | at least 0.3 ns | 0.544 ns | ss_hot | 0.544 to 0.812 | extracted stage | met |
 | retime_hold (project row, function.retime_hold_ns) | at least 0.3 ns | 1.117 ns | ff_cold | 1.117 to 1.274 | extracted stage | met |
-| pulse_steady_widest (project row, function.steady_widest_pct) | at most 55% | 52.46% | ss_cold | 50.80 to 52.46 | extracted stage | met |
-| pulse_steady_narrowest (project row, function.steady_narrowest_pct) | at least 45% | 47.55% | ss_cold | 47.55 to 50.21 | extracted stage | met |
-| pulse_first_widest (project row, function.first_widest_pct) | at most 65% | 51.94% | ff_cold | 49.32 to 51.94 | extracted stage | met |
-| pulse_first_narrowest (project row, function.first_narrowest_pct) | at least 35% | 45.61% | ss_hot | 45.61 to 50.42 | extracted stage | met |
-| stress_pulse_steady_widest (project row, stress.steady_widest_pct) | at most 55% | 52.50% | ss_cold | 50.92 to 52.50 | extracted stage | met |
-| stress_pulse_steady_narrowest (project row, stress.steady_narrowest_pct) | at least 45% | 46.56% | ss_cold | 46.56 to 50.17 | extracted stage | met |
-| stress_pulse_first_widest (project row, stress.first_widest_pct) | at most 65% | 52.12% | ff_cold | 49.53 to 52.12 | extracted stage | met |
-| stress_pulse_first_narrowest (project row, stress.first_narrowest_pct) | at least 35% | 44.28% | ss_cold | 44.28 to 50.22 | extracted stage | met |
+| pulse_steady_widest (project row, function.steady_widest_pct) | at most 55% | 52.43% | ss_cold | 50.78 to 52.43 | extracted stage | met |
+| pulse_steady_narrowest (project row, function.steady_narrowest_pct) | at least 45% | 47.52% | ss_cold | 47.52 to 50.21 | extracted stage | met |
+| pulse_first_widest (project row, function.first_widest_pct) | at most 65% | 51.94% | ff_cold | 49.33 to 51.94 | extracted stage | met |
+| pulse_first_narrowest (project row, function.first_narrowest_pct) | at least 35% | 45.62% | ss_hot | 45.62 to 50.42 | extracted stage | met |
+| stress_pulse_steady_widest (project row, stress.steady_widest_pct) | at most 55% | 52.47% | ss_cold | 50.95 to 52.47 | extracted stage | met |
+| stress_pulse_steady_narrowest (project row, stress.steady_narrowest_pct) | at least 45% | 46.55% | ss_cold | 46.55 to 50.18 | extracted stage | met |
+| stress_pulse_first_widest (project row, stress.first_widest_pct) | at most 65% | 52.13% | ff_cold | 49.50 to 52.13 | extracted stage | met |
+| stress_pulse_first_narrowest (project row, stress.first_narrowest_pct) | at least 35% | 44.31% | ss_cold | 44.31 to 50.23 | extracted stage | met |
 | park_ramp_out (project row, park_ramp.out_v) | at most 0.1 V | 0.0051 V | ff_cold | 0.0019 to 0.0051 | extracted stage | met |
 | park_ramp_ibridge (project row, park_ramp.ibridge_ua) | at most 100 uA | 11.6 uA | ff_cold | 7.4 to 11.6 | extracted stage | met |
-| park_stop_out (project row, park_stop.out_v) | at most 0.1 V | 0.0418 V | ss_hot | 0.0158 to 0.0418 | extracted stage | met |
-| park_stop_ibridge (project row, park_stop.ibridge_ua) | at most 100 uA | 18.1 uA | ff_cold | 2.9 to 18.1 | extracted stage | met |
+| park_stop_out (project row, park_stop.out_v) | at most 0.1 V | 0.0417 V | ss_hot | 0.0158 to 0.0417 | extracted stage | met |
+| park_stop_ibridge (project row, park_stop.ibridge_ua) | at most 100 uA | 18.1 uA | ff_cold | 2.8 to 18.1 | extracted stage | met |
 | trim_steps (project row, trimtable.step_errors) | 0 errors | 0 | tt | | extracted stage | met |
 | function_typical (project row, function.cycle_errors) | 0 cycles | 0 | tt | | extracted stage | met |
 | level_error_two_samples (project row, trim.level_error_lsb) | at most 0.5 LSB | 0.0045 LSB | tt, sample 1 | 0.0045 to 0.0045 | model | met |
-| model_phase (project row, model.phase_error_deg) | at most 5 deg | 3.73 deg | ss_cold | 0.88 to 3.73 | model against extracted stage | met |
+| model_phase (project row, model.phase_error_deg) | at most 5 deg | 3.72 deg | ss_cold | 0.86 to 3.72 | model against extracted stage | met |
 | ron_spread (output stage, ron.ron_spread_pct) | at most 1% | 0.255% | tt, sample 10 | 0.031 to 0.255 | extracted stage alone | met |
 | ron_max (output stage, ron.ron_max) | about 3 ohm | 3.76 ohm | ss_hot | 1.92 to 3.76 | extracted stage alone | stretch, missed |
 
-At full scale and tt the macro takes 50.2 mW from vdd, 183.9 mW from vpa and 1.33 mW in the encoder (235.5 mW in all) and delivers 17.96 dBm. The encoder runs in co-simulation and draws no supply current there, so its power is added from the routed encoder's power analysis at code 18 (`make flow`). Two of the ten mismatch samples moved a trim code (way 0 to code 5 in both), and the other eight kept code 4 on every way. Every planted fault is caught: the N latch fed from the retime flop turns function_typical from met to missed (2 cycle errors), way 1's outputs connected the wrong way round turn level_error_two_samples from met to missed (the model's level error after trim reads 4.0 LSB), the ways taking the remainder slots in plain order turn encoder_bench from met to missed (72 failed checks), and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
+At full scale and tt the macro takes 50.1 mW from vdd, 183.7 mW from vpa and 1.33 mW in the encoder (235.2 mW in all) and delivers 17.96 dBm. The encoder runs in co-simulation and draws no supply current there, so its power is added from the routed encoder's power analysis at code 18 (`make flow`). Three of the ten mismatch samples moved a trim code (way 0 to code 5 in each), and the other seven kept code 4 on every way. Every planted fault is caught: the N latch fed from the retime flop turns function_typical from met to missed (2 cycle errors), way 1's outputs connected the wrong way round turn level_error_two_samples from met to missed (the model's level error after trim reads 4.0 LSB), the ways taking the remainder slots in plain order turn encoder_bench from met to missed (72 failed checks), and one way's trim-segment gate strapped to its neighbour's track fails LVS of the drawn stage.
 
-The stress bench also judges every device of the macro and prints, for each group, the count of devices over 1.4 V and the worst one. At tt, ss_hot and ss_cold, and with slow transistors and vpa at 1.2 V, no device passes 1.4 V (worst 1.383 V, an output device's drain to bulk at ss_cold with vpa at 1.2 V). At ff_cold 85 of the 411 gate devices reach up to 1.486 V and 12 predriver devices 1.405 V, so the project row vpeak_devices is not in the sign-off yet (signoff/pending, doc/failures.md). It prints as well each way's primary current at its un-park edge (61 to 78% of its peak, 73 to 80% with slow transistors and vpa at 1.2 V) and the largest excursion past each rail (139 to 220 mV below vss and 122 to 165 mV above vpa at the four corners, against the 100 mV of the architecture's output network rule, which is not met).
+The stress bench also judges every device of the macro and prints, for each group, the count of devices over 1.4 V and the worst one. At tt, ss_hot and ss_cold, and with slow transistors and vpa at 1.2 V, no device passes 1.4 V (worst 1.384 V, an output device's drain to bulk at ss_cold with vpa at 1.2 V). At ff_cold 85 of the 411 gate devices reach up to 1.486 V and 12 predriver devices 1.405 V, so the project row vpeak_devices is not in the sign-off yet (signoff/pending, doc/failures.md). It prints as well each way's primary current at its un-park edge (61 to 78% of its peak, 73 to 80% with slow transistors and vpa at 1.2 V) and the largest excursion past each rail (139 to 221 mV below vss and 123 to 165 mV above vpa at the four corners, against the 100 mV of the architecture's output network rule, which is not met).
 
-Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors, but one sample at ss_cold has steady pulses of 44.42 to 55.47% of the period against the architecture's 45 to 55% (doc/function_mismatch.md, listed in signoff/pending), the seven crossings of doc/crossings.md hold every binding row of the benches run there (start-up, stability, function, full scale and the stage's on-resistance, not the stress bench), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). Those crossings and the slot_clk shift were run before the last two revisions and were not rerun. With slow transistors and vpa at 1.2 V, which none of them holds, the stress bench runs in CI: the output devices hold 1.4 V there, but its steady pulses miss the architecture's 45 to 55% (listed in signoff/pending).
+Outside CI (see Running), the function bench over five mismatch samples at ss_cold and ff_cold counts 0 cycle errors, but one sample at ss_cold has steady pulses of 44.42 to 55.47% of the period against the architecture's 45 to 55% (doc/function_mismatch.md, listed in signoff/pending), the seven crossings of doc/crossings.md hold every binding row of the benches run there (start-up, stability, function, full scale and the stage's on-resistance, not the stress bench), and slot_clk 60 ps early or late counts no cycle error at any corner (doc/retime_shift.md). Those crossings and the slot_clk shift were run before the last two revisions of the gates and before the output stage's gate risers were spaced to 0.24 um, and were not rerun. With slow transistors and vpa at 1.2 V, which none of them holds, the stress bench runs in CI: the output devices hold 1.4 V there, but its steady pulses miss the architecture's 45 to 55% (listed in signoff/pending).
 
 ## Output stage layout
 
@@ -136,26 +136,26 @@ These runs take too long for CI and are recorded in `doc/`:
 
 ## Simulation cost
 
-The CI run of commit 9d7fada took 1,438 s of wall time (24 minutes) and 9,398 CPU-seconds on this 8-core machine: about 80 s to build and test, then the whole-circuit sign-off (1,180 s for its rows and 200 s for its planted faults) with the output stage's sign-off running beside it. That is within the architecture's 11,000 CPU-seconds and 30 minutes and the 25 minutes that the repairs were to end within, but over their 9,000 CPU-seconds (listed in signoff/pending). The CI run of commit 4859dca, with the same benches but for the two stress runs with slow transistors and vpa at 1.2 V, took 3,026 s and 19,862 CPU-seconds on this machine a day earlier.
+The CI run of commit 9997940 took 1,789 s of wall time (30 minutes) and 11,786 CPU-seconds on this 8-core machine: about 85 s to build and test, then the whole-circuit sign-off (1,470 s for its rows and 234 s for its planted faults) with the output stage's sign-off running beside it. That is over the architecture's 11,000 CPU-seconds though 11 s within its 30 minutes, and over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within (listed in signoff/pending). The CI run of commit 6c20b57, with the same circuit and the trim table before it was remeasured, took 1,700 s and 11,411 CPU-seconds the same morning, and the CI run of commit 9d7fada took 1,438 s and 9,398 CPU-seconds on 2026-12-22.
 
-The whole circuit costs about 3.0 to 5.2 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 398 CPU-seconds at ss_hot, 412 at ss_cold, 503 at tt and 687 at ff_cold for 133.3 ns each, against 870 to 1,575 in the CI run of commit 4859dca. A CI run simulates about 2,430 ns of the whole circuit. The wall times below run from the first to the last file that each run wrote in its folder:
+The whole circuit costs about 3.6 to 6.4 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 482 CPU-seconds at ss_hot, 508 at ss_cold, 623 at tt and 854 at ff_cold for 133.3 ns each, against 398 to 687 in the CI run of commit 9d7fada. A CI run simulates about 2,450 ns of the whole circuit. The wall times below run from the first to the last file that each run wrote in its folder:
 
 | bench | runs | simulated ns | wall time of its runs (s) |
 |---|---|---|---|
-| fullscale | 4 corners of 24.2 ns | 97 | 124 to 179 each, 577 in all |
-| stress | 4 corners and 2 crossings of 93.3 ns | 560 | 290 to 451 each, 2,087 in all |
-| function | 4 corners of 43.5 ns | 174 | 159 to 256 each, 800 in all |
-| sweep | tt, three transients side by side (76.5, 76.5 and 66.5 ns) | 220 | 386 |
-| trimtable | tt, two transients side by side (42.2 and 40.2 ns) | 82 | 202 |
-| park_ramp, park_stop | 4 corners of 20 ns each | 160 | 34 to 85 each, 464 in all |
-| trim | 10 samples of 42.8 ns, and a 21.1 ns second pass in the 2 samples that moved a code | 470 | 164 to 308 each, 2,003 in all |
-| model | 4 corners, 42.8 ns of way-alone readings beside 90.5 ns of levels | 533 | 375 to 613 each, 1,839 in all |
-| startup, stability | squarer alone, 4 corners each | | 45 to 59 and 0 to 1 each |
-| planted faults | function at tt, trim on two samples | 129 | 200 for the three faults |
+| fullscale | 4 corners of 24.2 ns | 97 | 173 to 236 each, 802 in all |
+| stress | 4 corners and 2 crossings of 93.3 ns | 560 | 373 to 553 each, 2,559 in all |
+| function | 4 corners of 43.5 ns | 174 | 202 to 319 each, 1,005 in all |
+| sweep | tt, three transients side by side (76.5, 76.5 and 66.5 ns) | 220 | 484 |
+| trimtable | tt, two transients side by side (42.2 and 40.2 ns) | 82 | 272 |
+| park_ramp, park_stop | 4 corners of 20 ns each | 160 | 46 to 132 each, 673 in all |
+| trim | 10 samples of 42.8 ns, and a 21.1 ns second pass in the 3 samples that moved a code | 491 | 187 to 390 each, 2,485 in all |
+| model | 4 corners, 42.8 ns of way-alone readings beside 90.5 ns of levels | 533 | 434 to 765 each, 2,229 in all |
+| startup, stability | squarer alone, 4 corners each | | 53 to 67 and 1 each |
+| planted faults | function at tt, trim on two samples | 129 | 234 for the three faults |
 
-signoff starts one run per core in the order of the rows, and a run whose bench starts two or three transients side by side (model, sweep, trimtable) takes that many cores, so the wall times above include waiting for a core. The last run to end is park_stop at ff_cold, about 1,155 s in.
+signoff starts one run per core in the order of the rows, and a run whose bench starts two or three transients side by side (model, sweep, trimtable) takes that many cores, so the wall times above include waiting for a core. The last run to end is the stress run with slow transistors at -40 C and vpa at 1.2 V, about 1,442 s in.
 
-The cost per nanosecond follows the machine more than the circuit. With ngspice's rusage on the full-scale deck at tt, the deck of commit e54e905, run unchanged on 2026-12-21, took 234 CPU-seconds for the same 17,629 Newton iterations that took 131 s when its figures were recorded (doc/failures.md, CI over the CPU budget of the repairs), and the circuit of this run differs from that of commit 4859dca only in the gates and in one solver option of the stress deck, while its model bench ran at less than half the CPU-seconds. Of the architecture's levers, a step limit gave no gain, trapezoidal integration saved 22% of the CPU time but moved the code sweep by 0.011 LSB and the stress figures by up to 8 mV, over the tolerances, and more damping of the supply network shortened the settling by only about 1 ns, so none was kept. Block benches for figures that need only a block were not built.
+The cost per nanosecond follows the machine more than the circuit. With ngspice's rusage on the full-scale deck at tt, the deck of commit e54e905, run unchanged on 2026-12-21, took 234 CPU-seconds for the same 17,629 Newton iterations that took 131 s when its figures were recorded (doc/failures.md, CI over the CPU budget of the repairs). On 2026-12-24 the full-scale bench at tt took 147 CPU-seconds on the circuit of commit 4a04bd1 and 147 CPU-seconds on that of commit 9997940, run one after the other (`signoff sim signoff/triad.toml fullscale --corner tt`), so the riser pitch did not change the cost. Of the architecture's levers, a step limit gave no gain, trapezoidal integration saved 22% of the CPU time but moved the code sweep by 0.011 LSB and the stress figures by up to 8 mV, over the tolerances, and more damping of the supply network shortened the settling by only about 1 ns, so none was kept. Block benches for figures that need only a block were not built.
 
 ## Files
 

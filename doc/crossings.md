@@ -104,15 +104,15 @@ Full scale and PAE hold at every crossing: the lowest output power is 16.51 dBm 
 
 The on-resistance does not depend on the passive corner, because the extraction holds capacitance only and the bench is at DC: ss_cold_typ and ss_cold_bcs, tt_bcs and tt_wcs, and ss_hot_bcs and the sign-off corner ss_hot read the same. The stretch row ron_max (3 ohm) is missed wherever the transistors are slow: 3.151 ohm at -40 C and 3.764 ohm at 85 C. Without mismatch the three ways read the same to 1e-10 %, because they are drawn alike. The spread over mismatch is the row ron_spread of `signoff/output_stage.toml`, judged in CI at tt, ss_hot and ff_cold.
 
-At the seven crossings above, the benches that were run (start-up, stability, function, full scale and the stage's on-resistance, on the tree of 2026-12-21 before the repairs of the last two revisions) met every binding row they judge. The stress bench was not run at them, and no crossing above holds slow transistors with vpa at 1.2 V.
+At the seven crossings above, the benches that were run (start-up, stability, function, full scale and the stage's on-resistance, on the tree of 2026-12-21, before the last two revisions of the gates and before the output stage's gate risers were spaced to 0.24 um) met every binding row they judge. The stress bench was not run at them, and no crossing above holds slow transistors with vpa at 1.2 V.
 
 ## Output devices with slow transistors and vpa at 1.2 V
 
-The sign-off corners pair slow transistors with vpa at 1.1 V only. The stress bench therefore also runs in CI with slow transistors, vdd at 1.08 V, worst-case passives and vpa at 1.2 V, at 85 C and at -40 C (rows vpeak_l18_slow_vpa_high, vpeak_l14_slow_vpa_high and vpeak_unpark_slow_vpa_high in `signoff/triad.toml`, at ss_hot and ss_cold with vpa at 1.2 V). The figures come from the CI run of commit 9d7fada (transistors, extracted stage). The un-park stretch is each way's first carrier cycle after its own park.
+The sign-off corners pair slow transistors with vpa at 1.1 V only. The stress bench therefore also runs in CI with slow transistors, vdd at 1.08 V, worst-case passives and vpa at 1.2 V, at 85 C and at -40 C (rows vpeak_l18_slow_vpa_high, vpeak_l14_slow_vpa_high and vpeak_unpark_slow_vpa_high in `signoff/triad.toml`, at ss_hot and ss_cold with vpa at 1.2 V). The figures come from the CI run of commit 9997940 (transistors, extracted stage). The un-park stretch is each way's first carrier cycle after its own park.
 
 | crossing | l = 18 | l = 14 | each way's first cycle after its own park | output devices over 1.4 V | below vss | un-park current, share of peak | devices of the macro over 1.4 V | narrowest steady pulse |
 |---|---|---|---|---|---|---|---|---|
 | ss, 85 C, vpa 1.2 V | 1.256 V | 1.313 V | 1.351 V | 0 of 54 | 169 mV | 0.73 to 0.80 | 0 | 0% (one half-cycle peaks at 1.071 V) |
-| ss, -40 C, vpa 1.2 V | 1.246 V | 1.297 V | 1.379 V | 0 of 54 | 194 mV | 0.73 to 0.78 | 0 | 43.50% |
+| ss, -40 C, vpa 1.2 V | 1.245 V | 1.297 V | 1.380 V | 0 of 54 | 194 mV | 0.73 to 0.78 | 0 | 43.54% |
 
 The circuit of commit ffe54b9, before the repair, read 1.411 and 1.450 V on the first cycle after a way's own park at the same crossings, with 8 and 12 output devices over 1.4 V (stress bench, `signoff sim`, 2026-12-22; doc/failures.md). The 1.4 V rows now hold at both. The stress bench's pulses do not: its steady pulses fall under the architecture's 45%, and at 85 C way 0's second P half-cycle after an un-park inside l = 14 peaks under the 90% of vpa that counts it whole, on this circuit and on that of commit ffe54b9 (listed in signoff/pending). The function bench was not run at these crossings.

@@ -2,9 +2,9 @@
 
 Triad is a digital power amplifier for a 2.0 GHz transmitter on IHP SG13G2, delivered as a hard macro. Three voltage-mode class-D ways drive three primaries of an off-chip balun whose secondaries are in series into a 25 ohm differential load. A 5-bit code l from 0 to 18 sets the output amplitude. The encoder inside the macro spreads each code over a frame of six slots of four carrier cycles, so the 19 levels come from three ways. Each way has a 3-bit amplitude trim, and the production procedure that sets it ships with the macro (`model/trim.py`).
 
-You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.1% or more.
+You supply the differential carrier, a 500 MHz slot clock aligned with it, the code, and the two supplies. Full scale is 16.5 dBm or more at every corner into 25 ohm, at a PAE of 25.2% or more.
 
-Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 9d7fada (`bash .ci/run` on a clean clone, 2026-12-22).
+Every figure below names the run that made it and whether it comes from the transistors or from the model. "Transistors" means the whole circuit in ngspice with the output stage as its extracted layout (capacitance from Magic and the path resistance calculated from the drawn geometry) and the squarer, gates, predrivers, decoupling and the kit's buffers as schematics with estimated wire loads. Those blocks are not drawn yet. Unless a figure says otherwise it comes from the CI run of commit 9997940 (`bash .ci/run` on a clean clone, 2026-12-24).
 
 ## Pins
 
@@ -100,10 +100,10 @@ Full scale (l = 18) at every corner, transistors (fullscale bench). Total power 
 
 | corner | output power | PAE | total power | vdd | vpa | encoder |
 |---|---|---|---|---|---|---|
-| tt | 17.96 dBm | 26.56% | 235.5 mW | 50.2 mW | 183.9 mW | 1.33 mW |
-| ss_hot | 16.55 dBm | 25.17% | 179.4 mW | 38.0 mW | 140.3 mW | 1.08 mW |
-| ss_cold | 16.87 dBm | 26.61% | 182.8 mW | 38.6 mW | 143.2 mW | 1.08 mW |
-| ff_cold | 18.25 dBm | 25.88% | 258.3 mW | 63.6 mW | 193.0 mW | 1.65 mW |
+| tt | 17.96 dBm | 26.59% | 235.2 mW | 50.1 mW | 183.7 mW | 1.33 mW |
+| ss_hot | 16.55 dBm | 25.20% | 179.2 mW | 37.9 mW | 140.2 mW | 1.08 mW |
+| ss_cold | 16.87 dBm | 26.64% | 182.7 mW | 38.5 mW | 143.1 mW | 1.08 mW |
+| ff_cold | 18.25 dBm | 25.90% | 258.1 mW | 63.5 mW | 192.9 mW | 1.65 mW |
 
 The specification asks for at least 16 dBm and 20% PAE at every corner and at most 250 mW at tt. The 30% PAE stretch goal is not met.
 
@@ -117,13 +117,13 @@ The transistor code sweep at tt (sweep bench) runs codes 0, 1, 2, 6, 9, 12, 14, 
 |---|---|---|---|---|
 | 0 | 0 mV | none | none | |
 | 1 | 97.1 mV | -7.25 dBm | 1.0% | 31.8 deg |
-| 2 | 195.0 mV | -1.19 dBm | 2.5% | 33.6 deg |
-| 6 | 589.2 mV | 8.42 dBm | 8.7% | 35.4 deg |
-| 9 | 884.6 mV | 11.94 dBm | 13.6% | 32.6 deg |
-| 12 | 1179.3 mV | 14.44 dBm | 18.0% | 31.1 deg |
-| 14 | 1370.5 mV | 15.75 dBm | 20.9% | 29.0 deg |
-| 17 | 1666.1 mV | 17.44 dBm | 25.5% | 27.1 deg |
-| 18 | 1766.5 mV | 17.95 dBm | 27.1% | 26.7 deg |
+| 2 | 195.0 mV | -1.19 dBm | 2.5% | 33.7 deg |
+| 6 | 589.3 mV | 8.42 dBm | 8.7% | 35.5 deg |
+| 9 | 884.7 mV | 11.95 dBm | 13.6% | 32.7 deg |
+| 12 | 1179.3 mV | 14.44 dBm | 18.0% | 31.2 deg |
+| 14 | 1370.7 mV | 15.75 dBm | 21.0% | 29.1 deg |
+| 17 | 1666.2 mV | 17.44 dBm | 25.5% | 27.2 deg |
+| 18 | 1766.7 mV | 17.95 dBm | 27.1% | 26.8 deg |
 
 The phase is the fundamental's phase against the carrier source, so its change over the codes is the AM-PM of the stage. The model (see Model) gives the transfer at every corner and every code. Its peak level error at the default trim code is 0.115 to 0.149 LSB over the four corners, at l = 12. The model takes the droop of the shared supply feed with two and three ways driving (see Model), and it reads a larger level error than the transistors' 0.035 LSB at tt.
 
@@ -136,11 +136,11 @@ No device may see more than 1.4 V across any pair of its terminals. The stress b
 | corner | l = 18, park steps included | l = 14 | each way's first cycle after its own park |
 |---|---|---|---|
 | tt | 1.263 V | 1.308 V | 1.333 V |
-| ss_hot | 1.155 V | 1.210 V | 1.276 V |
-| ss_cold | 1.145 V | 1.198 V | 1.308 V |
-| ff_cold | 1.256 V | 1.304 V | 1.330 V |
+| ss_hot | 1.155 V | 1.211 V | 1.276 V |
+| ss_cold | 1.145 V | 1.198 V | 1.309 V |
+| ff_cold | 1.255 V | 1.304 V | 1.331 V |
 | ss, 85 C, vpa 1.2 V | 1.256 V | 1.313 V | 1.351 V |
-| ss, -40 C, vpa 1.2 V | 1.246 V | 1.297 V | 1.379 V |
+| ss, -40 C, vpa 1.2 V | 1.245 V | 1.297 V | 1.380 V |
 
 The worst edge is a way's un-park inside l = 14, where its bridge NMOS and trim NMOS carry the primary current in reverse until the bridge PMOS takes over, and the output falls up to 0.22 V below the way's ground. A parked way keeps every segment of its P output enabled and its P output's park segment on until its first cycle, so that they share that current.
 
@@ -148,13 +148,13 @@ The bench also judges every device of the macro over the whole run, group by gro
 
 | group | tt | ss_hot | ss_cold | ff_cold | ss, 85 C, vpa 1.2 V | ss, -40 C, vpa 1.2 V |
 |---|---|---|---|---|---|---|
-| output devices (54) | 0, 1.339 V | 0, 1.282 V | 0, 1.312 V | 0, 1.333 V | 0, 1.358 V | 0, 1.383 V |
-| last driver stages (288) | 0, 1.302 V | 0, 1.196 V | 0, 1.212 V | 0, 1.366 V | 0, 1.288 V | 0, 1.296 V |
-| predrivers (132) | 0, 1.278 V | 0, 1.164 V | 0, 1.190 V | 12, 1.405 V | 0, 1.165 V | 0, 1.191 V |
-| gates (411) | 0, 1.352 V | 0, 1.221 V | 0, 1.228 V | 85, 1.486 V | 0, 1.219 V | 0, 1.236 V |
-| squarer (20) | 0, 1.273 V | 0, 1.165 V | 0, 1.191 V | 0, 1.386 V | 0, 1.165 V | 0, 1.194 V |
-| decoupling (4) | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.341 V | 0, 1.230 V | 0, 1.229 V |
-| encoder buffers (16) | 0, 1.265 V | 0, 1.163 V | 0, 1.169 V | 0, 1.375 V | 0, 1.165 V | 0, 1.171 V |
+| output devices (54) | 0, 1.339 V | 0, 1.283 V | 0, 1.313 V | 0, 1.333 V | 0, 1.358 V | 0, 1.384 V |
+| last driver stages (288) | 0, 1.302 V | 0, 1.189 V | 0, 1.212 V | 0, 1.367 V | 0, 1.288 V | 0, 1.296 V |
+| predrivers (132) | 0, 1.278 V | 0, 1.159 V | 0, 1.190 V | 12, 1.405 V | 0, 1.160 V | 0, 1.191 V |
+| gates (411) | 0, 1.352 V | 0, 1.220 V | 0, 1.229 V | 85, 1.486 V | 0, 1.220 V | 0, 1.236 V |
+| squarer (20) | 0, 1.273 V | 0, 1.161 V | 0, 1.192 V | 0, 1.386 V | 0, 1.160 V | 0, 1.194 V |
+| decoupling (4) | 0, 1.230 V | 0, 1.127 V | 0, 1.126 V | 0, 1.342 V | 0, 1.230 V | 0, 1.229 V |
+| encoder buffers (16) | 0, 1.265 V | 0, 1.158 V | 0, 1.169 V | 0, 1.375 V | 0, 1.157 V | 0, 1.174 V |
 
 Each entry is the count of devices over 1.4 V and the worst device's peak, across any pair of terminals, bulk included. The gates and predrivers miss the rule at ff_cold, where vdd is 1.32 V (see Limits not met). The gates' latch nodes platch_b and nlatch_b rise about 0.15 V above vdd on each carrier rising edge while they are high, and the devices on those nodes and the local clock inverters see up to 1.486 V.
 
@@ -168,9 +168,9 @@ Each way's 3-bit trim code switches three binary-weighted bridge segments while 
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| relative fundamental | 0.9700 | 0.9747 | 0.9853 | 0.9890 | 1.0000 | 1.0032 | 1.0097 | 1.0118 |
+| relative fundamental | 0.9696 | 0.9745 | 0.9851 | 0.9887 | 1.0000 | 1.0029 | 1.0094 | 1.0116 |
 
-The range is -3.0% to +1.2% around code 4. The steps are not equal: the largest are 1.11% (code 3 to 4) and 1.09% (code 1 to 2), and the smallest 0.21% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 593.8 mV.
+The range is -3.0% to +1.2% around code 4. The steps are not equal: the largest are 1.14% (code 3 to 4) and 1.09% (code 1 to 2), and the smallest 0.22% (code 6 to 7), so the procedure predicts each code from the table and not from a step size. The way-alone fundamental at code 4 is 594.0 mV.
 
 ### Production procedure
 
@@ -183,7 +183,7 @@ A part is rejected when
 
 The expected way-alone fundamental is the trim table's reading at code 4 (its column fundamental_v, measured at tt with vpa at 1.2 V). If you test at another supply or temperature, scale it to your conditions before you apply the window. A part whose readings are 1.00, 1.00 and 0.95 is rejected: `trim_part` prints "codes [2, 2, 7] leave a predicted spread of 2.51%, over 2%". A reading that is missing or garbled stops the procedure with an error, which is not a pass.
 
-Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.11 to 0.38% before trim and 0.11 to 0.30% after it. The specification allows 2% after trim. Sample 5 moved way 0 to code 5 (0.38% to 0.13%) and sample 8 moved way 0 to code 5 (0.31% to 0.13%), and the other eight kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own way-alone readings and resistances, was 0.0042 to 0.0045 LSB against the 0.5 LSB allowed. That model leaves out the droop of the shared supply feed, which only the model bench's level run measures (see Model), and with it the same figure at the default trim reads 0.145 LSB at tt.
+Over the 10 mismatch samples at tt (trim bench, transistors), the spread of the three ways (largest over smallest, less one) was 0.11 to 0.39% before trim and 0.11 to 0.29% after it. The specification allows 2% after trim. Samples 3, 5 and 8 moved way 0 to code 5 (0.31% to 0.13%, 0.39% to 0.13% and 0.31% to 0.14%), and the other seven kept code 4 on every way. The model's peak level error over l = 0 to 18 after trim, built from each sample's own way-alone readings and resistances, was 0.0040 to 0.0045 LSB against the 0.5 LSB allowed. That model leaves out the droop of the shared supply feed, which only the model bench's level run measures (see Model), and with it the same figure at the default trim reads 0.145 LSB at tt.
 
 ### What the tester reads
 
@@ -191,7 +191,7 @@ In test mode the tester reads the fundamental of the load voltage at 2.0 GHz, or
 
 ### Tester time per part
 
-A part whose codes all stay at 4 needs three reads, and a part needs one more read for each way whose code moved. In the mismatch run two of the ten samples moved one way each, so those took four reads and the others three. The part itself needs 18.9 ns before its first read and 8.75 ns after each later change of test_way, plus the capture, which was 4 carrier cycles (2 ns) in simulation, so a pass of three reads takes 42.8 ns of the part's time and a second read of one way 21.1 ns. A tester's power measurement with 0.006 dB repeatability takes far longer than that, so the tester time per part is the number of reads times the tester's own time per reading, plus setting the nine trim pins once. With t_read for one reading, a part takes 3 t_read, or 4 t_read when one way moves.
+A part whose codes all stay at 4 needs three reads, and a part needs one more read for each way whose code moved. In the mismatch run three of the ten samples moved one way each, so those took four reads and the others three. The part itself needs 18.9 ns before its first read and 8.75 ns after each later change of test_way, plus the capture, which was 4 carrier cycles (2 ns) in simulation, so a pass of three reads takes 42.8 ns of the part's time and a second read of one way 21.1 ns. A tester's power measurement with 0.006 dB repeatability takes far longer than that, so the tester time per part is the number of reads times the tester's own time per reading, plus setting the nine trim pins once. With t_read for one reading, a part takes 3 t_read, or 4 t_read when one way moves.
 
 ## Model
 
@@ -199,10 +199,10 @@ The model (`model/transfer.py`) treats each way as a source phasor behind its lo
 
 | corner | way source | active resistance | parked resistance | supply, three ways against alone | source phase, three ways | l = 6 | l = 12 | l = 18 | error | phase error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.504 to 1.507 V | 4.67 ohm | 4.01 ohm | -1.3 to -1.4% | -8.7 to -9.8 deg | +0.073 dB | +0.045 dB | -0.061 dB | 0.073 dB | 1.53 deg |
+| tt | 1.504 to 1.507 V | 4.67 ohm | 4.01 ohm | -1.3 to -1.4% | -8.7 to -9.8 deg | +0.072 dB | +0.045 dB | -0.061 dB | 0.072 dB | 1.52 deg |
 | ss_hot | 1.348 to 1.354 V | 6.48 ohm | 5.46 ohm | -1.3% | -17.5 to -19.0 deg | +0.161 dB | +0.101 dB | -0.044 dB | 0.161 dB | 3.48 deg |
-| ss_cold | 1.356 to 1.362 V | 5.28 ohm | 4.43 ohm | -1.1 to -1.2% | -19.5 to -20.8 deg | +0.164 dB | +0.108 dB | -0.014 dB | 0.164 dB | 3.73 deg |
-| ff_cold | 1.513 to 1.516 V | 3.72 ohm | 3.52 ohm | -1.2 to -1.3% | -5.4 to -6.2 deg | +0.040 dB | +0.021 dB | -0.041 dB | 0.041 dB | 0.88 deg |
+| ss_cold | 1.356 to 1.362 V | 5.28 ohm | 4.43 ohm | -1.1 to -1.2% | -19.5 to -20.8 deg | +0.164 dB | +0.107 dB | -0.015 dB | 0.164 dB | 3.72 deg |
+| ff_cold | 1.513 to 1.516 V | 3.72 ohm | 3.52 ohm | -1.2 to -1.3% | -5.4 to -6.2 deg | +0.039 dB | +0.020 dB | -0.041 dB | 0.041 dB | 0.86 deg |
 
 The specification allows 0.5 dB, and the project row model_phase allows 5 degrees of phase error at l = 6, 12 and 18. The model reads up to 0.16 dB high at l = 6 and up to 0.06 dB low at l = 18. Its largest phase error is at l = 6 at every corner. A parked way holds its P output with every trim NMOS as well, so its parked loop resistance is 5 to 16% below its active one.
 
@@ -228,7 +228,7 @@ The output stage is drawn (`layout/output_stage.tcl`) and takes 337.4 um by 458.
 
 - PAE stays under the 30% stretch goal at every corner.
 - At ff_cold 85 gate devices and 12 predriver devices see more than 1.4 V, up to 1.486 V (see Device voltage). Every device holds at tt, ss_hot and ss_cold, and with slow transistors and vpa at 1.2 V.
-- The outputs ring past their rails by up to 220 mV below vss and 165 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V rows of the output devices hold.
+- The outputs ring past their rails by up to 221 mV below vss and 165 mV above vpa at the edges after an un-park, against the 100 mV that the architecture aims at. The 1.4 V rows of the output devices hold.
 - With slow transistors and vpa at 1.2 V the stress bench's steady pulses miss the architecture's 45 to 55% of the period: 43.5% at -40 C, and at 85 C one P half-cycle after an un-park peaks at 1.071 V, under the 90% of vpa that counts it whole. The function bench was not run there.
 - Via2 on the output stage's finger strips carries 139% of the kit's current limit at the 100 mA peak (44% at the mean of a half-wave).
 - The output stage's on-resistance reaches 3.76 ohm per device at ss_hot, against the first-cut budget of about 3 ohm (a stretch row of the output stage's own sign-off).
