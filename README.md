@@ -136,7 +136,7 @@ These runs take too long for CI and are recorded in `doc/`:
 
 ## Simulation cost
 
-The CI run of commit 9997940 took 1,789 s of wall time (30 minutes) and 11,786 CPU-seconds on this 8-core machine: about 85 s to build and test, then the whole-circuit sign-off (1,470 s for its rows and 234 s for its planted faults) with the output stage's sign-off running beside it. That is over the architecture's 11,000 CPU-seconds though 11 s within its 30 minutes, and over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within (listed in signoff/pending). The CI run of commit 6c20b57, with the same circuit and the trim table before it was remeasured, took 1,700 s and 11,411 CPU-seconds the same morning, and the CI run of commit 9d7fada took 1,438 s and 9,398 CPU-seconds on 2026-12-22.
+The CI run of commit 9997940 took 1,789 s of wall time (30 minutes) and 11,786 CPU-seconds on this 8-core machine: about 85 s to build and test, then the whole-circuit sign-off (1,470 s for its rows and 234 s for its planted faults) with the output stage's sign-off running beside it. That is over the architecture's 11,000 CPU-seconds though 11 s within its 30 minutes, and over the 9,000 CPU-seconds and 25 minutes that the repairs were to end within (listed in signoff/pending). The CI run of commit 6c20b57, with the same circuit and the trim table before it was remeasured, took 1,700 s and 11,411 CPU-seconds the same morning, and the CI run of commit 9d7fada took 1,438 s and 9,398 CPU-seconds on 2026-12-22. The CI run of commit 16633bc, which changed only documents after 9997940, took 1,840 s and 12,312 CPU-seconds, over the 30 minutes as well, with the same figures.
 
 The whole circuit costs about 3.6 to 6.4 CPU-seconds per simulated nanosecond: the model bench's ngspice runs report 482 CPU-seconds at ss_hot, 508 at ss_cold, 623 at tt and 854 at ff_cold for 133.3 ns each, against 398 to 687 in the CI run of commit 9d7fada. A CI run simulates about 2,450 ns of the whole circuit. The wall times below run from the first to the last file that each run wrote in its folder:
 
