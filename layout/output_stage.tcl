@@ -31,8 +31,9 @@ set fp 0.51
 set col_w 40.0
 set lane_w 10.0
 set edge_w 14.0
-# The 0.4 um risers are wider than 0.39 um and run side by side, so they keep 0.24 um apart (M4.e)
-set slot_pitch 0.64
+# Riser lanes: 0.4 um Metal4 risers, wider than 0.39 um and side by side, so 0.24 um apart (M4.e)
+set riser_w 0.4
+set slot_pitch [expr {$riser_w + 0.24}]
 set track_w 0.5
 set g_track_w 1.0
 set band_lo 0.82
@@ -153,7 +154,7 @@ proc slot_x {w side net} {
     set off [expr {0.8 + $k * $slot_pitch + ($k > 0 ? 0.3 : 0.0)}]
     return [expr {[lane_left [expr {$side eq "left" ? $w : 5 - $w}]] + $off}]
 }
-proc slot_w {net} { global g_track_w; return [expr {$net eq "g" ? $g_track_w : 0.4}] }
+proc slot_w {net} { global g_track_w riser_w; return [expr {$net eq "g" ? $g_track_w : $riser_w}] }
 proc track_w {net} { global g_track_w track_w; return [expr {$net eq "g" ? $g_track_w : $track_w}] }
 
 # Place the edge rails (Metal4), in x from the block's edge
@@ -582,7 +583,7 @@ foreach s {p n} {
         foreach side {left right} {
             foreach net $shield_slots {
                 set x [slot_x $w $side $net]
-                rect m4 {$x - 0.2} $y0 {$x + 0.2} $y1
+                rect m4 {$x - $riser_w / 2.0} $y0 {$x + $riser_w / 2.0} $y1
                 foreach r {C2 C1} {
                     foreach ty $cshield($s,$r) {
                         via via3 {$x - 0.15} {$ty - 0.15} {$x + 0.15} {$ty + 0.15} none

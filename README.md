@@ -81,7 +81,7 @@ Outside CI (see Running), the function bench over five mismatch samples at ss_co
 
 ![Output stage layout](doc/output_stage_layout.png)
 
-`layout/output_stage.tcl` draws the stage with the kit's device generators and no router: the last driver stages, the bridge, the trim segments and the park segments of the three ways, each split into fingers and interdigitated in columns ordered 0 1 2 2 1 0, with the P side above the centre line and the N side its mirror image below. Finger counts and widths are parameters at the top of the script. The park and trim gate tracks run beside a supply track instead of a switching neighbour. The Metal4 risers that bring the gate nets up the lanes are 0.4 um wide, over the 0.39 um of the kit's rule M4.e, and stand 0.24 um apart as that rule asks of lines that run side by side. The kit's KLayout deck, which the drc check of `signoff run signoff/output_stage.toml` runs, reports no M4.e error on this rule even at 0.22 um; the spacing was measured with a KLayout space check of the drawn Metal4, outside CI. Outputs and supplies run on TopMetal1 and TopMetal2, and every port is labelled on metal in the top cell. The stage is 337.4 um by 458.8 um, 154,800 um² (the figure output_stage.area_um2 of the LVS check in `signoff run signoff/output_stage.toml`).
+`layout/output_stage.tcl` draws the stage with the kit's device generators and no router: the last driver stages, the bridge, the trim segments and the park segments of the three ways, each split into fingers and interdigitated in columns ordered 0 1 2 2 1 0, with the P side above the centre line and the N side its mirror image below. Finger counts and widths are parameters at the top of the script. The park and trim gate tracks run beside a supply track instead of a switching neighbour. The Metal4 risers that bring the gate nets up the lanes are 0.4 um wide, over the 0.39 um of the kit's rule M4.e, and stand 0.24 um apart as that rule asks of lines that run side by side. The kit's KLayout deck, which the drc check of `signoff run signoff/output_stage.toml` runs, did not report M4.e on such risers 0.22 um apart, so that check does not guard this rule: the script keeps it through its riser pitch (riser width plus 0.24 um), and it was measured with a KLayout space check of the drawn Metal4, outside CI. Outputs and supplies run on TopMetal1 and TopMetal2, and every port is labelled on metal in the top cell. The stage is 337.4 um by 458.8 um, 154,800 um² (the figure output_stage.area_um2 of the LVS check in `signoff run signoff/output_stage.toml`).
 
 The whole-circuit benches use a capacitance-only extraction with resistors calculated from the drawn geometry, not parasitics = "rc":
 
